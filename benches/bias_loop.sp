@@ -1,0 +1,84 @@
+distamp bias_loop: gate-bias loop gain and vgb impedance
+.include cells/gain_array.sp
+.include cells/gate_line.sp
+.include cells/drain_line.sp
+.include cells/da_core.sp
+.include cells/core_wires.sp
+
+* supplies and pins
+vdd vdd 0 {vdd}
+iref vdd iref dc 100u
+vrange range 0 {vdd}
+ven en 0 {vdd}
+
+* driving stage: 50 ohm source held at the bias
+vsrc src 0 dc 0.9
+rsrc src in 50
+
+* amplifier with the loop opened at the vgbs joint
+xgate in g1 g2 g3 g4 gt 0 gate_line
+xdrain dt d1 d2 d3 d4 out 0 drain_line
+xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vgbs vcas iref range en vdd 0 da_core
+xwires g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb 0 core_wires
+
+* next stage: 100 ohm of poly to vdd and its input gate
+xrload out vdd sky130_fd_pr__res_generic_po w=10 l=20.63
+xcload 0 out 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=2.32 pd=13.16 as=3.48 ps=19.74
+
+* loop break: the choke closes it at DC, the injection opens it above 1 Hz
+lbreak vgb vgbs 1
+cinj vgbs inj 1
+vinj inj 0 dc 0 ac 1
+iz 0 vgb dc 0 ac 0
+izcas 0 vcas dc 0 ac 0
+
+.control
+op
+let vsupply = v(vdd)
+set supply = $&vsupply
+foreach r 1 0
+  let vrangeset = $r*$supply
+  alter vrange dc = $&vrangeset
+  op
+  let vgbop = v(vgb)
+  alter vsrc dc = $&vgbop
+  op
+  let vgbop = v(vgb)
+  alter vsrc dc = $&vgbop
+  op
+
+  * loop gain
+  alter vinj ac = 1
+  alter iz ac = 0
+  alter lbreak = 1
+  alter cinj = 1
+  ac dec 40 1e3 20e9
+  let loop = -v(vgb)/v(vgbs)
+  let loopdb = db(loop)
+  let loopph = 180/3.141592654*cph(loop)
+  meas ac ugf_hz when loopdb=0 fall=1
+  meas ac ph_ugf find loopph at=ugf_hz
+  meas ac dc_gain_db find loopdb at=1e3
+  let pm = 180 + ph_ugf
+  echo "pm_deg = $&pm"
+
+  * closed-loop impedance at vgb
+  alter vinj ac = 0
+  alter iz ac = 1
+  alter lbreak = 1e-15
+  alter cinj = 1e-30
+  ac dec 40 1e6 20e9
+  let zmag = mag(v(vgb))
+  meas ac zvgb_ohm max zmag from=10e6 to=3e9
+  meas ac zvgb_peak_ohm max zmag from=10e6 to=20e9
+
+  * cascode gate impedance
+  alter iz ac = 0
+  alter izcas ac = 1
+  ac dec 40 1e6 20e9
+  let zcas = mag(v(vcas))
+  meas ac zvcas_ohm max zcas from=10e6 to=20e9
+  alter izcas ac = 0
+end
+.endc
+.end

@@ -1,0 +1,43 @@
+distamp noise: noise figure at 1 GHz, high range
+.include cells/gain_array.sp
+.include cells/gate_line.sp
+.include cells/drain_line.sp
+.include cells/da_core.sp
+.include cells/core_wires.sp
+.include cells/distamp.sp
+
+* KLU gives wrong .noise results
+.options sparse
+
+* supplies and pins
+vdd vdd 0 {vdd}
+iref vdd iref dc 100u
+vrange range 0 {vdd}
+ven en 0 {vdd}
+
+* 50 ohm source, noiseless: F = 1 + added noise / 4kT0R at the source
+vsrc src 0 dc 0.9 ac 1
+rsrc src in 50 noisy=0
+
+* output into a noiseless 100 ohm, so only the two-port's noise counts
+xdut in out vgb iref range en vdd 0 distamp
+rload out vdd 100 noisy=0
+
+.control
+op
+let vgbop = v(vgb)
+alter vsrc dc = $&vgbop
+op
+let vgbop = v(vgb)
+alter vsrc dc = $&vgbop
+op
+
+noise v(out) vsrc lin 3 0.99e9 1.01e9
+
+* step back from the integrated plot to the spectrum
+setplot previous
+let source_density = 4*1.380649e-23*290*50
+let nf = 10*log10(1 + inoise_spectrum[1]^2/source_density)
+echo "nf_db = $&nf"
+.endc
+.end

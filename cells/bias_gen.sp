@@ -1,0 +1,83 @@
+* distamp bias generator
+* Junction areas follow 0.29 um source and drain strips on every finger.
+
+.subckt bias_gen iref nbias irep vgb vgbs vcas en vdd vss
+
+* enable inverter, minimum size: it drives only switch gates
+xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
+
+* reference diode: 100 uA unit, L = 0.5 um for matching; always on so that iref never floats
+xmref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 pd=8.58 as=2.32 ps=17.16
+
+* mirror gate line: passed from iref when enabled, grounded when not, which stops every nmos mirror
+xpassn iref en nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xpassp iref enb nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xnbpd nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
+
+* replica current: the range legs sink 400 or 100 uA from this diode, copied 1:1 into the replica
+xmpd irep irep vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
++ ad=9.28 pd=68.64 as=10.44 ps=77.22
+xirpu irep en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xmprep rep irep vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
++ ad=9.28 pd=68.64 as=10.44 ps=77.22
+
+* replica: four fingers of a gain cell (a sixth of one), gate on the sensed bias, so the cells carry six times irep
+* Four fingers, not one, keep the range step's mismatch spread near 0.3 dB.
+xm1r repmid vgbs vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 pd=17.16 as=3.48 ps=25.74
+xm2r rep vcas repmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 pd=17.16 as=3.48 ps=25.74
+xreppd rep enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
+
+* replica node load: 80 kohm to a diode matched to the error transistor, so it carries no DC
+* It sets the node's pole in both ranges, which holds the loop's phase margin in the low range.
+xmxd repd repd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 pd=17.16 as=3.48 ps=25.74
+xmpxd repd pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 pd=17.16 as=3.48 ps=25.74
+xrl rep repd sky130_fd_pr__res_generic_po w=0.5 l=736
+
+* error transistor: 100 uA in weak inversion for the most gm at the least current
+xmx ex rep vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
++ ad=2.32 pd=17.16 as=3.48 ps=25.74
+
+* pmos mirror 1:4 into vgb; 0.5 pF on its gate keeps the loop's noise off vgb at 1 GHz
+xmpx ex ex vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
++ ad=1.16 pd=8.58 as=2.32 ps=17.16
+xcex vdd ex sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+xexpu ex en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xmpout vgb ex vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
++ ad=4.64 pd=34.32 as=5.8 ps=42.9
+
+* vgb sink: four 100 uA units, the driver's idle current
+xmsink vgb nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8
++ ad=4.64 pd=34.32 as=5.8 ps=42.9
+
+* vgb decoupling: 415 pF holds the termination's return current over a seven-bit run
+* Gates of 10 x 1 um keep the channel resistance low at 3 GHz. The series 2.9 ohm
+* puts a zero near 130 MHz, under the loop's crossover, for phase margin.
+xresr vgb vgbc sky130_fd_pr__res_generic_po w=30 l=1.8
+xcvgb vss vgbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=5000
++ ad=2.9 pd=20.58 as=2.9 ps=20.58
+
+* fixed 100 uA for the cascode bias and the matched diode, whatever the range
+xmnb pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 pd=8.58 as=2.32 ps=17.16
+xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 pd=17.16 as=3.48 ps=25.74
+xpbpu pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xmpc vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
++ ad=2.32 pd=17.16 as=3.48 ps=25.74
+
+* cascode bias: one cell finger at cell current density (Vgs of M2) over 4 kohm (0.4 V for M1's drain)
+xmc vcas vcas vcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xrc vcn vss sky130_fd_pr__res_generic_po w=0.5 l=36.8
+xvcpd vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+
+* vcas decoupling: 10 pF, so 16 ohm at 1 GHz
+xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=120
++ ad=2.9 pd=20.58 as=2.9 ps=20.58
+
+.ends bias_gen

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss_hot a 12 mA array across 117 ohm || 117 ohm left 1.0 V of drain-line DC, and a run of ones drove the output trough to 0.50 V with M2 in triode. Headroom had been judged at ss_cold alone.
+     - high
+     - 2.5 mA a cell at gm/Id of 8 to 10, trough of at least 0.50 V judged at both slow corners.
+     - Exists: the eye bench prints trough_v and eye_ratio at every corner (0.52 V at ss_hot). The crossings run (slow and cold, fast and hot at 1.7 V) comes with the corner work.
+   * - DR2
+     - The +17 % terminations at ss_hot and the line loss of a 15 GHz cut-off at Q = 8 gave 1.7 to 2.6 dB of ripple.
+     - high
+     - Line cut-off of at least 30 GHz, cascode pole of at least 20 GHz, ripple budget of 1.1 dB.
+     - Exists: sp_high at every corner (s21_ripple_db, s21_min_db), and line_q holds each full section's series Q at 3 GHz to 8.
+   * - DR3
+     - The gate termination returns the forward wave (2 mA at 200 mVpp) through vgb for up to 3.5 ns, which a small class-A driver cannot hold.
+     - medium
+     - 415 pF of decoupling on vgb inside the bias loop, |Z(vgb)| budget of 5 ohm.
+     - Exists: the eye bench prints vgb_wander_mv, and bias_loop prints zvgb_ohm. The wander is 24 to 25 mV against a 20 mV budget (listed in the failures).
+   * - DR4
+     - A model built for 50 ohm and 100 ohm terminations misses the corners by 1.2 dB at 1 GHz.
+     - medium
+     - The model takes both terminations and Z(vgb) from block simulations at each corner.
+     - Comes with the model (model_err_db at every corner).
+   * - DR5
+     - With the loop's sense inside bias_gen, the bias_loop bench had no node at which to break the loop.
+     - medium
+     - bias_gen senses its own port vgbs.
+     - Exists: bias_loop at every corner in both ranges (pm_deg).
+   * - DR6
+     - A range leg wired always on moves only the low range, so the model's error to the transistors does not move.
+     - medium
+     - The model bench prints its own range step, and the fault gets a second entry on that row.
+     - The entry on range_step_db exists. The second comes with the model.
+   * - DR7
+     - vgb falls by over 0.1 V in the low range, so a bench that keeps the high range's input DC doubles the low-range current and halves the step.
+     - low
+     - The port's DC is set to v(vgb) again after each change of range.
+     - Exists: range_step prints in_offset_mv for each range.
+   * - R1
+     - With en low the plan left vgb undefined. Pulling vgb to vss loads the driving stage through 100 ohm, and releasing it keeps the cells on unless vcas is pulled down. No bench checked the 10 uA row.
+     - medium
+     - In power-down vcas is pulled to vss and vgb is left high-impedance, with every mirror off.
+     - Exists: powerdown holds the source at the enabled v(vgb) and holds supply current (10 uA) and input current (1 uA) at every corner.
+   * - R2
+     - da_core joined vgbs to vgb inside, so the extracted core would give the bias_loop bench no joint to open.
+     - medium
+     - vgbs is a port of da_core and distamp joins it to vgb.
+     - Exists: bias_loop opens the joint on the core's ports, the same deck that will run on the extracted core.
+   * - R3
+     - The eye ratio divided an eye into the next stage's poly load (117 ohm at ss_hot) by a gain measured into 100 ohm, which flatters the ratio by 8.5 %.
+     - medium
+     - The eye bench divides by its own small-signal gain at 1 GHz, from the matched incident wave into the same load at the same corner. In the first cut that gain is 1.106 times sqrt(2)·|S21| at ss_hot and 0.914 times at ff_cold, so the old ratio would have read 11 % high at ss_hot.
+     - Exists: eye_ratio at every corner.
