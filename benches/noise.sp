@@ -1,21 +1,12 @@
 distamp noise: noise figure at 1 GHz, high range
-.include cells/gain_array.sp
-.include cells/gate_line.sp
-.include cells/drain_line.sp
-.include cells/da_core.sp
-.include cells/core_wires.sp
-.include cells/distamp.sp
+.param range_level = {vdd}
+.include benches/amplifier.inc
 
 * KLU gives wrong .noise results
 .options sparse
 
-* supplies and pins
-vdd vdd 0 {vdd}
-iref vdd iref dc 100u
-vrange range 0 {vdd}
-ven en 0 {vdd}
-
 * 50 ohm source, noiseless: F = 1 + added noise / 4kT0R at the source
+* A resistor's own temp= does not give 290 K noise in ngspice 45.
 vsrc src 0 dc 0.9 ac 1
 rsrc src in 50 noisy=0
 
@@ -24,13 +15,11 @@ xdut in out vgb iref range en vdd 0 distamp
 rload out vdd 100 noisy=0
 
 .control
-op
-let vgbop = v(vgb)
-alter vsrc dc = $&vgbop
-op
-let vgbop = v(vgb)
-alter vsrc dc = $&vgbop
-op
+repeat 8
+  op
+  let vgbop = v(vgb)
+  alter vsrc dc = $&vgbop
+end
 
 noise v(out) vsrc lin 3 0.99e9 1.01e9
 
