@@ -29,7 +29,7 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 
 ## Results at typical
 
-Typical is tt, 1.8 V, 27 C, high range unless noted, on the schematic with estimated wire loads (the core is not drawn yet). Every figure below comes from `.ci/run` (which runs `signoff run signoff/distamp.toml`) on a clean clone at commit 1c373a1.
+Typical is tt, 1.8 V, 27 C, high range unless noted, on the schematic with estimated wire loads (the core is not drawn yet). Every figure below comes from `.ci/run` (which runs `signoff run signoff/distamp.toml`) on a clean clone at commit 4278e08.
 
 | Figure | Limit | tt |
 |---|---|---|

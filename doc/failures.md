@@ -38,13 +38,13 @@ A resistor instance temperature of 16.85 C in ngspice 45 gave the noise of 317 K
 
 ## Budgets missed by the first cut
 
-These come from the `signoff run` of the first commit (see the README for the run) and the bench logs it leaves.
+These come from `.ci/run` on a clean clone at commit 4278e08 (its `signoff run signoff/distamp.toml`) and the bench logs that the run leaves under `build/signoff/distamp/spec`.
 
 | Quantity | Budget | First cut | Reason |
 |---|---|---|---|
 | NF at 1 GHz, tt | 5.0 dB | 5.77 dB | The cells' channel noise (with flicker noise still visible at 1 GHz in the kit's model) costs about 1.7 times the source noise, against 1.2 in the plan's formula. |
 | vgb wander in the eye bench | 20 mV | 24 to 25 mV | Set by Z(vgb) from 15 to 150 MHz. Raising the decoupling to 580 pF gave 20.8 mV and doubling the sink current gave 21.9 mV, so neither was kept for the area and current. A class-AB sink is the next step. |
 | Z(vgb), low range, 10 MHz to 3 GHz | 5 ohm | 7 to 15 ohm | The replica runs at a quarter of its high-range current, so the loop gain is lower. The high range holds 3.9 to 5.2 ohm. |
-| Z(vcas), 10 MHz to 20 GHz | 20 ohm | 1.5 kohm at 10 MHz | vcas comes from a diode and 10 pF of MOS decoupling. An active buffer is needed to meet the budget at low frequency. K stays above 18 at every corner. |
+| Z(vcas), 10 MHz to 20 GHz | 20 ohm | 1.5 kohm at 10 MHz, every corner | vcas comes from a diode and 10 pF of MOS decoupling. An active buffer is needed to meet the budget at low frequency. K stays above 18 at every corner. |
 | bias-loop phase margin | 60 degrees | 50.6 degrees at ss_cold, low range | The specification's limit (45 degrees) is met. |
 | range step spread over mismatch | 0.2 dB | 0.29 dB | See above. |
