@@ -51,7 +51,7 @@ Typical is tt, 1.8 V, 27 C, high range unless noted, on the schematic with estim
 | 3 dB bandwidth (stretch) | at least 4.5 GHz | 13.2 GHz |
 | power-down supply current (project row) | at most 10 uA | 1.4 nA |
 
-The same run holds every row at ss_hot, ss_cold and ff_cold too, and the range step over the 20-seed mismatch run, all on the schematic. The stretch noise figure (5 dB at typical) is not met. `build/signoff/distamp/spec/table.md` holds the whole table after a run.
+The same run holds every row but model_err_db (no model yet) at ss_hot, ss_cold and ff_cold too, and the range step over the 20-seed mismatch run, all on the schematic. The stretch noise figure (5 dB at typical) is not met. `build/signoff/distamp/spec/table.md` holds the whole table after a run.
 
 ## Use
 
