@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp_high
 CORNER ?= tt
 
-.PHONY: setup main sim prbs test pytest signoff
+.PHONY: setup main sim prbs gds layout-png test pytest signoff
 
 # Python with scikit-rf for the measurements
 setup: $(VENV)/.done
@@ -26,16 +26,28 @@ main: setup
 sim: setup
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# draw the core
+GDS := build/gds/da_core.gds
+
+gds: $(GDS)
+
+$(GDS): $(wildcard layout/*.py) $(VENV)/.done
+	python3 layout/da_core.py --out $@
+
+# picture of the drawn core for the README
+layout-png: $(GDS)
+	python3 tools/layout_png.py $(GDS) doc/da_core.png
+
 # regenerate the eye bench's pattern source
 prbs:
 	python3 tools/prbs.py --out benches/prbs7.inc
 
-test: pytest signoff
+test: pytest gds signoff
 
 pytest: setup
 	python3 -m pytest -v tools
 
-signoff: setup
+signoff: setup $(GDS)
 	@echo "open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \

@@ -1,9 +1,6 @@
 distamp bias_loop: gate-bias loop gain and vgb impedance
-.include cells/gain_array.sp
 .include cells/gate_line.sp
 .include cells/drain_line.sp
-.include cells/da_core.sp
-.include cells/core_wires.sp
 
 * supplies and pins
 vdd vdd 0 {vdd}
@@ -11,15 +8,16 @@ iref vdd iref dc 100u
 vrange range 0 {vdd}
 ven en 0 {vdd}
 
-* driving stage: 50 ohm source held at the bias
-vsrc src 0 dc 0.9
-rsrc src in 50
+* driving stage: 50 ohm source whose common mode follows vgb through a 1 s low-pass
+ecmsense cmsense 0 vgb 0 1
+rcm cmsense cm 1meg noisy=0
+ccm cm 0 1u
+rsrc cm in 50
 
 * amplifier with the loop opened at the vgbs joint
 xgate in g1 g2 g3 g4 gt 0 gate_line
 xdrain dt d1 d2 d3 d4 out 0 drain_line
 xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vgbs vcas iref range en vdd 0 da_core
-xwires g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb 0 core_wires
 
 * next stage: 100 ohm of poly to vdd and its input gate
 xrload out vdd sky130_fd_pr__res_generic_po w=10 l=20.63
@@ -40,12 +38,8 @@ foreach r 1 0
   let vrangeset = $r*$supply
   alter vrange dc = $&vrangeset
   op
-  let vgbop = v(vgb)
-  alter vsrc dc = $&vgbop
-  op
-  let vgbop = v(vgb)
-  alter vsrc dc = $&vgbop
-  op
+  let offset = 1000*abs(v(in) - v(vgb))
+  echo "in_offset_mv = $&offset"
 
   * loop gain
   alter vinj ac = 1

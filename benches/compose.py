@@ -19,7 +19,7 @@ from sparam import read_sp_table  # noqa: E402
 SWEEP = "sp lin 59 0.1e9 3e9"
 SWEEP_AC = "ac lin 59 0.1e9 3e9"
 CORE_PORTS = ["g1", "g2", "g3", "g4", "d1", "d2", "d3", "d4", "gt", "dt"]
-LEVELS = ["gain_array", "gate_line", "drain_line", "da_core", "core_wires", "distamp"]
+LEVELS = ["gate_line", "drain_line", "distamp"]
 
 
 def header():
@@ -60,16 +60,15 @@ def line_sections(cell):
 def whole(folder):
     """Simulate the whole amplifier and return its S21 table and the core's port voltages."""
     body = [
-        "v1 in 0 dc 0.9 ac 1 portnum 1 z0 50",
+        "ecmsense cmsense 0 vgb 0 1",
+        "rcm cmsense cm 1meg noisy=0",
+        "ccm cm 0 1u",
+        "v1 port 0 dc 0 ac 1 portnum 1 z0 50",
+        "ecm in port cm 0 1",
         "v2 out 0 dc {vdd} ac 1 portnum 2 z0 100",
         "xdut in out vgb iref range en vdd 0 distamp",
     ]
     control = [
-        "repeat 8",
-        "  op",
-        "  let vgbop = v(vgb)",
-        "  alter v1 dc = $&vgbop",
-        "end",
         "op",
         *[f'echo "node {port} $&v(xdut.{port})"' for port in CORE_PORTS],
         SWEEP,
@@ -85,14 +84,13 @@ def whole(folder):
 
 
 def core(folder, levels):
-    """Return the core with its wire loads as a ten-port at the whole amplifier's bias.
+    """Return the core as a ten-port at the whole amplifier's bias.
 
     ngspice's .sp slows down steeply with ten ports, so each port is driven in
     turn by an .ac sweep and the admittance columns are turned into S.
     """
     body = [
         "xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vgb vcas iref range en vdd 0 da_core",
-        "xwires g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb 0 core_wires",
         *[f"vport_{port} {port} 0 dc {levels[port]:.9g} ac 0" for port in CORE_PORTS],
     ]
     currents = " ".join(f"i(vport_{port})" for port in CORE_PORTS)

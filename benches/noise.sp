@@ -7,7 +7,7 @@ distamp noise: noise figure at 1 GHz, high range
 
 * 50 ohm source, noiseless: F = 1 + added noise / 4kT0R at the source
 * A resistor's own temp= does not give 290 K noise in ngspice 45.
-vsrc src 0 dc 0.9 ac 1
+vsrc src cm dc 0 ac 1
 rsrc src in 50 noisy=0
 
 * output into a noiseless 100 ohm, so only the two-port's noise counts
@@ -15,12 +15,6 @@ xdut in out vgb iref range en vdd 0 distamp
 rload out vdd 100 noisy=0
 
 .control
-repeat 8
-  op
-  let vgbop = v(vgb)
-  alter vsrc dc = $&vgbop
-end
-
 noise v(out) vsrc lin 3 0.99e9 1.01e9
 
 * step back from the integrated plot to the spectrum

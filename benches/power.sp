@@ -2,19 +2,13 @@ distamp power: supply power with no signal, high range
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
-* source held at the bias, next stage on the output
-vbias in 0 dc 0.9
+* source at the driving stage's common mode, next stage on the output
+rsrc cm in 50
 xdut in out vgb iref range en vdd 0 distamp
 xrload out vdd sky130_fd_pr__res_generic_po w=10 l=20.63
 xcload 0 out 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=2.32 pd=13.16 as=3.48 ps=19.74
 
 .control
-repeat 8
-  op
-  let vgbop = v(vgb)
-  alter vbias dc = $&vgbop
-end
-
 * idle current from a transient, not from the operating point alone
 save i(vdd) v(vdd)
 tran 1n 2u

@@ -5,8 +5,8 @@ distamp powerdown: supply and input current with en low
 * en: high for the operating point, low from 10 ns in the transient
 ven2 enstep 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0)
 
-* the driving stage stays on at the enabled bias
-vbias src 0 dc 0.9
+* driving stage: its common mode holds the enabled vgb
+rsrc cm src 50
 vin src in dc 0
 xdut in out vgb iref range enstep vpin 0 distamp
 
@@ -16,12 +16,6 @@ vload vdd vload dc 0
 xrload out vload sky130_fd_pr__res_generic_po w=10 l=20.63
 
 .control
-repeat 8
-  op
-  let vgbop = v(vgb)
-  alter vbias dc = $&vgbop
-end
-
 * settle from the enabled state, then read the currents
 save i(vpin) i(vload) i(vin) v(vgb) v(xdut.vcas)
 tran 1n 2u

@@ -2,7 +2,8 @@ distamp range_step: S21 at 1 GHz in both ranges
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
-v1 in 0 dc 0.9 ac 1 portnum 1 z0 50
+v1 port 0 dc 0 ac 1 portnum 1 z0 50
+ecm in port cm 0 1
 v2 out 0 dc {vdd} ac 1 portnum 2 z0 100
 xdut in out vgb iref range en vdd 0 distamp
 
@@ -15,14 +16,9 @@ foreach high 1 0
   let level = $high*$supply
   alter vrange dc = $&level
 
-  * set the port's DC to this range's vgb
-  repeat 8
-    op
-    let vgbop = v(vgb)
-    alter v1 dc = $&vgbop
-  end
+  * check that the port follows this range's vgb
   op
-  let offset = 1000*(v(in) - v(vgb))
+  let offset = 1000*abs(v(in) - v(vgb))
   echo "in_offset_mv = $&offset"
 
   sp lin 1 1e9 1e9

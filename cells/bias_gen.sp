@@ -23,21 +23,34 @@ xirpu irep en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29
 xmprep rep irep vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
 + ad=9.28 pd=68.64 as=10.44 ps=77.22
 
-* replica: four fingers of a gain cell (a sixth of one), gate on the sensed bias, so the cells carry six times irep
-* Four fingers, not one, keep the range step's mismatch spread near 0.3 dB.
-xm1r repmid vgbs vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 pd=17.16 as=3.48 ps=25.74
+* replica: three fingers of a gain cell, its gate raised above vgbs by the shift below
+xm1r repmid rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3
++ ad=2.32 pd=17.16 as=2.32 ps=17.16
 xm2r rep vcas repmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 pd=17.16 as=3.48 ps=25.74
+
+* replica gate shift: 100 uA (high range) or 62 uA (low range) through 500 ohm of poly
+* The cells sit about 50 mV below the replica's gate, so their current falls where the
+* poly is high (ss_hot, whose headroom binds) and rises where it is low (ff_hot, whose
+* noise binds): 2.1 mA and 2.6 mA a cell against 2.3 mA at typical. Half the shift
+* current follows the range so that the step stays near 8 dB.
+xmpsf rg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 pd=8.58 as=2.32 ps=17.16
+xmpsr rg irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
++ ad=1.16 pd=8.58 as=2.32 ps=17.16
+xrb rg vgbs sky130_fd_pr__res_generic_po w=1 l=10.4
+
+* replica off with en low
 xreppd rep enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
 
-* replica node load: 80 kohm to a diode matched to the error transistor, so it carries no DC
+* replica node load: 24 kohm to a diode matched to the error transistor, so it carries no DC
 * It sets the node's pole in both ranges, which holds the loop's phase margin in the low range.
+* The drawn node carries about 60 fF of wiring, so 80 kohm left 36 degrees at ss_cold.
 xmxd repd repd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
 + ad=2.32 pd=17.16 as=3.48 ps=25.74
 xmpxd repd pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=2.32 pd=17.16 as=3.48 ps=25.74
-xrl rep repd sky130_fd_pr__res_generic_po w=0.5 l=736
+xrl rep repd sky130_fd_pr__res_generic_po w=0.5 l=220.5
 
 * error transistor: 100 uA in weak inversion for the most gm at the least current
 xmx ex rep vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
@@ -56,11 +69,12 @@ xmsink vgb nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8
 + ad=4.64 pd=34.32 as=5.8 ps=42.9
 
 * vgb decoupling: 415 pF holds the termination's return current over a seven-bit run
-* Gates of 10 x 1 um keep the channel resistance low at 3 GHz. The series 2.9 ohm
-* puts a zero near 130 MHz, under the loop's crossover, for phase margin.
+* Long units of 20 x 8 um keep the extracted device count low, and their channel
+* resistance (about 1 ohm for the bank) adds to the series 2.9 ohm, whose zero near
+* 130 MHz sits under the loop's crossover for phase margin.
 xresr vgb vgbc sky130_fd_pr__res_generic_po w=30 l=1.8
-xcvgb vss vgbc vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=5000
-+ ad=2.9 pd=20.58 as=2.9 ps=20.58
+xcvgb vss vgbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=310
++ ad=5.8 pd=40.58 as=5.8 ps=40.58
 
 * fixed 100 uA for the cascode bias and the matched diode, whatever the range
 xmnb pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
@@ -71,13 +85,14 @@ xpbpu pb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 p
 xmpc vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 + ad=2.32 pd=17.16 as=3.48 ps=25.74
 
-* cascode bias: one cell finger at cell current density (Vgs of M2) over 4 kohm (0.4 V for M1's drain)
+* cascode bias: one cell finger at cell current density (Vgs of M2) over 3.2 kohm (0.32 V for M1's drain)
+* A higher vcas puts M2 into triode at the eye's trough at ss_hot, a lower one M1.
 xmc vcas vcas vcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-xrc vcn vss sky130_fd_pr__res_generic_po w=0.5 l=36.8
+xrc vcn vss sky130_fd_pr__res_generic_po w=0.5 l=29.4
 xvcpd vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
-* vcas decoupling: 10 pF, so 16 ohm at 1 GHz
-xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=120
-+ ad=2.9 pd=20.58 as=2.9 ps=20.58
+* vcas decoupling: 10.7 pF in the same long unit, so 15 ohm at 1 GHz
+xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=8
++ ad=5.8 pd=40.58 as=5.8 ps=40.58
 
 .ends bias_gen

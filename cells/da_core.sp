@@ -1,4 +1,9 @@
 * distamp core
+.include gain_cell.sp
+.include gain_array.sp
+.include bias_gen.sp
+.include range_switch.sp
+.include terminations.sp
 
 .subckt da_core g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vgbs vcas iref range en vdd vss
 

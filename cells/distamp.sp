@@ -5,6 +5,5 @@
 xgate in g1 g2 g3 g4 gt vss gate_line
 xdrain dt d1 d2 d3 d4 out vss drain_line
 xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vgb vcas iref range en vdd vss da_core
-xwires g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vss core_wires
 
 .ends distamp

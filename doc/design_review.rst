@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,53 @@ The plan was reviewed before design work by working concrete cases through it at
      - medium
      - The eye bench divides by its own small-signal gain at 1 GHz, from the matched incident wave into the same load at the same corner. In the first cut that gain is 1.106 times sqrt(2)·|S21| at ss_hot and 0.914 times at ff_cold, so the old ratio would have read 11 % high at ss_hot.
      - Exists: eye_ratio at every corner.
+   * - F1
+     - At ff_hot (ff, 1.7 V, 85 C, low poly) the first cut gave a noise figure of 6.83 dB against 6.5 dB, because the 48 ohm gate termination raises its own noise and the cells' input-referred noise.
+     - high
+     - Gate termination of 55 ohm at typical, M1 of 28 fingers, vcas 80 mV lower, and a replica gate shift that lowers the cells' current where the poly is high and raises it where it is low. Four attempts are in the design failures.
+     - Exists: nf_db at all five corners (6.36 dB at ff_hot on the schematic) and s21_min_db, with the eye's trough at ss_hot.
+   * - F2
+     - The benches set the port's DC by repeating the operating point, and at ff_hot in the low range bias_loop measured no phase margin.
+     - medium
+     - Every bench drives the input from a source whose common mode follows v(vgb) through a 1 s low-pass.
+     - Exists: range_step and bias_loop print in_offset_mv for each range, held to 1 mV by project rows at every corner, and bias_loop measures both ranges at ff_hot.
+   * - F3
+     - The trough of the output at ss_hot was 0.52 V, so any fix for F1 that adds gain there drives M2 into triode.
+     - medium
+     - The replica gate shift takes current at ss_hot, and vcas was lowered by 80 mV. The trough is judged with every change.
+     - Exists: the eye bench prints trough_v and eye_ratio at every corner, on the extracted core.
+   * - F4
+     - vgb moves by 80 to 160 mV between ranges, and a driving stage whose common mode sits away from vgb moves the gates unseen by the bias loop.
+     - low
+     - The datasheet gives vgb for each range and corner and S21 against the input's DC offset.
+     - Comes with the datasheet.
+   * - F5
+     - vgb wanders 24 to 27 mV in the eye bench against 20 mV, and |Z(vgb)| exceeds 5 ohm in the low range.
+     - low
+     - Reported on the extracted core. A class-AB vgb sink is the fix if they grow.
+     - Exists: eye prints vgb_wander_mv and bias_loop prints zvgb_ohm at every corner. Both budgets are still missed (design failures).
+   * - L1
+     - Stacked cascode fingers with an uncontacted middle diffusion give every pair its own mid node, which the schematic's one mid net cannot match in LVS.
+     - high
+     - M1 and M2 of every cell are two multi-finger devices whose mid node is contacted and strapped.
+     - Exists: LVS of the drawn core in signoff/da_core.toml.
+   * - L2
+     - 415 pF of 10 x 1 um units would extract as 5,000 devices and make each extracted eye run about ten minutes long.
+     - high
+     - Long units of 20 x 8 um, 310 for vgb and 8 for vcas, with the schematic in the same unit.
+     - Exists: LVS of the drawn core, and the run times in the README. On the schematic, 310 separate units took the eye at tt from 10 s to 68 s.
+   * - L3
+     - The named levers might not close the noise figure at ff_hot.
+     - high
+     - See F1. The aim of 6.2 dB is missed by 0.16 dB on the schematic.
+     - Exists: nf_db at all five corners.
+   * - L4
+     - The project's copy of the limits kept four corners, so a clean clone's CI would skip ff_hot.
+     - high
+     - The lock was copied again, with ff_hot.
+     - Exists: signoff lock, and the five corners in every row of the run's table.
+   * - L5
+     - The compose bench included the core's schematic itself, so it would simulate the schematic under an extracted label, and the model could not read a cell's gm from the flat extracted netlist.
+     - medium
+     - The compose bench takes da_core from the netlist that signoff supplies, and the model will read gm from port currents.
+     - Exists: compose_err_db on the extracted core. The model's part comes with the model.

@@ -48,3 +48,30 @@ These come from `.ci/run` on a clean clone at commit 4278e08 (its `signoff run s
 | Z(vcas), 10 MHz to 20 GHz | 20 ohm | 1.5 kohm at 10 MHz, every corner | vcas comes from a diode and 10 pF of MOS decoupling. An active buffer is needed to meet the budget at low frequency. K stays above 18 at every corner. |
 | bias-loop phase margin | 60 degrees | 50.6 degrees at ss_cold, low range | The specification's limit (45 degrees) is met. |
 | range step spread over mismatch | 0.2 dB | 0.29 dB | See above. |
+
+# Five corners
+
+The entries below were met while the design was closed at the fifth corner, ff_hot (ff, 1.7 V, 85 C, low poly). Their figures come from `signoff sim signoff/distamp.toml BENCH --corner CORNER` on the schematic, run on the working tree that commit 739a9bb started, before the commit that carries each change.
+
+## Noise figure of 6.83 dB at ff_hot
+
+The first cut gave 6.83 dB at ff_hot against the specification's 6.5 dB, while the four other corners passed. The `.noise` contributions at 1 GHz, in units of the source's noise, were 2.31 from the cells' M1 (0.30 of it flicker), 1.18 from the gate termination, 0.17 from the reverse drain termination and 0.07 from the vgb decoupling's series resistor. The low poly at ff_hot makes the gate termination 48 ohm, which raises both its own noise (Rs/Rt) and the cells' input-referred noise ((Rs + Rt)/Rt squared). The cells' headroom at ss_hot limits every lever that adds gain there, because the eye's trough must stay at or above 0.50 V. Four attempts were made, and the fourth is kept.
+
+| Attempt | NF at ff_hot | NF at ss_hot | Trough at ss_hot | Ripple at ss_hot | Kept |
+|---|---|---|---|---|---|
+| 1. gate termination 55 ohm at typical (l 4.091 to 4.5 um), 50 ohm or more at ff_hot | 6.54 dB | 5.72 dB | 0.502 V | 1.11 dB | yes |
+| 2. attempt 1 without the vgb decoupling's 2.9 ohm series resistor | 6.69 dB | | | | no: phase margin 22 degrees at ss_cold |
+| 3. attempt 1 with M1 of 28 fingers at 2.4 mA, then at 2.2 and 2.0 mA, then vcas 80 mV lower | 6.30, 6.39, 6.69, 6.42 dB | | 0.454, 0.495, 0.589, 0.532 V | 1.27 dB | 28 fingers and the lower vcas kept |
+| 4. attempt 3 with a replica gate shift of 50 mV from 100 uA through 500 ohm of poly | 6.36 dB | 5.69 dB | 0.527 V | 1.31 dB | yes |
+
+With a current fixed by the reference, the noise figure at ff_hot and the trough at ss_hot trade along one line (about 6.4 dB at a 0.50 V trough), because gm moves little between the two hot corners while the poly moves by 21 %. The replica gate shift breaks that line. The replica's gate sits one I·R drop of poly above vgb, so the cells' current falls where the poly is high and rises where it is low (2.1 mA at ss_hot, 2.3 mA at typical, 2.6 mA at ff_hot). A stronger shift (750 ohm with a two-finger replica) gave 6.15 dB at ff_hot but a trough of 0.42 V, 24.8 mW at typical and a range-step spread of 0.52 dB, so it was dropped. A shift current that follows the range in full gave a 6.0 dB step, and a fixed one 9.9 dB, so half of it follows the range (7.9 dB).
+
+The best figure is 6.36 dB at ff_hot, which meets the specification's 6.5 dB and misses the 6.2 dB aim by 0.16 dB. A bias that follows 1/R of the poly in full (a constant-gm reference against the same poly) is the lever left, at the cost of a departure from the mirrored reference and a start-up circuit.
+
+## Replica finger width in another model bin
+
+A replica of four 5.09 um fingers, sized to set 2.2 mA in cells of 4 um fingers, gave 6.42 dB at ff_hot where four-micron fingers at the same ratio gave 6.49 dB. The kit's nfet_01v8 is binned by finger width, so the replica and the cells followed different models and their ratio moved with the corner. The replica now uses the cells' 4 um finger.
+
+## Port DC set by repeated operating points
+
+The benches set the source's DC to v(vgb) by repeating `op` and `alter`. At ff_hot in the low range, the two steps of bias_loop left the replica node at 0.18 V, so the loop's phase margin was not measured. Every bench now drives the input from a source whose common mode follows v(vgb) through a 1 s low-pass (a voltage-controlled source outside the IP, as the driving stage's common-mode loop would act), so the port sits at v(vgb) by construction in every analysis. range_step and bias_loop print the offset, which project rows hold to 1 mV. bias_loop now measures 73 and 88 degrees at ff_hot.
