@@ -285,7 +285,7 @@ def draw(lay):
     for net, (y1, y2) in tracks.items():
         landing = sorted(terminal for terminal in terminals if terminal[0] == net)
         x1 = 0 if net in PORTS else landing[0][1] - 0.1
-        x2 = capm[0] if net == "ex" else max(terminal[2] for terminal in landing) + 0.1
+        x2 = capm[0] if net == "ex" else max((terminal[2] for terminal in landing), default=1.0) + 0.1
         lay.box(cell, "met3", x1, y1, x2, y2)
 
         # let overlapping risers share the first one's cuts
