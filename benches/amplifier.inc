@@ -1,4 +1,5 @@
 * distamp test harness
+.include cells/line_section.sp
 .include cells/gate_line.sp
 .include cells/drain_line.sp
 .include cells/distamp.sp

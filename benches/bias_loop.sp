@@ -1,4 +1,5 @@
 distamp bias_loop: gate-bias loop gain and vgb impedance
+.include cells/line_section.sp
 .include cells/gate_line.sp
 .include cells/drain_line.sp
 

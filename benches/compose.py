@@ -19,7 +19,7 @@ from sparam import read_sp_table  # noqa: E402
 SWEEP = "sp lin 59 0.1e9 3e9"
 SWEEP_AC = "ac lin 59 0.1e9 3e9"
 CORE_PORTS = ["g1", "g2", "g3", "g4", "d1", "d2", "d3", "d4", "gt", "dt"]
-LEVELS = ["gate_line", "drain_line", "distamp"]
+LEVELS = ["line_section", "gate_line", "drain_line", "distamp"]
 
 
 def header():

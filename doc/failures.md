@@ -75,3 +75,23 @@ A replica of four 5.09 um fingers, sized to set 2.2 mA in cells of 4 um fingers,
 ## Port DC set by repeated operating points
 
 The benches set the source's DC to v(vgb) by repeating `op` and `alter`. At ff_hot in the low range, the two steps of bias_loop left the replica node at 0.18 V, so the loop's phase margin was not measured. Every bench now drives the input from a source whose common mode follows v(vgb) through a 1 s low-pass (a voltage-controlled source outside the IP, as the driving stage's common-mode loop would act), so the port sits at v(vgb) by construction in every analysis. range_step and bias_loop print the offset, which project rows hold to 1 mV. bias_loop now measures 73 and 88 degrees at ff_hot.
+
+# The drawn core
+
+Figures in the entries below come from `signoff sim signoff/distamp.toml BENCH --corner CORNER` on the extracted core (Magic, capacitance only), run on the working tree between commits a6cd941 and 36c5e95.
+
+## Bias-loop phase margin of 40 degrees on the extracted core
+
+On the first extraction the gate-bias loop gave 39.9 degrees at tt and 36.4 degrees at ss_cold in the low range, against 55 and 50 degrees on the schematic. Removing the extracted capacitance net by net showed the replica's drain (rep) as the cause: its 62 fF of wiring, mostly the bias generator's track beside irep and vcas and the interleaved PMOS mirror, put the node's pole near the loop's crossover. Shortening the route from the bias generator to the array moved it by only 0.5 degrees. The replica node's load to the matched diode went from 80 kohm to 24 kohm (xrl of 220.5 um), which gives 58 to 70 degrees at every corner. The cost is loop gain, so |Z(vgb)| rose (below).
+
+## vgb impedance and wander on the extracted core
+
+These budgets were already missed by the first cut, and the drawn core misses them by more. The lower loop gain of the fix above and the wiring of the vgb path (a met4 run of about 100 um from the bias generator and the bank to the gate termination) both add to Z(vgb). The eye still passes at every corner (0.854 at worst).
+
+| Quantity | Budget | First cut, schematic | Drawn core, extracted |
+|---|---|---|---|
+| vgb wander in the eye bench | 20 mV | 24 to 27 mV | 25.9 (ss_cold) to 33.4 mV (ff_hot) |
+| \|Z(vgb)\|, 10 MHz to 3 GHz, both ranges | 5 ohm | 3.9 to 15 ohm | 6.3 (ss_cold) to 14.5 ohm (ff_hot) |
+| eye trough at ss_hot and ss_cold | 0.50 V | 0.52 and 0.57 V | 0.536 and 0.599 V |
+
+A class-AB vgb sink, which would restore the loop's gain at the termination's return current, is the next step.
