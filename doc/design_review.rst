@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - At ss_hot a 12 mA array across 117 ohm || 117 ohm left 1.0 V of drain-line DC, and a run of ones drove the output trough to 0.50 V with M2 in triode. Headroom had been judged at ss_cold alone.
      - high
      - 2.5 mA a cell at gm/Id of 8 to 10, trough of at least 0.50 V judged at both slow corners.
-     - Exists: the eye bench prints trough_v and eye_ratio at every corner (0.52 V at ss_hot). The crossings run (slow and cold, fast and hot at 1.7 V) comes with the corner work.
+     - Exists: the eye bench prints trough_v and eye_ratio at every corner (0.536 V at ss_hot on the extracted core). ss_cold and ff_hot are locked corners, and four crossings of process against poly were run once outside CI on the extracted core (README, Results).
    * - DR2
      - The +17 % terminations at ss_hot and the line loss of a 15 GHz cut-off at Q = 8 gave 1.7 to 2.6 dB of ripple.
      - high
@@ -66,7 +66,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - At ff_hot (ff, 1.7 V, 85 C, low poly) the first cut gave a noise figure of 6.83 dB against 6.5 dB, because the 48 ohm gate termination raises its own noise and the cells' input-referred noise.
      - high
      - Gate termination of 55 ohm at typical, M1 of 28 fingers, vcas 80 mV lower, and a replica gate shift that lowers the cells' current where the poly is high and raises it where it is low. Four attempts are in the design failures.
-     - Exists: nf_db at all five corners (6.36 dB at ff_hot on the schematic) and s21_min_db, with the eye's trough at ss_hot.
+     - Exists: nf_db at all five corners (6.32 dB at ff_hot on the extracted core) and s21_min_db, with the eye's trough at ss_hot.
    * - F2
      - The benches set the port's DC by repeating the operating point, and at ff_hot in the low range bias_loop measured no phase margin.
      - medium
@@ -100,7 +100,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - L3
      - The named levers might not close the noise figure at ff_hot.
      - high
-     - See F1. The aim of 6.2 dB is missed by 0.16 dB on the schematic.
+     - See F1. The aim of 6.2 dB is missed by 0.12 dB on the extracted core (6.32 dB at ff_hot).
      - Exists: nf_db at all five corners.
    * - L4
      - The project's copy of the limits kept four corners, so a clean clone's CI would skip ff_hot.

@@ -2,11 +2,16 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It is the post-amplifier behind the TIA of an optical-link receiver and gives flat gain from 0.1 to 3 GHz into the next on-chip stage, with a gain-range pin and a power-down pin, from a 1.7 to 1.9 V supply over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line. Each drain-line section has twice the inductance of a gate-line section, and each cell loads the gate line with about twice the capacitance that it puts on the drain line, so both lines have the same delay and neither needs a padding capacitor. The gate line ends in 50 ohm of res_generic_po returned to the gate bias vgb. The drain line's reverse end has 100 ohm of res_generic_po to vdd and its forward end drives the next stage, whose 100 ohm also returns to vdd, so the two terminations carry the cells' current. A bias generator sets vgb from a replica cell through a loop, and the range pin switches mirror legs into the replica.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line. Each drain-line section has twice the inductance of a gate-line section, and each cell loads the gate line with about twice the capacitance that it puts on the drain line, so both lines have the same delay and neither needs a padding capacitor. The gate line ends in res_generic_po returned to the gate bias vgb. The drain line's reverse end has 100 ohm of res_generic_po to vdd and its forward end drives the next stage, whose 100 ohm also returns to vdd, so the two terminations carry the cells' current. A bias generator mirrors the 100 uA reference into a replica cell and sets vgb from it through a loop, and the range pin switches mirror legs into the replica. The line sections are lumped top-metal models outside the drawn core.
+
+Two choices depart from a plain 50 ohm termination and a plain mirror, both for the noise figure at the fast, hot corner (ff, 1.7 V, 85 C, low poly), where the poly terminations read about 4 % low:
+
+- The gate termination is 55 ohm at typical, so it stays at or above 50 ohm at that corner. A low termination raises its own noise and lowers the share of the source that reaches the gates. It costs S11 about 3 dB at ss_hot, where the termination reads 64 ohm and S11 is still -13.2 dB.
+- The replica's gate sits about 50 mV above vgb, from 100 uA (62 uA in the low range) through 500 ohm of the same poly. The cells therefore carry less current where the poly is high (2.1 mA a cell at ss_hot, whose output headroom binds) and more where it is low (2.6 mA at ff_hot), against 2.3 mA at typical. The reference current still sets the bias, and the shift comes from mirrors of it.
 
 ```
             Lg/2      Lg        Lg        Lg       Lg/2
-  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[50 Ω]── vgb
+  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[55 Ω]── vgb
                   g1        g2        g3        g4                        ▲
                  cell      cell      cell      cell    ◄── vcas ──┐       │
                   d1        d2        d3        d4           bias generator ◄── iref, en
@@ -27,35 +32,50 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 | en | input | 1 turns the amplifier on. With 0, every current stops, vcas is pulled to vss and vgb is left high-impedance, so the driving stage can keep its output where it was |
 | vdd, vss | supply | 1.7 to 1.9 V, ground and substrate |
 
-## Results at typical
+## Results
 
-Typical is tt, 1.8 V, 27 C, high range unless noted, on the schematic with estimated wire loads (the core is not drawn yet). Every figure below comes from `.ci/run` (which runs `signoff run signoff/distamp.toml`) on a clean clone at commit 4278e08.
+Every row below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `.ci/run` on a clean clone at commit 778aab7, started with an empty HOME, which took 252 s on 8 cores. The worst corner is given for each row.
 
-| Figure | Limit | tt |
-|---|---|---|
-| S21 at 1 GHz | at least 7 dB | 9.75 dB |
-| least S21, 0.1 to 3 GHz | at least 7 dB | 9.31 dB |
-| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 0.61 dB |
-| greatest S11, high range | at most -8 dB | -23.9 dB |
-| greatest S11, low range | at most -8 dB | -21.3 dB |
-| greatest S22 (project row) | at most -8 dB | -26.5 dB |
-| least Rollett K, high and low range | above 1 | 24.8 and 111 |
-| least B1, high and low range | above 0 | 0.996 and 0.997 |
-| range step at 1 GHz | 6 to 10 dB | 7.48 dB |
-| noise figure at 1 GHz | at most 6.5 dB (stretch 5 dB) | 5.77 dB |
-| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.93 |
-| supply power | at most 28 mW | 19.9 mW |
-| gate-bias loop phase margin, high and low range | at least 45 degrees | 68 and 66 degrees |
-| start-up from en | at most 2 us | 0.18 us |
-| composed against whole-circuit S21 | at most 0.3 dB | 1e-5 dB |
-| 3 dB bandwidth (stretch) | at least 4.5 GHz | 13.2 GHz |
-| power-down supply current (project row) | at most 10 uA | 1.4 nA |
+| Figure | Limit | Worst | Corner | tt |
+|---|---|---|---|---|
+| S21 at 1 GHz | at least 7 dB | 8.98 dB | ff_hot | 10.43 dB |
+| least S21, 0.1 to 3 GHz | at least 7 dB | 8.50 dB | ff_hot | 9.77 dB |
+| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.34 dB | ss_hot | 0.91 dB |
+| range step at 1 GHz | 6 to 10 dB | 7.29 dB | ff_cold | 7.83 dB |
+| range step, 20-seed mismatch | 6 to 10 dB | 7.43 to 8.42 dB | tt | |
+| noise figure at 1 GHz | at most 6.5 dB | 6.32 dB | ff_hot | 5.37 dB |
+| greatest S11, high range | at most -8 dB | -13.2 dB | ss_hot | -17.0 dB |
+| greatest S11, low range | at most -8 dB | -13.9 dB | ss_hot | -18.8 dB |
+| least Rollett K, high and low range | above 1 | 7.1 and 15.1 | ff_cold | 8.9 and 24.3 |
+| least B1, high and low range | above 0 | 0.97 and 0.96 | ss_hot | 0.99 and 0.98 |
+| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.855 | ff_hot | 0.894 |
+| supply power | at most 28 mW | | | 19.6 mW |
+| gate-bias loop phase margin, both ranges | at least 45 degrees | 58.0 degrees | ss_cold | 66 and 70 degrees |
+| start-up from en | at most 2 us | 0.28 us | ss_cold | 0.17 us |
+| composed against whole-circuit S21 | at most 0.3 dB | | | 2e-5 dB |
+| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.37 dB, missed |
+| 3 dB bandwidth (stretch) | at least 4.5 GHz | 5.2 GHz | ss_hot | 7.8 GHz |
+| greatest S22 (project row) | at most -8 dB | | | -25.5 dB |
+| power-down supply current (project row) | at most 10 uA | 148 nA | ff_hot | 1.6 nA |
+| input DC from vgb (project rows) | at most 1 mV | below 1e-10 mV | | |
 
-The same run holds every row but model_err_db (no model yet) at ss_hot, ss_cold and ff_cold too, and the range step over the 20-seed mismatch run, all on the schematic. The stretch noise figure (5 dB at typical) is not met. `build/signoff/distamp/spec/table.md` holds the whole table after a run.
+The model's agreement with the transistors (model_err_db) is not built yet and stands in `signoff/pending`. The stretch noise figure is missed at typical, and stretch rows gate nothing. `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match and the cells' DC current over the reference in both ranges, and ends SIGNOFF PASS in the same run.
+
+The crossings that the locked corners leave out were run once outside CI, on the extracted core, with sp_high, noise, eye and bias_loop at each of four more corners: ss with low poly at 85 C and 1.7 V, ss with low poly at -40 C and 1.9 V, ff with high poly at -40 C and 1.9 V, and ff with high poly at 85 C and 1.7 V (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there holds. The tightest is the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB, 0.1 dB above ff_hot, so the low-poly corners bind the noise figure whatever the transistors. The others are a least S21 of 8.57 dB, a ripple of 1.28 dB (ff with high poly, hot), an eye ratio of 0.864, a trough of 0.526 V and a phase margin of 63.7 degrees at worst.
+
+One extracted eye run at tt takes 149 s on one thread (`make sim BENCH=eye CORNER=tt`).
+
+The output trough in the eye bench is 0.536 V at ss_hot and 0.599 V at ss_cold. vgb wanders 26 to 33 mV in the eye bench and |Z(vgb)| reaches 6 to 15 ohm, both over their budgets. `doc/failures.md` gives these beside the first cut's figures.
+
+## Layout
+
+![The drawn core](doc/da_core.png)
+
+`layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it. The large block is the 415 pF vgb decoupling in 310 MOS units of 20 x 8 um, so that the extracted netlist stays small. The gain array above it holds the four cells and the replica in one row of fingers, common-centroid about the replica with dummies at both ends. The bias generator and range switch sit to its left, the gate termination to the right of the array and the reverse drain termination above it. The line taps (g1 to g4, gt, d1 to d4, dt) are met5 pads where the lines land. The ports iref, en, range and vgbs are labelled on met3 at the bias generator's edge, between it and the array, vdd on met4 and vss on met2. The core measures about 371 x 322 um.
 
 ## Use
 
-You need `signoff`, ngspice 45, the SKY130 kit under `$PDK_ROOT` and Python 3 with venv. This sets up the Python packages and runs the main job, the S-parameters and the PRBS eye at typical:
+You need `signoff`, ngspice 45, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with venv. This sets up the Python packages and runs the main job, the S-parameters and the PRBS eye at typical:
 
     make main
 
@@ -63,15 +83,16 @@ This runs the tests, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. Until the layout and the model exist, the run ends SIGNOFF OPEN, and `signoff/pending` lists what is still open. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`.
+`make test` draws the core before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. Until the model exists, the run of `signoff/distamp.toml` ends SIGNOFF OPEN, and `signoff/pending` lists what is still open. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: gain_cell, gain_array, line_section, gate_line, drain_line, terminations, bias_gen, range_switch, core_wires, da_core, distamp |
+| `cells/` | one subcircuit a file: gain_cell, gain_array, line_section, gate_line, drain_line, terminations, bias_gen, range_switch, da_core, distamp |
+| `layout/` | the klayout.db scripts that draw da_core: primitives, gain array, bias generator, decoupling and terminations, and the top |
 | `benches/` | ngspice testbenches, the shared harness and the PRBS source that `tools/prbs.py` generates |
-| `tools/` | the S-parameter, eye and composition measurements (numpy and scikit-rf) and their tests |
+| `tools/` | the S-parameter, eye and composition measurements (numpy and scikit-rf), the layout picture, and their tests |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | planted faults and the test inputs that the project writes |
-| `doc/` | the design review and the design failures |
+| `doc/` | the design review, the design failures and the picture of the drawn core |

@@ -66,7 +66,7 @@ The first cut gave 6.83 dB at ff_hot against the specification's 6.5 dB, while t
 
 With a current fixed by the reference, the noise figure at ff_hot and the trough at ss_hot trade along one line (about 6.4 dB at a 0.50 V trough), because gm moves little between the two hot corners while the poly moves by 21 %. The replica gate shift breaks that line. The replica's gate sits one I·R drop of poly above vgb, so the cells' current falls where the poly is high and rises where it is low (2.1 mA at ss_hot, 2.3 mA at typical, 2.6 mA at ff_hot). A stronger shift (750 ohm with a two-finger replica) gave 6.15 dB at ff_hot but a trough of 0.42 V, 24.8 mW at typical and a range-step spread of 0.52 dB, so it was dropped. A shift current that follows the range in full gave a 6.0 dB step, and a fixed one 9.9 dB, so half of it follows the range (7.9 dB).
 
-The best figure is 6.36 dB at ff_hot, which meets the specification's 6.5 dB and misses the 6.2 dB aim by 0.16 dB. A bias that follows 1/R of the poly in full (a constant-gm reference against the same poly) is the lever left, at the cost of a departure from the mirrored reference and a start-up circuit.
+The best figure is 6.36 dB at ff_hot on the schematic and 6.32 dB on the extracted core (`.ci/run` at commit 778aab7), which meets the specification's 6.5 dB and misses the 6.2 dB aim by 0.12 dB. A bias that follows 1/R of the poly in full (a constant-gm reference against the same poly) is the lever left, at the cost of a departure from the mirrored reference and a start-up circuit.
 
 ## Replica finger width in another model bin
 
