@@ -25,7 +25,6 @@ LAYERS = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "capm": (89, 44),
-    "via3_mim": (70, 44),
 }
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
@@ -49,7 +48,6 @@ ENCLOSE = {
     "via3": (0.06, 0.09, 0.065, 0.065),
     "via4": (0.19, 0.19, 0.31, 0.31),
 }
-MIN_WIDTH = {"li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3, "met5": 1.6}
 
 # device geometry
 SD = 0.29          # source and drain strip between gates, one licon column
@@ -169,10 +167,10 @@ def mos(lay, cell, x, y, w, l, nf, kind="n", gate="top", well=True):
         left = x + index * pitch + SD
         lay.box(cell, "poly", left, poly_y1, left + l, poly_y2)
     lay.box(cell, "poly", x + SD, bar_y1, x + width - SD, bar_y2)
-    lay.box(cell, "npc", x + SD - 0.1 + 0.0, bar_y1 - 0.1 + 0.0, x + width - SD + 0.1, bar_y2 + 0.1)
+    lay.box(cell, "npc", x + SD - 0.1, bar_y1 - 0.1, x + width - SD + 0.1, bar_y2 + 0.1)
     contacts_x1, contacts_x2 = x + SD + 0.05, x + width - SD - 0.05
     cut_array(lay, cell, "licon", contacts_x1, bar_y1 + 0.08, contacts_x2, bar_y2 - 0.08)
-    lay.box(cell, "li", contacts_x1 - 0.0, bar_y1 + 0.0, contacts_x2, bar_y2)
+    lay.box(cell, "li", contacts_x1, bar_y1, contacts_x2, bar_y2)
     cut_array(lay, cell, "mcon", contacts_x1 + 0.06, bar_y1 + 0.08, contacts_x2 - 0.06, bar_y2 - 0.08)
     gate_rail = lay.box(cell, "met1", contacts_x1, bar_y1 + 0.02, contacts_x2, bar_y2 - 0.02)
 
@@ -184,7 +182,7 @@ def mos(lay, cell, x, y, w, l, nf, kind="n", gate="top", well=True):
         source_y1, source_y2 = y + w + 0.3, y + w + 0.3 + rail
     for index, (left, right) in enumerate(strips):
         if index % 2 == 0:
-            y1, y2 = (source_y1, y + w - 0.0) if gate == "top" else (y, source_y2)
+            y1, y2 = (source_y1, y + w) if gate == "top" else (y, source_y2)
             lay.box(cell, "met1", left, y1, right, y2)
             cut_array(lay, cell, "mcon", left + 0.06, y + 0.06, right - 0.06, y + w - 0.06)
         else:
