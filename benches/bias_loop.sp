@@ -9,10 +9,8 @@ iref vdd iref dc 100u
 vrange range 0 {vdd}
 ven en 0 {vdd}
 
-* driving stage: 50 ohm source whose common mode follows vgb through a 1 s low-pass
-ecmsense cmsense 0 vgb 0 1
-rcm cmsense cm 1meg noisy=0
-ccm cm 0 1u
+* driving stage: 50 ohm source whose common mode follows vgb
+.include benches/common_mode.inc
 rsrc cm in 50
 
 * amplifier with the loop opened at the vgbs joint

@@ -60,9 +60,7 @@ def line_sections(cell):
 def whole(folder):
     """Simulate the whole amplifier and return its S21 table and the core's port voltages."""
     body = [
-        "ecmsense cmsense 0 vgb 0 1",
-        "rcm cmsense cm 1meg noisy=0",
-        "ccm cm 0 1u",
+        f".include {ROOT / 'benches' / 'common_mode.inc'}",
         "v1 port 0 dc 0 ac 1 portnum 1 z0 50",
         "ecm in port cm 0 1",
         "v2 out 0 dc {vdd} ac 1 portnum 2 z0 100",

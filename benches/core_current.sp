@@ -8,9 +8,7 @@ ven en 0 {vdd}
 
 * gate line at DC: every tap and the termination on one node, fed from a 50 ohm source on vgb
 xcore gates gates gates gates d1 d2 d3 d4 gates drains vgb vgb vcas iref range en vdd 0 da_core
-ecmsense cmsense 0 vgb 0 1
-rcm cmsense cm 1meg noisy=0
-ccm cm 0 1u
+.include benches/common_mode.inc
 rsrc cm gates 50
 
 * drain line at DC: every tap metered into the reverse termination and the next stage
