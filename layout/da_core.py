@@ -34,16 +34,18 @@ VCAS_Y = 322.0
 VGB_Y = (217.4, 222.4)
 
 
-def moved(box, offset, mirror_y=False):
-    """A part's box in the top cell, for a part placed at offset (mirrored about x = 0 first)."""
+def moved(box, offset, mirror_x=False, mirror_y=False):
+    """A part's box in the top cell, for a part placed at offset (mirrored about an axis first)."""
     x, y = offset
+    if mirror_x:
+        box = (box[0], -box[3], box[2], -box[1])
     if mirror_y:
         box = (-box[2], box[1], -box[0], box[3])
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
 
 
-def pin(pins, net, offset, mirror_y=False):
-    return moved(pins[net][0][1], offset, mirror_y)
+def pin(pins, net, offset, mirror_x=False, mirror_y=False):
+    return moved(pins[net][0][1], offset, mirror_x, mirror_y)
 
 
 def centre(box):
@@ -81,8 +83,8 @@ def draw():
     lay.place(top, array, *ARRAY)
     (gate_end, gate_end_pins), (drain_end, drain_end_pins) = passives.draw_terminations(lay)
     lay.place(top, gate_end, *GATE_TERMINATION)
-    drain_height = lay.bbox(drain_end)[3]
-    lay.place(top, drain_end, DRAIN_TERMINATION[0], DRAIN_TERMINATION[1] + drain_height, mirror_x=True)
+    drain_at = (DRAIN_TERMINATION[0], DRAIN_TERMINATION[1] + lay.bbox(drain_end)[3])
+    lay.place(top, drain_end, *drain_at, mirror_x=True)
     generator, generator_pins = bias.draw(lay)
     lay.place(top, generator, *BIAS, mirror_y=True)
 
@@ -90,9 +92,7 @@ def draw():
         return pin(generator_pins, net, BIAS, mirror_y=True)
 
     def drain_end_pin(net):
-        box = drain_end_pins[net][0][1]
-        flipped = (box[0], drain_height - box[3], box[2], drain_height - box[1])
-        return moved(flipped, DRAIN_TERMINATION)
+        return pin(drain_end_pins, net, drain_at, mirror_x=True)
 
     # gate taps down to their pads, gt at the line's end
     for tap in (1, 2, 3, 4):
@@ -159,8 +159,7 @@ def draw():
 
     # vdd: drain termination to the bias generator's rail
     source = drain_end_pin("vdd")
-    rail = generator_pins["vdd"][0][1]
-    rail = moved(rail, BIAS, mirror_y=True)
+    rail = bias_pin("vdd")
     lay.box(top, "met3", VDD_X - 1.0, source[1], source[2], source[3])
     via_stack(lay, top, "met3", "met4", VDD_X - 1.0, source[1], VDD_X + 1.0, source[3])
     lay.box(top, "met4", VDD_X - 1.0, rail[1], VDD_X + 1.0, source[3])
@@ -172,7 +171,7 @@ def draw():
     strap = pin(array_pins, "vss", ARRAY)
     bar = pin(decoupling_pins, "vss", DECOUPLING)
     lay.box(top, "met2", strap[2] - 16.0, bar[1], strap[2], strap[1] + 1.0)
-    rail = moved(generator_pins["vss"][0][1], BIAS, mirror_y=True)
+    rail = bias_pin("vss")
     lay.box(top, "met1", rail[2] - 1.0, rail[1], VSS_X[1], rail[3])
     via_stack(lay, top, "met1", "met2", VSS_X[0], rail[1], VSS_X[1], rail[3])
     lay.box(top, "met2", VSS_X[0], bar[1], VSS_X[1], rail[3])
