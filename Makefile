@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp_high
 CORNER ?= tt
 
-.PHONY: setup main sim prbs gds layout-png test pytest signoff
+.PHONY: setup main sim prbs gds layout-png test pytest signoff model-eye touchstone plots datasheet
 
 # Python with scikit-rf for the measurements
 setup: $(VENV)/.done
@@ -41,6 +41,33 @@ layout-png: $(GDS)
 # regenerate the eye bench's pattern source
 prbs:
 	python3 tools/prbs.py --out benches/prbs7.inc
+
+# the model's 10,000-bit eye at every corner, parameters from each corner's block simulations
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+model-eye: setup $(GDS)
+	@start=$$(date +%s); \
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model-eye.$$corner > build/model-eye.$$corner.log 2>&1 & \
+	done; \
+	failed=0; for job in $$(jobs -p); do wait $$job || failed=1; done; \
+	for corner in $(CORNERS); do tail -n 3 build/model-eye.$$corner.log; done; \
+	test $$failed = 0 || { echo "model-eye: a block simulation failed" >&2; exit 1; }; \
+	python3 tools/model_eye.py --corners $(CORNERS) \
+	  --params 'build/signoff/model-eye.{corner}/spec/model/{corner}/model.params' \
+	  --blocks-seconds $$(( $$(date +%s) - start )) --out doc/model-eye.md --plots doc
+
+# datasheet tables and plots from a finished sign-off run
+RUN ?= build/signoff/distamp
+
+touchstone: setup
+	python3 tools/touchstone.py --run $(RUN) --out build/touchstone
+
+plots: setup
+	python3 tools/plots.py --run $(RUN) --out doc/plots
+
+datasheet: plots
+	python3 tools/datasheet.py --run $(RUN) --out doc/datasheet.md
 
 test: pytest gds signoff
 

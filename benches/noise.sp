@@ -1,4 +1,4 @@
-distamp noise: noise figure at 1 GHz, high range
+distamp noise: noise figure at 1 GHz and over the band, high range
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
@@ -22,5 +22,13 @@ setplot previous
 let source_density = 4*1.380649e-23*290*50
 let nf = 10*log10(1 + inoise_spectrum[1]^2/source_density)
 echo "nf_db = $&nf"
+
+* the spectrum over the band, for the datasheet
+noise v(out) vsrc lin 59 0.1e9 3e9
+setplot previous
+let nf_db = 10*log10(1 + inoise_spectrum^2/(4*1.380649e-23*290*50))
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt nf_db
 .endc
 .end

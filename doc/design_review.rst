@@ -30,8 +30,8 @@ The plan was reviewed before design work by working concrete cases through it at
    * - DR4
      - A model built for 50 ohm and 100 ohm terminations misses the corners by 1.2 dB at 1 GHz.
      - medium
-     - The model takes both terminations and Z(vgb) from block simulations at each corner.
-     - Comes with the model (model_err_db at every corner).
+     - The model takes both terminations and Z(vgb) from block simulations at each corner and uses the divider form of S21.
+     - model_err_db at every corner, in ``signoff run signoff/distamp.toml``: 0.02 to 0.08 dB on the extracted core.
    * - DR5
      - With the loop's sense inside bias_gen, the bias_loop bench had no node at which to break the loop.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - A range leg wired always on moves only the low range, so the model's error to the transistors does not move.
      - medium
      - The model bench prints its own range step, and the fault gets a second entry on that row.
-     - The entry on range_step_db exists. The second comes with the model.
+     - Two [[fault]] entries on the range-leg patch, caught by range_step_db and by model_step_db (0 dB at every corner under the fault).
    * - DR7
      - vgb falls by over 0.1 V in the low range, so a bench that keeps the high range's input DC doubles the low-range current and halves the step.
      - low
@@ -81,7 +81,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - vgb moves by 80 to 160 mV between ranges, and a driving stage whose common mode sits away from vgb moves the gates unseen by the bias loop.
      - low
      - The datasheet gives vgb for each range and corner and S21 against the input's DC offset.
-     - Comes with the datasheet.
+     - The interface bench at every corner (vgb in both ranges, held by the rows vgb_high_v and vgb_low_v, and S21 at 1 GHz over an offset of -30 to 30 mV), tabled in the datasheet at tt and ff_hot.
    * - F5
      - vgb wanders 24 to 27 mV in the eye bench against 20 mV, and |Z(vgb)| exceeds 5 ohm in the low range.
      - low
@@ -110,5 +110,5 @@ The plan was reviewed before design work by working concrete cases through it at
    * - L5
      - The compose bench included the core's schematic itself, so it would simulate the schematic under an extracted label, and the model could not read a cell's gm from the flat extracted netlist.
      - medium
-     - The compose bench takes da_core from the netlist that signoff supplies, and the model will read gm from port currents.
-     - Exists: compose_err_db on the extracted core. The model's part comes with the model.
+     - The compose and model benches take da_core from the netlist that signoff supplies, and the model bench reads gm from the core's port currents (gates driven, drains held).
+     - compose_err_db and model_err_db on the extracted core.

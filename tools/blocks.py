@@ -1,0 +1,140 @@
+# Block simulations for command benches
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from benchio import read_table
+from sparam import read_sp_table
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE_PORTS = ["g1", "g2", "g3", "g4", "d1", "d2", "d3", "d4", "gt", "dt"]
+LEVELS = ["line_section", "gate_line", "drain_line", "distamp"]
+
+
+def header(range_level="{vdd}"):
+    """Return the lines that every deck starts with: signoff's header and core, the lines and the pins.
+
+    The core comes from $SIGNOFF_NETLIST alone, so a drawn core is simulated
+    as extracted and never next to its schematic.
+    """
+    lines = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
+    lines += [f".include {ROOT / 'cells' / (level + '.sp')}" for level in LEVELS]
+    lines += [
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref dc 100u",
+        f"vrange range 0 {range_level}",
+        "ven en 0 {vdd}",
+    ]
+    return lines
+
+
+def simulate(folder, name, title, body, control, range_level="{vdd}"):
+    """Write and run one deck in folder; return ngspice's output or raise on any error."""
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text("\n".join([title, *header(range_level), *body, ".control", *control, ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (Path(folder) / f"{name}.log").write_text(result.stdout + result.stderr)
+    problems = [line for line in (result.stdout + result.stderr).splitlines() if re.match(r"\s*error", line, re.I)]
+    if result.returncode != 0 or problems:
+        raise RuntimeError(f"ngspice failed on {deck.name}: {problems[:3] or result.returncode}")
+    return result.stdout
+
+
+def echoed(output, tag, names, where):
+    """Return the values printed as 'tag name value' lines, one for each name."""
+    values = dict(re.findall(rf"^{tag} (\w+) (\S+)$", output, re.M))
+    if sorted(values) != sorted(names):
+        raise RuntimeError(f"{where}: expected {tag} lines for {sorted(names)}, read {sorted(values)}")
+    return {name: float(value) for name, value in values.items()}
+
+
+def line_sections(cell):
+    """Return (instance, parameters) of every section that a line cell holds."""
+    sections = []
+    for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and "line_section" in fields:
+            sections.append((fields[0], " ".join(fields[fields.index("line_section") + 1:])))
+    if len(sections) != 5:
+        raise RuntimeError(f"{cell}: expected five line sections, found {len(sections)}")
+    return sections
+
+
+def whole(folder, name, sweep, range_level="{vdd}"):
+    """Simulate the whole amplifier; return its S-parameters and the core's port voltages.
+
+    Port 1 is 50 ohm on the driving stage's common mode, port 2 the next
+    stage's 100 ohm to vdd.
+    """
+    body = [
+        f".include {ROOT / 'benches' / 'common_mode.inc'}",
+        "v1 port 0 dc 0 ac 1 portnum 1 z0 50",
+        "ecm in port cm 0 1",
+        "v2 out 0 dc {vdd} ac 1 portnum 2 z0 100",
+        "xdut in out vgb iref range en vdd 0 distamp",
+    ]
+    ports = CORE_PORTS + ["vgb", "out"]
+    control = [
+        "op",
+        *[f'echo "node {port} $&v({port if port in ("vgb", "out") else "xdut." + port})"' for port in ports],
+        sweep,
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {name}.txt s_1_1 s_2_1 s_1_2 s_2_2",
+    ]
+    output = simulate(folder, name, f"distamp {name}: whole amplifier", body, control, range_level)
+    levels = echoed(output, "node", ports, f"{name}: node voltages")
+    return read_sp_table(Path(folder) / f"{name}.txt", z0=[50.0, 100.0]), levels
+
+
+def core_admittance(folder, name, levels, sweep, range_level="{vdd}", extra=None):
+    """Return the core's ten-port admittance (frequency, Y) at the given port voltages.
+
+    ngspice's .sp slows down steeply with ten ports, so each port is driven in
+    turn by an .ac sweep. extra lists (deck lines, control lines) that ride
+    along in the same deck.
+    """
+    body = [
+        "xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vgb vcas iref range en vdd 0 da_core",
+        *[f"vport_{port} {port} 0 dc {levels[port]:.9g} ac 0" for port in CORE_PORTS],
+    ]
+    currents = " ".join(f"i(vport_{port})" for port in CORE_PORTS)
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for driven in CORE_PORTS:
+        control += [f"alter vport_{port} ac = {int(port == driven)}" for port in CORE_PORTS]
+        control += [sweep, f"wrdata {name}_{driven}.txt {currents}"]
+    if extra:
+        body += extra[0]
+        control += [f"alter vport_{port} ac = 0" for port in CORE_PORTS] + extra[1]
+    simulate(folder, name, f"distamp {name}: core ports", body, control, range_level)
+
+    # assemble the admittance matrix, one driven column a file
+    columns = []
+    for driven in CORE_PORTS:
+        names, data = read_table(Path(folder) / f"{name}_{driven}.txt", "frequency")
+        if names[1::2] != [f"i(vport_{port})" for port in CORE_PORTS]:
+            raise RuntimeError(f"{name}_{driven}.txt: unexpected columns {names}")
+        columns.append(-(data[:, 1::2] + 1j * data[:, 2::2]))
+    return data[:, 0], np.stack(columns, axis=2)
+
+
+def core_network(frequency, admittance):
+    """Turn the core's admittance into a 50 ohm scikit-rf Network."""
+    scale = skrf.Frequency.from_f(frequency, unit="Hz")
+    return skrf.Network(frequency=scale, s=skrf.network.y2s(admittance, z0=50.0), z0=50.0)
+
+
+def section(folder, name, parameters, sweep):
+    """Return one line section's S-parameters at 50 ohm."""
+    body = [
+        f"xsection a b 0 line_section {parameters}",
+        "v1 a 0 dc 0 ac 1 portnum 1 z0 50",
+        "v2 b 0 dc 0 ac 1 portnum 2 z0 50",
+    ]
+    control = [sweep, "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
+    simulate(folder, name, f"distamp {name}: line section", body, control)
+    return read_sp_table(Path(folder) / f"{name}.txt", z0=50.0)

@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+# distamp datasheet tables
+import argparse
+import csv
+import hashlib
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+OFFSETS_MV = [-30, -20, -10, 0, 10, 20, 30]
+MODEL_ROWS = {"model_err_db": "model against extracted", "model_step_db": "model"}
+PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def report(message):
+    print(f"datasheet: {message}", file=sys.stderr, flush=True)
+
+
+def load_rows(config):
+    """Return the [[spec]] rows of a configuration and the files that it includes, in order."""
+    rows = []
+    path = ROOT / config
+    while path:
+        data = tomllib.loads(path.read_text())
+        rows = data.get("spec", []) + rows
+        path = ROOT / data["include"] if "include" in data else None
+    return rows
+
+
+def load_values(run):
+    """Return {row: [(where, value, unit, netlist)]} from the run's values.csv."""
+    path = run / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    values = {}
+    with path.open() as handle:
+        for number, record in enumerate(csv.DictReader(handle), 2):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{path}:{number}: no number in {record}") from None
+            values.setdefault(record["row"], []).append((record["where"], value, record["unit"], record["netlist"]))
+    return values
+
+
+def check_inputs(run, allow_changes):
+    """Return the commit that the run belongs to, after checking every input's hash against the tree."""
+    report_path = run / "report.json"
+    if not report_path.is_file():
+        raise DatasheetError(f"{report_path}: no such file")
+    result = json.loads(report_path.read_text())
+    stale = []
+    for name, digest in result.get("inputs", {}).items():
+        path = ROOT / name
+        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+            stale.append(name)
+    if stale:
+        raise DatasheetError(f"the run is older than the tree: {', '.join(stale[:5])} changed since")
+
+    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
+                             capture_output=True, text=True, check=True).stdout
+    sources = [line[3:] for line in changed.splitlines()
+               if not line[3:].startswith("doc/")]
+    if sources:
+        if not allow_changes:
+            raise DatasheetError(f"uncommitted changes in {', '.join(sources[:5])}; commit them or give --allow-changes")
+        commit += " with uncommitted changes"
+    return commit, result["verdict"]
+
+
+def printed(run, bench, corner):
+    """Return the figures that a bench printed at a corner, from its logs."""
+    folder = run / "spec" / bench / corner
+    texts = [path.read_text() for path in (folder / "run.log", folder / "post.log", folder / "command.log")
+             if path.is_file()]
+    if not texts:
+        raise DatasheetError(f"{folder}: no log")
+    return {name: float(value) for text in texts for name, value in PRINTED.findall(text)}
+
+
+def number(value, digits=3):
+    return f"{value:.{digits}g}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']} to {row['max']}{unit}"
+    if "min" in row:
+        return f"at least {row['min']}{unit}"
+    return f"at most {row['max']}{unit}"
+
+
+def worst(row, entries):
+    """Return the entry nearest its limit."""
+    def margin(entry):
+        value = entry[1]
+        margins = []
+        if "min" in row:
+            margins.append(value - row["min"])
+        if "max" in row:
+            margins.append(row["max"] - value)
+        return min(margins)
+    return min(entries, key=margin)
+
+
+def source(row, entries):
+    if row["name"] in MODEL_ROWS:
+        return MODEL_ROWS[row["name"]]
+    netlists = {entry[3] for entry in entries}
+    if netlists == {"configured"}:
+        return "extracted"
+    return ", ".join(sorted(netlists))
+
+
+def status(row, entries):
+    inside = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
+                 for _, value, _, _ in entries)
+    if inside:
+        return "met"
+    return "missed (stretch)" if row.get("stretch") else "missed"
+
+
+def rows_table(rows, values):
+    lines = ["| Row | Parameter | Limit | Worst | At | tt | Source | Status |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        entries = values.get(row["name"])
+        if not entries:
+            raise DatasheetError(f"row {row['name']}: no value in the run")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        low = worst(row, entries)
+        typical = [value for where, value, _, _ in entries if where == "tt"]
+        about = row.get("about", "") + (" (stretch)" if row.get("stretch") else "")
+        if row.get("samples"):
+            low_where = f"{low[0]}, {len(entries)} runs"
+        else:
+            low_where = low[0]
+        lines.append(f"| {row['name']} | {about} | {limit_text(row)} | {number(low[1], 4)}{unit} | {low_where} | "
+                     f"{number(typical[0], 4) + unit if typical else ''} | {source(row, entries)} | "
+                     f"{status(row, entries)} |")
+    return "\n".join(lines)
+
+
+def vgb_table(run):
+    lines = ["| Corner | vgb, high range | vgb, low range |", "|---|---|---|"]
+    for corner in CORNERS:
+        figures = printed(run, "interface", corner)
+        lines.append(f"| {corner} | {figures['vgb_high_v']:.3f} V | {figures['vgb_low_v']:.3f} V |")
+    return "\n".join(lines) + "\n\nvgb is measured at the operating point with the driving stage on it (interface bench, extracted core)."
+
+
+def offsets(run, corner):
+    """Return {(high, offset_mv): s21_db} from the interface bench's offset lines."""
+    text = (run / "spec" / "interface" / corner / "run.log").read_text()
+    found = {(int(high), int(offset)): float(value)
+             for high, offset, value in re.findall(r"^offset ([01]) (-?\d+) (\S+)$", text, re.M)}
+    expected = {(high, offset) for high in (0, 1) for offset in OFFSETS_MV}
+    if set(found) != expected:
+        raise DatasheetError(f"{corner}: interface bench printed offsets {sorted(found)}, expected {sorted(expected)}")
+    return found
+
+
+def offset_table(run, worst_corner):
+    corners = ["tt"] + ([worst_corner] if worst_corner != "tt" else [])
+    data = {corner: offsets(run, corner) for corner in corners}
+    header = "| Input offset from vgb | " + " | ".join(
+        f"S21 at 1 GHz, {corner}, {name} range" for corner in corners for name in ("high", "low")) + " |"
+    lines = [header, "|---|" + "---|" * (2 * len(corners))]
+    for offset in OFFSETS_MV:
+        cells = [f"{data[corner][(high, offset)]:.2f} dB" for corner in corners for high in (1, 0)]
+        lines.append(f"| {offset:+d} mV | " + " | ".join(cells) + " |")
+    return (f"S21 at 1 GHz against the input's DC offset from vgb, at tt and at {worst_corner}, the corner with "
+            f"the least S21 at 1 GHz (interface bench, extracted core):\n\n" + "\n".join(lines))
+
+
+def power_table(values):
+    lines = ["| Figure | tt | Worst | At |", "|---|---|---|---|"]
+    for row, label, scale, unit in (("powerdown_supply_na", "supply current with en low", 1, "nA"),
+                                    ("powerdown_input_na", "current drawn from the driving stage with en low", 1, "nA"),
+                                    ("startup_us", "start-up from en rising, high range", 1, "us"),
+                                    ("power_mw", "supply power with en high, high range", 1, "mW")):
+        entries = values[row]
+        typical = [value for where, value, _, _ in entries if where == "tt"]
+        high = max(entries, key=lambda entry: entry[1])
+        lines.append(f"| {label} | {number(typical[0] * scale)} {unit} | {number(high[1] * scale)} {unit} | {high[0]} |")
+    return "\n".join(lines)
+
+
+def model_table(run):
+    lines = ["| Corner | S21 model | S21 transistors | Error | Model range step | high gm | low gm | Z(vgb) high | "
+             "poles, high range | noise, high range |", "|---|---|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = printed(run, "model", corner)
+        params_path = run / "spec" / "model" / corner / "model.params"
+        if not params_path.is_file():
+            raise DatasheetError(f"{params_path}: no such file")
+        params = {name: float(value) for name, value in
+                  re.findall(r"^(\w+) (\S+)$", params_path.read_text(), re.M)}
+        lines.append(
+            f"| {corner} | {figures['s21_model_db']:.2f} dB | {figures['s21_transistor_db']:.2f} dB | "
+            f"{figures['err_db']:.3f} dB | {figures['step_db']:.2f} dB | {params['high_gm_s'] * 1e3:.1f} mS | "
+            f"{params['low_gm_s'] * 1e3:.1f} mS | {params['high_zvgb_ohm']:.1f} ohm | "
+            f"{params['high_pole1_hz'] / 1e9:.1f} and {params['high_pole2_hz'] / 1e9:.1f} GHz | "
+            f"{params['high_noise_v_rthz'] * 1e9:.2f} nV/rtHz |")
+    return ("The model bench's figures and the main parameters at each corner (the whole parameter file is "
+            "`spec/model/<corner>/model.params` in the run folder):\n\n" + "\n".join(lines))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Fill the datasheet template's tables from a signoff run.")
+    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/distamp", help="signoff run folder")
+    parser.add_argument("--config", default="signoff/distamp.toml")
+    parser.add_argument("--template", type=Path, default=ROOT / "doc/datasheet.in.md")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/datasheet.md")
+    parser.add_argument("--allow-changes", action="store_true", help="accept uncommitted source changes")
+    arguments = parser.parse_args(argv)
+
+    try:
+        run = arguments.run.resolve()
+        report(f"reading {run}")
+        commit, verdict = check_inputs(run, arguments.allow_changes)
+        rows = load_rows(arguments.config)
+        values = load_values(run)
+        limits_names = {row["name"] for row in load_rows("signoff/distamp.limits.toml")}
+        specification = [row for row in rows if row["name"] in limits_names]
+        project = [row for row in rows if row["name"] not in limits_names]
+
+        s21 = values["function_db"]
+        worst_corner = min(s21, key=lambda entry: entry[1])[0]
+        origin = (f"Generated by `tools/datasheet.py` from `doc/datasheet.in.md`; edit the template, not this file. "
+                  f"Every figure below comes from one run of `signoff run {arguments.config}` at commit {commit}, "
+                  f"which ended SIGNOFF {verdict}, read from its folder `build/signoff/distamp`.")
+        fills = {
+            "origin": origin,
+            "rows": rows_table(specification, values),
+            "project_rows": rows_table(project, values),
+            "vgb": vgb_table(run),
+            "offset": offset_table(run, worst_corner),
+            "power": power_table(values),
+            "model": model_table(run),
+        }
+        text = arguments.template.read_text()
+        for key, fill in fills.items():
+            marker = "{{" + key + "}}"
+            if marker not in text:
+                raise DatasheetError(f"{arguments.template}: no {marker}")
+            text = text.replace(marker, fill)
+        leftover = re.findall(r"\{\{\w+\}\}", text)
+        if leftover:
+            raise DatasheetError(f"{arguments.template}: unknown markers {leftover}")
+        header = "<!-- Generated by tools/datasheet.py from doc/datasheet.in.md. Do not edit. -->\n"
+        arguments.out.write_text(header + text)
+    except (DatasheetError, OSError, KeyError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"datasheet: error: {error}", file=sys.stderr)
+        return 1
+    report(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -95,3 +95,21 @@ These budgets were already missed by the first cut, and the drawn core misses th
 | eye trough at ss_hot and ss_cold | 0.50 V | 0.52 and 0.57 V | 0.536 and 0.599 V |
 
 A class-AB vgb sink, which would restore the loop's gain at the termination's return current, is the next step.
+
+# The model and the datasheet
+
+## Noise figure of 14 dB at 100 MHz
+
+The noise bench's new sweep from 0.1 to 3 GHz, written for the datasheet, shows the noise figure rising below about 300 MHz: 13.5 dB at 100 MHz at tt on the extracted core, 11.4 dB at ff_hot, against 5.4 and 6.3 dB at 1 GHz, where the specification's row sits. Experiments on the schematic at tt, each adding one ideal 1 uF capacitor to ground in a copy of the noise deck (`signoff sim signoff/distamp.toml noise --corner tt --schematic`, then ngspice on the edited deck), gave these figures at 100 MHz against 14.2 dB without:
+
+| Node held by 1 uF | NF at 100 MHz |
+|---|---|
+| vgb | 6.9 dB |
+| rep (replica drain, error transistor gate) | 6.7 dB |
+| ex (the vgb driver's mirror gate) | 6.7 dB |
+| rg (replica gate) | 15.7 dB |
+| irep | 12.0 dB |
+| nbias | 12.8 dB |
+| pb | 14.8 dB |
+
+So the noise enters between the replica's drain and vgb. Within the gate-bias loop's bandwidth the loop copies the replica branch's channel noise onto vgb, and the gate termination passes about half of it to the gates. Above the loop's crossover the 415 pF bank shunts vgb, which is why 1 GHz is clean. The fix needs either a slow bias loop with a separate low-impedance driver for the termination's return current (the class-AB sink named above) or a replica of much larger gm. Neither was attempted with the model and the datasheet, and the datasheet shows the curve.

@@ -1,0 +1,107 @@
+# distamp datasheet
+
+distamp is a four-stage CMOS distributed amplifier for SKY130. It sits behind the TIA of an optical-link receiver and gives at least 7 dB of flat gain from 0.1 to 3 GHz from a 50 ohm input into the next on-chip stage, which is 100 ohm returned to vdd. A range pin lowers the gain by about 8 dB, and an enable pin powers the amplifier down. It runs from 1.7 to 1.9 V over -40 to 85 C.
+
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 55 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell and drives vgb from it through a loop. The amplifier inverts, so a rising input lowers the output.
+
+```
+            Lg/2      Lg        Lg        Lg       Lg/2
+  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[55 Ω]── vgb
+                  g1        g2        g3        g4                        ▲
+                 cell      cell      cell      cell    ◄── vcas ──┐       │
+                  d1        d2        d3        d4           bias generator ◄── iref, en
+  dt ──────[==]───┴──[==]───┴──[==]───┴──[==]───┴──[==]── out ──► next stage (100 Ω to vdd)
+  │         Ld/2      Ld        Ld        Ld       Ld/2                     ▲
+  └─[100 Ω]── vdd                                             range switch ◄── range
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| in | input | RF input, 50 ohm, DC-coupled. The driving stage holds its output common mode at vgb. |
+| out | output | RF output into the next stage (100 ohm to vdd), DC-coupled |
+| vgb | output | gate-line bias, sense only |
+| iref | input | 100 uA reference current, sourced into the pin from vdd |
+| range | input | CMOS level, 1 selects the high range and 0 the low range |
+| en | input | CMOS level, 1 turns the amplifier on and 0 powers it down |
+| vdd, vss | supply | supply, and ground and substrate |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply vdd | 1.7 to 1.9 V |
+| Temperature | -40 to 85 C |
+| Reference current iref | 100 uA into the pin |
+| Source | 50 ohm, its DC level held at vgb |
+| Load | 100 ohm to vdd with the next stage's input gate |
+| Signal | 200 mV peak-to-peak into a matched 50 ohm at 2 Gb/s |
+
+The corners below are the specification's: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V, -40 C) and ff_hot (1.7 V, 85 C). Slow corners carry high poly resistance and capacitance, and fast ones low.
+
+## Electrical characteristics
+
+{{origin}}
+
+The rows of the specification follow, with the worst figure over the five corners and the corner where it falls. The source column says what was simulated. "Extracted" means the drawn core from its layout (Magic, capacitance only) between the lumped lines, and "model" means the real-number model, whose parameters come from block simulations on the same extracted core. Stretch rows are targets and gate nothing.
+
+{{rows}}
+
+The project adds these rows of its own.
+
+{{project_rows}}
+
+## Curves
+
+S-parameters at the five corners, high range solid and low range dashed. The specification's band is shaded.
+
+![S21, S11 and S22](plots/sparams.png)
+
+The noise figure rises below about 300 MHz, to about 14 dB at 100 MHz at typical. There, within the gate-bias loop's bandwidth, the loop copies the replica's channel noise onto vgb, and the gate termination passes it to the gates. The 415 pF on vgb shunts it only at higher frequencies. The specification's noise row is at 1 GHz, and the figure there is flat to 3 GHz.
+
+![Noise figure](plots/noise.png)
+
+The eye of a 2 Gb/s PRBS7 at 200 mV peak-to-peak incident, on transistors, into the next stage's load, at typical and at the corner with the least eye ratio.
+
+![Eye at typical](plots/eye_tt.png)
+
+![Eye at the worst corner](plots/eye_worst.png)
+
+The range step over the 20-run fixed-seed mismatch at typical.
+
+![Range step over mismatch](plots/range_step.png)
+
+## Driving stage
+
+The input is DC-coupled, and the driving stage must hold its output common mode at vgb. A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and the bias loop does not correct that, because it senses vgb and not the gates. The gain then moves as below. vgb also steps down when the range pin falls.
+
+{{vgb}}
+
+{{offset}}
+
+## Power-down and start-up
+
+With en low, every current in the core stops, vcas is pulled to vss and vgb is left high-impedance, so the driving stage can hold its output where it was. The reference current still flows into its diode, because iref must never float. The currents below are measured with the driving stage held at the enabled vgb, the reference excluded.
+
+{{power}}
+
+The reference current sets every bias: the cells' current, the vgb driver's idle current and the cascode bias are all mirrored from it, and the range pin switches mirror legs into the replica. The reference must be present before en rises. The start-up time is counted from en rising with the reference present.
+
+## Model
+
+`model/distamp.sv` is a real-number SystemVerilog model of the whole amplifier, for system simulation. Its comment block gives the equations. The gain is the divider form from the cells' summed gm and output conductance, both terminations, Z(vgb) and the lines' loss, for each range, followed by two poles, with the input-referred noise added as seeded Gaussian samples and a soft limit on the output levels that the cells reach. The model bench (`benches/model.py`) takes each parameter from block simulations at the same corner: the core's port admittances and the vgb node's impedance over frequency at the whole amplifier's operating point, the line sections' loss, a `.noise` run, and a DC sweep of the cells into the load. The poles are fitted from 2 to 20 GHz to the blocks' own response, never at 1 GHz.
+
+{{model}}
+
+The model's 10,000-bit PRBS7 eye at every corner is recorded in [the model's eye record](model-eye.md), made by `make model-eye`.
+
+## S-parameter files
+
+`make touchstone` writes the whole amplifier's S-parameters from a sign-off run, one Touchstone 2.0 file per corner and range, under `build/touchstone/` (`distamp_<corner>_<range>.s2p`, 10 MHz to 20 GHz, 50 ohm at the input and 100 ohm at the output). They are not kept in the repository.
+
+## Layout
+
+The drawn core measures about 371 x 322 um. The line taps are met5 pads where the lines land.
+
+![The drawn core](da_core.png)
