@@ -49,8 +49,9 @@ model-eye: setup $(GDS)
 	@start=$$(date +%s); \
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model-eye.$$corner > build/model-eye.$$corner.log 2>&1 & \
+	  jobs="$$jobs $$!"; \
 	done; \
-	failed=0; for job in $$(jobs -p); do wait $$job || failed=1; done; \
+	failed=0; for job in $$jobs; do wait $$job || failed=1; done; \
 	for corner in $(CORNERS); do tail -n 3 build/model-eye.$$corner.log; done; \
 	test $$failed = 0 || { echo "model-eye: a block simulation failed" >&2; exit 1; }; \
 	python3 tools/model_eye.py --corners $(CORNERS) \
