@@ -390,14 +390,14 @@ def main(argv=None):
         worst = min(results, key=lambda result: result["noisy"]["ratio"])
 
         # draw tt, if run, and the worst corner
-        plots = Path(arguments.plots)
-        plots.mkdir(parents=True, exist_ok=True)
+        pictures = Path(arguments.plots)
+        pictures.mkdir(parents=True, exist_ok=True)
         out = Path(arguments.out)
         out.parent.mkdir(parents=True, exist_ok=True)
         drawn = []
         for result in results:
             if result["corner"] in ("tt", worst["corner"]):
-                path = plots / f"model-eye-{result['corner']}.png"
+                path = pictures / f"model-eye-{result['corner']}.png"
                 plots.save(draw(result, limit), path, prefix="model_eye")
                 drawn.append((result["corner"], os.path.relpath(path, out.parent)))
 

@@ -75,10 +75,10 @@ def test_testbench_plays_prbs7(vvp, cases, tmp_path):
 
 # ---- failures ----
 
-def run_tool(tmp_path, pattern, corners=("tt",)):
+def run_tool(tmp_path, pattern, corners=("tt",), bits=400):
     return model_eye.main([
         "--corners", *corners, "--params", pattern, "--out", str(tmp_path / "record.md"),
-        "--plots", str(tmp_path), "--work", str(tmp_path / "work"),
+        "--plots", str(tmp_path), "--work", str(tmp_path / "work"), "--bits", str(bits),
     ])
 
 
@@ -99,3 +99,11 @@ def test_failed_run_fails(tmp_path, cases, capsys):
     assert run_tool(tmp_path, str(tmp_path / "{corner}.params")) == 1
     assert "cannot parse" in capsys.readouterr().err
     assert not (tmp_path / "record.md").exists()
+
+
+def test_short_run_writes_record_and_picture(tmp_path, cases):
+    (tmp_path / "tt.params").write_text((cases / "model_eye_plain.params").read_text())
+    assert run_tool(tmp_path, str(tmp_path / "{corner}.params"), ("tt",)) == 0
+    record = (tmp_path / "record.md").read_text()
+    assert "tools/model_eye.py" in record.splitlines()[0]
+    assert (tmp_path / "model-eye-tt.png").stat().st_size > 0
