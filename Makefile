@@ -58,7 +58,7 @@ model-eye: setup $(GDS)
 	  --params 'build/signoff/model-eye.{corner}/spec/model/{corner}/model.params' \
 	  --blocks-seconds $$(( $$(date +%s) - start )) --out doc/model-eye.md --plots doc
 
-# datasheet tables and plots from a finished sign-off run
+# datasheet tables and plots from a finished sign-off run, made at COMMIT (default HEAD)
 RUN ?= build/signoff/distamp
 
 touchstone: setup
@@ -68,7 +68,7 @@ plots: setup
 	python3 tools/plots.py --run $(RUN) --out doc/plots
 
 datasheet: plots
-	python3 tools/datasheet.py --run $(RUN) --out doc/datasheet.md
+	python3 tools/datasheet.py --run $(RUN) --out doc/datasheet.md $(if $(COMMIT),--commit $(COMMIT))
 
 test: pytest gds signoff
 

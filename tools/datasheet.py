@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 OFFSETS_MV = [-30, -20, -10, 0, 10, 20, 30]
 MODEL_ROWS = {"model_err_db": "model against extracted", "model_step_db": "model"}
+REPORTING = ["tests", "datasheet.py", "plots.py", "touchstone.py", "model_eye.py", "layout_png.py"]
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
@@ -52,30 +53,41 @@ def load_values(run):
     return values
 
 
-def check_inputs(run, allow_changes):
-    """Return the commit that the run belongs to, after checking every input's hash against the tree."""
+def git(*arguments):
+    return subprocess.run(["git", "-C", str(ROOT), *arguments], capture_output=True, check=True).stdout
+
+
+def check_inputs(run, commit, allow_changes):
+    """Return the run's verdict and the commit that it names, after checking its inputs against that commit.
+
+    Tracked inputs are compared with their text at the commit, and generated
+    ones (the drawn core's GDS) with the working tree.
+    """
     report_path = run / "report.json"
     if not report_path.is_file():
         raise DatasheetError(f"{report_path}: no such file")
     result = json.loads(report_path.read_text())
+    commit = git("rev-parse", "--short", commit or "HEAD").decode().strip()
+    tracked = set(git("ls-files").decode().splitlines())
     stale = []
     for name, digest in result.get("inputs", {}).items():
-        path = ROOT / name
-        if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest() != digest:
+        if name in tracked:
+            content = git("show", f"{commit}:{name}")
+        else:
+            path = ROOT / name
+            content = path.read_bytes() if path.is_file() else b""
+        if hashlib.sha256(content).hexdigest() != digest:
             stale.append(name)
     if stale:
-        raise DatasheetError(f"the run is older than the tree: {', '.join(stale[:5])} changed since")
+        raise DatasheetError(f"the run's inputs differ from commit {commit}: {', '.join(stale[:5])}")
 
-    commit = subprocess.run(["git", "-C", str(ROOT), "rev-parse", "--short", "HEAD"],
-                            capture_output=True, text=True, check=True).stdout.strip()
-    changed = subprocess.run(["git", "-C", str(ROOT), "status", "--porcelain", "--untracked-files=no"],
-                             capture_output=True, text=True, check=True).stdout
-    sources = [line[3:] for line in changed.splitlines()
-               if not line[3:].startswith("doc/")]
-    if sources:
+    # the configuration, the model and the benches' scripts are not in the run's inputs
+    changed = git("diff", "--name-only", commit, "--", "signoff", "benches", "cells", "layout", "model", "tools",
+                  *[f":(exclude)tools/{name}" for name in REPORTING]).decode().split()
+    if changed:
         if not allow_changes:
-            raise DatasheetError(f"uncommitted changes in {', '.join(sources[:5])}; commit them or give --allow-changes")
-        commit += " with uncommitted changes"
+            raise DatasheetError(f"{', '.join(changed[:5])} changed since {commit}; give --allow-changes to go on")
+        commit += " with later changes"
     return commit, result["verdict"]
 
 
@@ -200,7 +212,7 @@ def power_table(values):
 
 def model_table(run):
     lines = ["| Corner | S21 model | S21 transistors | Error | Model range step | high gm | low gm | Z(vgb) high | "
-             "poles, high range | noise, high range |", "|---|---|---|---|---|---|---|---|---|---|"]
+             "poles, high range | noise, high range, band mean |", "|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         figures = printed(run, "model", corner)
         params_path = run / "spec" / "model" / corner / "model.params"
@@ -224,13 +236,14 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/distamp.toml")
     parser.add_argument("--template", type=Path, default=ROOT / "doc/datasheet.in.md")
     parser.add_argument("--out", type=Path, default=ROOT / "doc/datasheet.md")
-    parser.add_argument("--allow-changes", action="store_true", help="accept uncommitted source changes")
+    parser.add_argument("--commit", help="the commit that the run was made at (default HEAD)")
+    parser.add_argument("--allow-changes", action="store_true", help="accept later changes to the configuration and scripts")
     arguments = parser.parse_args(argv)
 
     try:
         run = arguments.run.resolve()
         report(f"reading {run}")
-        commit, verdict = check_inputs(run, arguments.allow_changes)
+        commit, verdict = check_inputs(run, arguments.commit, arguments.allow_changes)
         rows = load_rows(arguments.config)
         values = load_values(run)
         limits_names = {row["name"] for row in load_rows("signoff/distamp.limits.toml")}
@@ -240,8 +253,9 @@ def main(argv=None):
         s21 = values["function_db"]
         worst_corner = min(s21, key=lambda entry: entry[1])[0]
         origin = (f"Generated by `tools/datasheet.py` from `doc/datasheet.in.md`; edit the template, not this file. "
-                  f"Every figure below comes from one run of `signoff run {arguments.config}` at commit {commit}, "
-                  f"which ended SIGNOFF {verdict}, read from its folder `build/signoff/distamp`.")
+                  f"Every table and plot below comes from one run of `signoff run {arguments.config}` at commit "
+                  f"{commit}, which ended SIGNOFF {verdict}, read from its folder `build/signoff/distamp`. "
+                  f"The model's eye record names its own run.")
         fills = {
             "origin": origin,
             "rows": rows_table(specification, values),

@@ -36,8 +36,8 @@ def test_missing_offset_point_fails(tmp_path):
 
 def test_stale_run_fails(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps({"verdict": "PASS", "inputs": {"benches/noise.sp": "0" * 64}}))
-    with pytest.raises(datasheet.DatasheetError, match="older than the tree"):
-        datasheet.check_inputs(tmp_path, allow_changes=True)
+    with pytest.raises(datasheet.DatasheetError, match="differ from commit"):
+        datasheet.check_inputs(tmp_path, None, allow_changes=True)
 
 
 def test_worst_entry_is_nearest_its_limit():

@@ -4,6 +4,8 @@ distamp is a four-stage CMOS distributed amplifier for SKY130. It sits behind th
 
 Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 55 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell and drives vgb from it through a loop. The amplifier inverts, so a rising input lowers the output.
 
+{{origin}}
+
 ```
             Lg/2      Lg        Lg        Lg       Lg/2
   in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[55 Ω]── vgb
@@ -41,8 +43,6 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 The corners below are the specification's: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C), ss_cold (1.7 V, -40 C), ff_cold (1.9 V, -40 C) and ff_hot (1.7 V, 85 C). Slow corners carry high poly resistance and capacitance, and fast ones low.
 
 ## Electrical characteristics
-
-{{origin}}
 
 The rows of the specification follow, with the worst figure over the five corners and the corner where it falls. The source column says what was simulated. "Extracted" means the drawn core from its layout (Magic, capacitance only) between the lumped lines, and "model" means the real-number model, whose parameters come from block simulations on the same extracted core. Stretch rows are targets and gate nothing.
 
@@ -90,7 +90,7 @@ The reference current sets every bias: the cells' current, the vgb driver's idle
 
 ## Model
 
-`model/distamp.sv` is a real-number SystemVerilog model of the whole amplifier, for system simulation. Its comment block gives the equations. The gain is the divider form from the cells' summed gm and output conductance, both terminations, Z(vgb) and the lines' loss, for each range, followed by two poles, with the input-referred noise added as seeded Gaussian samples and a soft limit on the output levels that the cells reach. The model bench (`benches/model.py`) takes each parameter from block simulations at the same corner: the core's port admittances and the vgb node's impedance over frequency at the whole amplifier's operating point, the line sections' loss, a `.noise` run, and a DC sweep of the cells into the load. The poles are fitted from 2 to 20 GHz to the blocks' own response, never at 1 GHz.
+`model/distamp.sv` is a real-number SystemVerilog model of the whole amplifier, for system simulation. Its comment block gives the equations. The gain is the divider form from the cells' summed gm and output conductance, both terminations, Z(vgb) and the lines' loss, for each range, followed by two poles, with the input-referred noise added as seeded Gaussian samples of a white density (the mean power from 0.1 to 3 GHz) and a soft limit on the output levels that the cells reach. The model bench (`benches/model.py`) takes each parameter from block simulations at the same corner: the core's port admittances and the vgb node's impedance over frequency at the whole amplifier's operating point, the line sections' loss, a `.noise` run, and a DC sweep of the cells into the load. The poles are fitted from 2 to 20 GHz to the blocks' own response, never at 1 GHz.
 
 {{model}}
 
