@@ -34,7 +34,7 @@ Two choices depart from a plain 50 ohm termination and a plain mirror, both for 
 
 ## Results
 
-Every row below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `.ci/run` on a clean clone at commit 778aab7, started with an empty HOME, which took 252 s on 8 cores. The worst corner is given for each row.
+Every row below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `signoff run signoff/distamp.toml` at commit 103cda6, the run that the datasheet is generated from. The worst corner is given for each row. [The datasheet](doc/datasheet.md) holds every row with the source of its figure, the curves, the facts that the driving stage's designer needs, power-down and start-up, and the model.
 
 | Figure | Limit | Worst | Corner | tt |
 |---|---|---|---|---|
@@ -53,13 +53,16 @@ Every row below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C
 | gate-bias loop phase margin, both ranges | at least 45 degrees | 58.0 degrees | ss_cold | 66 and 70 degrees |
 | start-up from en | at most 2 us | 0.28 us | ss_cold | 0.17 us |
 | composed against whole-circuit S21 | at most 0.3 dB | | | 2e-5 dB |
+| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.079 dB | ff_hot | 0.024 dB |
 | noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.37 dB, missed |
 | 3 dB bandwidth (stretch) | at least 4.5 GHz | 5.2 GHz | ss_hot | 7.8 GHz |
 | greatest S22 (project row) | at most -8 dB | | | -25.5 dB |
 | power-down supply current (project row) | at most 10 uA | 148 nA | ff_hot | 1.6 nA |
 | input DC from vgb (project rows) | at most 1 mV | below 1e-10 mV | | |
+| the model's own range step (project row) | 6 to 10 dB | 7.34 dB | ff_cold | 7.90 dB |
+| vgb, high and low range (project rows) | 0.6 to 1.0 V | 0.89 and 0.69 V | ss_cold and ff_hot | 0.85 and 0.74 V |
 
-The model's agreement with the transistors (model_err_db) is not built yet and stands in `signoff/pending`. The stretch noise figure is missed at typical, and stretch rows gate nothing. `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match and the cells' DC current over the reference in both ranges, and ends SIGNOFF PASS in the same run.
+The stretch noise figure is missed at typical, and stretch rows gate nothing. The noise figure rises below 300 MHz, to 13.5 dB at 100 MHz at typical, where the gate-bias loop copies the replica's noise onto vgb. The specification's noise row is at 1 GHz, and the datasheet shows the curve. `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match and the cells' DC current over the reference in both ranges, and ends SIGNOFF PASS in the same run.
 
 The crossings that the locked corners leave out were run once outside CI, on the extracted core, with sp_high, noise, eye and bias_loop at each of four more corners: ss with low poly at 85 C and 1.7 V, ss with low poly at -40 C and 1.9 V, ff with high poly at -40 C and 1.9 V, and ff with high poly at 85 C and 1.7 V (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there holds. The tightest is the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB, 0.1 dB above ff_hot, so the low-poly corners bind the noise figure whatever the transistors. The others are a least S21 of 8.57 dB, a ripple of 1.28 dB (ff with high poly, hot), an eye ratio of 0.864, a trough of 0.526 V and a phase margin of 63.7 degrees at worst.
 
@@ -75,7 +78,7 @@ The output trough in the eye bench is 0.536 V at ss_hot and 0.599 V at ss_cold. 
 
 ## Use
 
-You need `signoff`, ngspice 45, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with venv. This sets up the Python packages and runs the main job, the S-parameters and the PRBS eye at typical:
+You need `signoff`, ngspice 45, Icarus Verilog, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT` and Python 3 with venv. This sets up the Python packages and runs the main job, the S-parameters and the PRBS eye at typical:
 
     make main
 
@@ -83,7 +86,9 @@ This runs the tests, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make test` draws the core before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. Until the model exists, the run of `signoff/distamp.toml` ends SIGNOFF OPEN, and `signoff/pending` lists what is still open. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`.
+`make test` draws the core before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`.
+
+After a whole run of `signoff run signoff/distamp.toml`, `make datasheet` draws the plots and fills `doc/datasheet.md` from that run, and `make touchstone` writes its S-parameters per corner and range as Touchstone files under `build/touchstone/`. `make model-eye` runs the model's 10,000-bit PRBS7 eye at every corner, with parameters from each corner's block simulations, and records it in `doc/model-eye.md` (about ten minutes, so it is not part of CI).
 
 ## Layout of the repository
 
@@ -92,7 +97,8 @@ This runs the tests, then `signoff run` on every configuration in `signoff/`:
 | `cells/` | one subcircuit a file: gain_cell, gain_array, line_section, gate_line, drain_line, terminations, bias_gen, range_switch, da_core, distamp |
 | `layout/` | the klayout.db scripts that draw da_core: primitives, gain array, bias generator, decoupling and terminations, and the top |
 | `benches/` | ngspice testbenches, the shared harness and the PRBS source that `tools/prbs.py` generates |
-| `tools/` | the S-parameter, eye and composition measurements (numpy and scikit-rf), the layout picture, and their tests |
+| `model/` | the real-number SystemVerilog model and its two testbenches |
+| `tools/` | the S-parameter, eye and composition measurements (numpy and scikit-rf), the model's parameters and runs, the datasheet's tables and plots, the layout picture, and their tests |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | planted faults and the test inputs that the project writes |
-| `doc/` | the design review, the design failures and the picture of the drawn core |
+| `doc/` | the datasheet and its template, the model's eye record, the design review, the design failures, and the plots |
