@@ -77,7 +77,7 @@ pytest: setup
 
 signoff: setup $(GDS)
 	@echo "open items (signoff/pending):"
-	@sed 's/^/  /' signoff/pending
+	@if [ -s signoff/pending ]; then sed 's/^/  /' signoff/pending; else echo "  none"; fi
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
