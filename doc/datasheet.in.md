@@ -74,7 +74,7 @@ The range step over the 20-run fixed-seed mismatch at typical.
 
 ## Driving stage
 
-The input is DC-coupled, and the driving stage must hold its output common mode at vgb. A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and the bias loop does not correct that, because it senses vgb and not the gates. The gain then moves as below. vgb also steps down when the range pin falls.
+The input is DC-coupled, and the driving stage must hold its output common mode at vgb. A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and the bias loop does not correct that, because it senses vgb and not the gates. The gain then moves as below. vgb also steps down when the range pin falls, and it stays between 0.6 and 1.0 V in both ranges at every corner (project rows vgb_high_v and vgb_low_v), which is the window that the driving stage's output common mode must reach.
 
 {{vgb}}
 
