@@ -94,7 +94,7 @@ The reference current sets every bias: the cells' current, the vgb driver's idle
 
 {{model}}
 
-The model's 10,000-bit PRBS7 eye at every corner is recorded in [the model's eye record](model-eye.md), made by `make model-eye`.
+The model's 10,000-bit PRBS7 eye at every corner is recorded in [the model's eye record](model-eye.md), made by `make model-eye`. The model's eye closes only through its soft limit, because it leaves out the lines' ripple and delay. Its tanh limit also compresses the trough more than the cells do, so its eye ratio reads lowest where the swing is largest (ss_cold), while the transistors' eye reads lowest at ff_hot. The transistor eye above is the one that the specification's row judges.
 
 ## S-parameter files
 
