@@ -83,6 +83,7 @@ def check_inputs(run, commit, allow_changes):
 
     # the configuration, the model and the benches' scripts are not in the run's inputs
     changed = git("diff", "--name-only", commit, "--", "signoff", "benches", "cells", "layout", "model", "tools",
+                  ":(exclude)signoff/pending",
                   *[f":(exclude)tools/{name}" for name in REPORTING]).decode().split()
     if changed:
         if not allow_changes:
