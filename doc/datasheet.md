@@ -108,7 +108,7 @@ The range step over the 20-run fixed-seed mismatch at typical.
 
 ## Driving stage
 
-The input is DC-coupled, and the driving stage must hold its output common mode at vgb. A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and the bias loop does not correct that, because it senses vgb and not the gates. The gain then moves as below. vgb also steps down when the range pin falls.
+The input is DC-coupled, and the driving stage must hold its output common mode at vgb. A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and the bias loop does not correct that, because it senses vgb and not the gates. The gain then moves as below. vgb also steps down when the range pin falls, and it stays between 0.6 and 1.0 V in both ranges at every corner (project rows vgb_high_v and vgb_low_v), which is the window that the driving stage's output common mode must reach.
 
 | Corner | vgb, high range | vgb, low range |
 |---|---|---|
@@ -159,7 +159,7 @@ The model bench's figures and the main parameters at each corner (the whole para
 | ff_cold | 9.85 dB | 9.90 dB | 0.058 dB | 7.34 dB | 104.1 mS | 43.8 mS | 4.5 ohm | 10.9 and 29.5 GHz | 0.72 nV/rtHz |
 | ff_hot | 8.90 dB | 8.98 dB | 0.079 dB | 7.45 dB | 84.8 mS | 35.1 mS | 4.0 ohm | 10.7 and 19.6 GHz | 0.84 nV/rtHz |
 
-The model's 10,000-bit PRBS7 eye at every corner is recorded in [the model's eye record](model-eye.md), made by `make model-eye`.
+The model's 10,000-bit PRBS7 eye at every corner is recorded in [the model's eye record](model-eye.md), made by `make model-eye`. The model's eye closes only through its soft limit, because it leaves out the lines' ripple and delay. Its tanh limit also compresses the trough more than the cells do, so its eye ratio reads lowest where the swing is largest (ss_cold), while the transistors' eye reads lowest at ff_hot. The transistor eye above is the one that the specification's row judges.
 
 ## S-parameter files
 
