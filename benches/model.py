@@ -21,8 +21,6 @@ SWEEP_NOISE = "noise v(out) vsrc lin 59 0.1e9 3e9"
 SWING_V = 0.4
 MODEL_HZ = 1e9
 MODEL_AMPLITUDE = 1e-3
-
-
 RANGE_LEVELS = {"high": "{vdd}", "low": "0"}
 
 

@@ -141,17 +141,6 @@ def parameters(frequency, blocks, loss_db, vdd):
     return values, fits
 
 
-def model_gain(values, name, frequency=None):
-    """Return the model's gain magnitude in a range from its parameters, at a frequency or at DC."""
-    termination = values["rgt_ohm"] + values[f"{name}_zvgb_ohm"]
-    drain = 1 / (1 / values["rdt_ohm"] + 1 / R_LOAD + values[f"{name}_gout_s"])
-    gain = 2 * values[f"{name}_gm_s"] * termination / (R_SOURCE + termination) * drain
-    gain *= 10 ** (-values["line_loss_db"] / 20)
-    if frequency is not None:
-        gain *= 10 ** (pole_response_db(frequency, [values[f"{name}_pole1_hz"], values[f"{name}_pole2_hz"]]) / 20)
-    return gain
-
-
 def write_parameters(path, values, title):
     missing = [name for name in NAMES if name not in values]
     if missing:
