@@ -100,7 +100,7 @@ A class-AB vgb sink, which would restore the loop's gain at the termination's re
 
 ## Noise figure of 14 dB at 100 MHz
 
-The noise bench's new sweep from 0.1 to 3 GHz, written for the datasheet, shows the noise figure rising below about 300 MHz: 13.5 dB at 100 MHz at tt on the extracted core, 11.4 dB at ff_hot, against 5.4 and 6.3 dB at 1 GHz, where the specification's row sits. Experiments on the schematic at tt, each adding one ideal 1 uF capacitor to ground in a copy of the noise deck (`signoff sim signoff/distamp.toml noise --corner tt --schematic`, then ngspice on the edited deck), gave these figures at 100 MHz against 14.2 dB without:
+The noise bench's new sweep from 0.1 to 3 GHz, written for the datasheet, shows the noise figure rising below about 300 MHz: 13.5 dB at 100 MHz at tt on the extracted core, 11.4 dB at ff_hot, against 5.4 and 6.3 dB at 1 GHz, where the specification's row sits (`signoff run signoff/distamp.toml` at commit 103cda6, the datasheet's run). Experiments on the schematic at tt, each adding one ideal 1 uF capacitor to ground in a copy of the noise deck (`signoff sim signoff/distamp.toml noise --corner tt --schematic`, then ngspice on the edited deck, on the working tree between commits d7225fc and debb7ce, whose circuits are those of 103cda6), gave these figures at 100 MHz against 14.2 dB without:
 
 | Node held by 1 uF | NF at 100 MHz |
 |---|---|
