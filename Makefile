@@ -17,13 +17,13 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# S-parameters and eye at typical
-main: setup
+# S-parameters and eye at typical, on the drawn core
+main: setup $(GDS)
 	signoff sim $(CONFIG) sp_high --corner tt
 	signoff sim $(CONFIG) eye --corner tt
 
 # one bench at one corner: make sim BENCH=noise CORNER=ss_hot
-sim: setup
+sim: setup $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # draw the core
