@@ -9,6 +9,3 @@ vdd vdd 0 {vdd}
 iref vdd iref dc 100u
 vrange range 0 {range_level}
 ven en 0 {vdd}
-
-* driving stage common mode
-.include benches/common_mode.inc

@@ -30,6 +30,7 @@ iz 0 vgb dc 0 ac 0
 izcas 0 vcas dc 0 ac 0
 
 .control
+save v(vdd) v(in) v(vgb) v(vgbs) v(vcas)
 op
 let vsupply = v(vdd)
 set supply = $&vsupply

@@ -1,6 +1,7 @@
 distamp power: supply power with no signal, high range
 .param range_level = {vdd}
 .include benches/amplifier.inc
+.include benches/driver.inc
 
 * source at the driving stage's common mode, next stage on the output
 rsrc cm in 50

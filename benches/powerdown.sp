@@ -2,6 +2,9 @@ distamp powerdown: supply and input current with en low
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
+* driving stage held at the enabled vgb; powerdown_long runs the real stage
+.include benches/common_mode.inc
+
 * en: high for the operating point, low from 10 ns in the transient
 ven2 enstep 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0)
 

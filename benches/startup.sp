@@ -2,6 +2,9 @@ distamp startup: supply current settling after en rises
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
+* driving stage held at vgb: start-up of the IP alone; powerdown_long runs the real stage
+.include benches/common_mode.inc
+
 * en: high for the operating point, low from 10 ns to 1 us, then high
 ven2 enstep 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0 1u 0 1.0001u {vdd})
 rsrc cm in 50
