@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.collections import LineCollection
 from matplotlib.lines import Line2D
-from matplotlib.ticker import FormatStrFormatter
+from matplotlib.ticker import FormatStrFormatter, NullFormatter
 from PIL import Image
 
 import eye
@@ -32,6 +32,9 @@ PLOTS = ("sparams", "noise", "eye", "range_step")
 SIZE = (8, 5)
 DPI = 100
 NOISE_HZ = 1e9
+NOISE_LIMIT_DB = 6.5
+NOISE_BAND_MHZ = (16, 3000)
+NOISE_TICKS_MHZ = (16, 30, 100, 300, 1000, 3000)
 STYLES = {"high": "-", "low": "--"}
 SAMPLE = re.compile(r"tt sample (\d+)$")
 
@@ -130,7 +133,15 @@ def load_noise(run, order):
         corner: sparam.at_frequency(frequency, nf, NOISE_HZ) for corner, (frequency, nf) in curves.items()
     }
     worst = max(at_reference, key=at_reference.get)
-    return {"tt": curves["tt"], "worst": worst, "worst_curve": curves[worst], "worst_nf": at_reference[worst]}
+    shown = ["tt"] if worst == "tt" else ["tt", worst]
+    held = {corner: read_noise(os.path.join(folder, corner, "noise_held.txt")) for corner in shown}
+    return {
+        "tt": curves["tt"],
+        "worst": worst,
+        "worst_curve": curves[worst],
+        "worst_nf": at_reference[worst],
+        "held": held,
+    }
 
 
 def fold_eye(folder):
@@ -241,19 +252,33 @@ def draw_sparams(data):
 
 def draw_noise(data):
     fig, axis = figure()
-    frequency, nf = data["tt"]
-    axis.plot(frequency / 1e9, nf, color="k", label="tt")
-    if data["worst"] != "tt":
-        frequency, nf = data["worst_curve"]
-        axis.plot(frequency / 1e9, nf, color="tab:red",
-                  label=f"{data['worst']} (highest NF at 1 GHz, {data['worst_nf']:.2f} dB)")
+    worst = data["worst"]
+    highest = f"highest NF at 1 GHz, {data['worst_nf']:.2f} dB"
+    if worst == "tt":
+        shown = [("tt", data["tt"], "k", f"tt (also the {highest})")]
     else:
-        axis.lines[0].set_label(f"tt (also the highest NF at 1 GHz, {data['worst_nf']:.2f} dB)")
-    axis.set_xlabel("frequency (GHz)")
+        shown = [("tt", data["tt"], "k", "tt"), (worst, data["worst_curve"], "tab:red", f"{worst} ({highest})")]
+
+    # each corner beside its held copy
+    for corner, (frequency, nf), colour, label in shown:
+        axis.plot(frequency / 1e6, nf, color=colour, label=label)
+        frequency, nf = data["held"][corner]
+        axis.plot(frequency / 1e6, nf, "--", color=colour, label=f"{corner}, vgb and vcas held on 1 uF")
+
+    # limit label at the left, where every curve is well above it
+    axis.axhline(NOISE_LIMIT_DB, color="0.3", linestyle=":", linewidth=1.2)
+    axis.text(NOISE_BAND_MHZ[0] * 1.05, NOISE_LIMIT_DB + 0.1, f"limit at 1 GHz, {NOISE_LIMIT_DB:g} dB",
+              color="0.3", ha="left", va="bottom", fontsize=8)
+    axis.set_xscale("log")
+    axis.set_xlim(*NOISE_BAND_MHZ)
+    axis.set_xticks(NOISE_TICKS_MHZ)
+    axis.xaxis.set_major_formatter(FormatStrFormatter("%g"))
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("noise figure (dB)")
     axis.set_title("distamp noise figure, high range, 50 ohm source at 290 K")
-    axis.grid(True, linewidth=0.3)
-    axis.legend()
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=9)
     fig.tight_layout()
     return fig
 

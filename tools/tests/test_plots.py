@@ -17,6 +17,7 @@ import prbs
 PNGS = ["eye_tt.png", "eye_worst.png", "noise.png", "range_step.png", "sparams.png"]
 INTERVAL = 1 / eye.BIT_RATE
 SPAN = eye.PERIODS * prbs.PERIOD * INTERVAL
+HELD_DROP_DB = 1.5
 
 
 def eye_table(gain, tau=120e-12, delay=90e-12, step=10e-12):
@@ -50,13 +51,14 @@ def run(tmp_path, cases):
             (spec / f"sp_{level}" / corner).mkdir(parents=True)
             shutil.copy(cases / "sp_rc.txt", spec / f"sp_{level}" / corner / "sp.txt")
 
-        # shift the case NF up at the noisier corner
-        rows = [noise[0]]
-        for line in noise[1:]:
-            frequency, nf = map(float, line.split())
-            rows.append(f" {frequency:.10e}  {nf + extra_nf:.10e}")
+        # shift the case NF up at the noisier corner, and its held copy down
         (spec / "noise" / corner).mkdir(parents=True)
-        (spec / "noise" / corner / "noise.txt").write_text("\n".join(rows) + "\n")
+        for name, shift in (("noise.txt", extra_nf), ("noise_held.txt", extra_nf - HELD_DROP_DB)):
+            rows = [noise[0]]
+            for line in noise[1:]:
+                frequency, nf = map(float, line.split())
+                rows.append(f" {frequency:.10e}  {nf + shift:.10e}")
+            (spec / "noise" / corner / name).write_text("\n".join(rows) + "\n")
 
         (spec / "eye" / corner).mkdir(parents=True)
         (spec / "eye" / corner / "eye.txt").write_text(eye_table(gain))
@@ -91,6 +93,7 @@ def test_chosen_plots_need_no_other_inputs(run, tmp_path):
 
 @pytest.mark.parametrize("missing", [
     "spec/noise/ff_hot/noise.txt",
+    "spec/noise/ff_hot/noise_held.txt",
     "spec/eye/ff_hot/eye.txt",
     "spec/sp_low/tt/sp.txt",
     "spec/values.csv",
@@ -130,7 +133,50 @@ def test_noise_names_the_worst_corner(run):
     assert data["worst"] == "ff_hot"
     fig = plots.draw_noise(data)
     labels = [text.get_text() for text in fig.axes[0].get_legend().get_texts()]
-    assert labels == ["tt", f"ff_hot (highest NF at 1 GHz, {5.3138 + 0.8:.2f} dB)"]
+    assert labels == [
+        "tt",
+        "tt, vgb and vcas held on 1 uF",
+        f"ff_hot (highest NF at 1 GHz, {5.3138 + 0.8:.2f} dB)",
+        "ff_hot, vgb and vcas held on 1 uF",
+    ]
+    plots.plt.close(fig)
+
+
+def test_noise_draws_each_held_curve_dashed_beside_its_corner(run, cases):
+    data = plots.load_noise(str(run), plots.corner_order(plots.LIMITS))
+    fig = plots.draw_noise(data)
+    axis = fig.axes[0]
+    frequency, nf = plots.read_noise(cases / "noise_nf.txt")
+    lines = {line.get_label(): line for line in axis.get_lines()}
+    for corner, extra_nf in (("tt", 0.0), ("ff_hot", 0.8)):
+        built = next(line for label, line in lines.items() if label.split(" ")[0] == corner)
+        held = lines[f"{corner}, vgb and vcas held on 1 uF"]
+        assert built.get_linestyle() == "-" and held.get_linestyle() == "--"
+        assert held.get_color() == built.get_color()
+        assert np.allclose(held.get_xdata(), frequency / 1e6)
+        assert np.allclose(held.get_ydata(), nf + extra_nf - HELD_DROP_DB)
+        assert np.allclose(built.get_ydata(), nf + extra_nf)
+
+    # the limit line and the log axis from 16 MHz to 3 GHz
+    limit = [line for line in axis.get_lines() if list(line.get_ydata()) == [6.5, 6.5]]
+    assert len(limit) == 1
+    assert axis.get_xscale() == "log"
+    assert axis.get_xlim() == pytest.approx((16, 3000))
+    plots.plt.close(fig)
+
+
+def test_noise_with_tt_worst_draws_one_pair(run):
+    path = run / "spec" / "noise" / "ff_hot" / "noise.txt"
+    rows = path.read_text().splitlines()
+    rows[1:] = [f" {line.split()[0]}  {float(line.split()[1]) - 2:.10e}" for line in rows[1:]]
+    path.write_text("\n".join(rows) + "\n")
+    (run / "spec" / "noise" / "ff_hot" / "noise_held.txt").unlink()
+
+    data = plots.load_noise(str(run), plots.corner_order(plots.LIMITS))
+    assert data["worst"] == "tt"
+    fig = plots.draw_noise(data)
+    labels = [text.get_text() for text in fig.axes[0].get_legend().get_texts()]
+    assert labels == [f"tt (also the highest NF at 1 GHz, {5.3138:.2f} dB)", "tt, vgb and vcas held on 1 uF"]
     plots.plt.close(fig)
 
 
