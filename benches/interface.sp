@@ -1,11 +1,11 @@
-distamp interface: vgb in each range, and S21 at 1 GHz against the input's DC offset from vgb
+distamp interface: vgb in each range, and S21 at 1 GHz against the driving stage's offset from vgb
 .param range_level = {vdd}
 .include benches/amplifier.inc
+.include benches/driver.inc
 
-* 50 ohm port on the driving stage's common mode plus a DC offset of its own
+* 50 ohm port on the driving stage's output level, whose offset from vgb is stepped below
 v1 port 0 dc 0 ac 1 portnum 1 z0 50
-ecm shifted port cm 0 1
-voffset in shifted dc 0
+ecm in port cm 0 1
 v2 out 0 dc {vdd} ac 1 portnum 2 z0 100
 xdut in out vgb iref range en vdd 0 distamp
 
@@ -17,7 +17,9 @@ set supply = $&supply
 foreach high 1 0
   let level = $high*$supply
   alter vrange dc = $&level
-  alter voffset dc = 0
+
+  * vgb with the stage exactly at its level
+  alter vdrvoffset dc = 0
   op
   let bias = v(vgb)
   if $high = 1
@@ -29,11 +31,28 @@ foreach high 1 0
   * offsets in mV; the lines read "offset HIGH MV S21_DB" for the datasheet
   foreach offset -30 -20 -10 0 10 20 30
     let shift = $offset/1000
-    alter voffset dc = $&shift
+    alter vdrvoffset dc = $&shift
     sp lin 1 1e9 1e9
     let s21 = db(s_2_1)
     echo "offset $high $offset $&s21"
   end
+
+  * the window's two ends
+  alter vdrvoffset dc = -0.03
+  sp lin 1 1e9 1e9
+  let s21 = db(s_2_1)
+  set s21_m30_$high = $&s21
+  alter vdrvoffset dc = 0.03
+  sp lin 1 1e9 1e9
+  let s21 = db(s_2_1)
+  set s21_p30_$high = $&s21
 end
+
+echo "s21_minus30_db = $s21_m30_1"
+echo "s21_plus30_db = $s21_p30_1"
+let step = $s21_m30_1 - $s21_m30_0
+echo "step_minus30_db = $&step"
+let step = $s21_p30_1 - $s21_p30_0
+echo "step_plus30_db = $&step"
 .endc
 .end
