@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, and P1 to P5 from the review of the plan for the second gate bias and the strip. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,68 @@ The plan was reviewed before design work by working concrete cases through it at
      - medium
      - The compose and model benches take da_core from the netlist that signoff supplies, and the model bench reads gm from the core's port currents (gates driven, drains held).
      - compose_err_db and model_err_db on the extracted core.
+   * - X1
+     - The noise figure is 5.37 dB at 1 GHz at tt but 13.5 dB at 100 MHz and 22 dB at 16 MHz, because the gate-bias loop copies the replica branch's noise onto vgb and the termination passes about half of it to the gates. At ff_hot it stays above 6.5 dB up to about 500 MHz.
+     - high
+     - The gate bias keeps the loop's noise out of the termination's return within the band (second gate bias, the next design step). The noise bench prints the band and its 6.5 dB edge.
+     - The noise bench at every corner prints nf_band_db, nf_16m_db and nf_edge_mhz, and the project row nf_bias_share_db holds the bias's share to 0.4 dB from 16 MHz to 3 GHz. Missed today (9.9 to 12.0 dB), open in signoff/pending.
+   * - X2
+     - The loop regulates vgb, while the gates sit on the divider between the input's DC level and vgb, so a driving stage 30 mV above vgb gives a range step of 5.84 dB at ff_hot.
+     - high
+     - The loop holds the cells' current, not vgb (second gate bias).
+     - The interface bench with the driving-stage model at -30 and +30 mV, four project rows (S21 at 1 GHz and the range step at each end) at every corner. The rows missed today are open in signoff/pending.
+   * - X3
+     - No bench toggles the range pin, power-down lasts under 1 us, and with en low vgb floats, so a driving stage that follows vgb walks it away.
+     - medium
+     - Benches with a driving stage whose common-mode loop has 1 MHz bandwidth and a 10 mV offset. The gate bias's second design gives that stage a reference or a rule for power-down.
+     - powerdown_long (en low for 50 us) and range_toggle (high, low, high, 10 us each) with the driving-stage model, and their project rows at every corner. The rows missed today are open in signoff/pending.
+   * - X4
+     - Each drain tap's 2.3 to 2.6 mA crosses one via4 cut, which the kit's technology LEF allows 2.49 mA, and dt's 5 mA crosses two.
+     - high
+     - Every DC path sized for the top of the current window with 25 % margin, with a path table that refuses a GDS that breaks a limit.
+     - Open: the core redrawn as a strip between its lines, with the layout script's path table.
+   * - X5
+     - The array's 10.5 mA leaves through one 2 um met2 bar, about 7 ohm in series with all four sources if the chip's ground lands at its label.
+     - high
+     - vss and vdd enter wide on the core's boundary beside the cells, with the shared source return at or under 0.5 ohm.
+     - Open: the strip, with the source return's resistance in the path table and the README.
+   * - X6
+     - The ports sit inside the core, and the ten line taps are met5 pads 7 um apart, while a line section drawn in met5 is a spiral 100 to 160 um across.
+     - high
+     - da_core as a strip with each cell beside its taps at the sections' pitch, every port on its boundary, a pin table and a LEF abstract.
+     - Open: the strip, with da_core.toml's lef check and every row on the re-extracted strip.
+   * - X7
+     - make main on a fresh clone stopped at the missing GDS, and CI never ran it.
+     - high
+     - main and sim depend on the GDS, and CI runs make main on its clean clone before the tests.
+     - .ci/run on a clean clone.
+   * - X8
+     - The da_core rows held the cells' current over iref to a window that the poly shift sets by design, so a replica off by 10 % would still pass.
+     - medium
+     - Matching and tracking held apart (P5).
+     - Two rows of the replica bench in da_core.toml (P5).
+   * - P1
+     - No gate bias can meet a noise row over 0.1 to 3 GHz, because the cells' own flicker noise sets a floor (about 7.4 dB at 100 MHz at ff_hot).
+     - high
+     - The row judges the bias's share, the noise figure as built minus the same with vgb and vcas each held by 1 uF, and the flicker floor is recorded.
+     - nf_bias_share_db at every corner, and the noise plot's held curves. Missed today, open in signoff/pending.
+   * - P2
+     - A passive return of 415 pF is 24 ohm at 16 MHz and moves about 32 to 36 mV over PRBS7's running disparity, while a quiet active return needs about 0.2 S of gm.
+     - high
+     - The passive path: at least 500 pF where the bank's overdrive is least, a slow loop, and a wander budget of 30 mV with the eye row as the judge.
+     - Open: the second gate bias. Today the eye bench prints vgb_wander_mv and bias_loop prints zvgb_ohm at every corner.
+   * - P3
+     - A loop that senses the gate line closes through a driving stage that follows vgb, which doubles its gain below the stage's 1 MHz.
+     - high
+     - The sense gets a port of its own, and bias_loop breaks the loop there with the driving-stage model in place.
+     - Open: the second gate bias. Today bias_loop breaks the loop at vgbs with the ideal driving stage.
+   * - P4
+     - A stage following vgb with 10 mV of offset drives about 95 uA through the termination while vgb is held and walks it to a rail while it floats, and a 2 us segment cannot show slow settling.
+     - medium
+     - Both power-down rows with the driving-stage model, and segments of at least 10 us whose final values come from an operating point in each state.
+     - powerdown_long and range_toggle rows at every corner. The power-down reference or rule for the driving stage comes with the second gate bias.
+   * - P5
+     - A window of +-5 % on the cells' current over the replica's fails by design at both hot corners, because the poly shift moves it on purpose.
+     - medium
+     - The 20-seed spread of that quotient about its nominal within +-5 %, and the gates' DC against the replica's gate less the designed shift within +-3 mV at every corner in both ranges.
+     - cells_over_replica_high (20 mismatch samples), gates_from_replica_high and gates_from_replica_low in da_core.toml. Missed today, open in signoff/pending.

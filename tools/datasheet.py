@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 OFFSETS_MV = [-30, -20, -10, 0, 10, 20, 30]
 MODEL_ROWS = {"model_err_db": "model against extracted", "model_step_db": "model"}
+BENCH_SOURCES = {"line_q": "lumped line model"}
 REPORTING = ["tests", "datasheet.py", "plots.py", "touchstone.py", "model_eye.py", "layout_png.py"]
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -131,21 +132,38 @@ def worst(row, entries):
 def source(row, entries):
     if row["name"] in MODEL_ROWS:
         return MODEL_ROWS[row["name"]]
+    bench = row["figure"].split(".")[0]
+    if bench in BENCH_SOURCES:
+        return BENCH_SOURCES[bench]
     netlists = {entry[3] for entry in entries}
     if netlists == {"configured"}:
         return "extracted"
     return ", ".join(sorted(netlists))
 
 
-def status(row, entries):
+def load_pending(path):
+    """Return the row names that a pending list holds open, from its NAME:spec:ROW keys."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    names = set()
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].count(":") == 2 and fields[0].split(":")[1] == "spec":
+            names.add(fields[0].split(":")[2])
+    return names
+
+
+def status(row, entries, pending=frozenset()):
     inside = all(("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
                  for _, value, _, _ in entries)
     if inside:
         return "met"
-    return "missed (stretch)" if row.get("stretch") else "missed"
+    if row.get("stretch"):
+        return "missed (stretch)"
+    return "missed, open in signoff/pending" if row["name"] in pending else "missed"
 
 
-def rows_table(rows, values):
+def rows_table(rows, values, pending=frozenset()):
     lines = ["| Row | Parameter | Limit | Worst | At | tt | Source | Status |",
              "|---|---|---|---|---|---|---|---|"]
     for row in rows:
@@ -162,7 +180,7 @@ def rows_table(rows, values):
             low_where = low[0]
         lines.append(f"| {row['name']} | {about} | {limit_text(row)} | {number(low[1], 4)}{unit} | {low_where} | "
                      f"{number(typical[0], 4) + unit if typical else ''} | {source(row, entries)} | "
-                     f"{status(row, entries)} |")
+                     f"{status(row, entries, pending)} |")
     return "\n".join(lines)
 
 
@@ -188,14 +206,60 @@ def offsets(run, corner):
 def offset_table(run, worst_corner):
     corners = ["tt"] + ([worst_corner] if worst_corner != "tt" else [])
     data = {corner: offsets(run, corner) for corner in corners}
-    header = "| Input offset from vgb | " + " | ".join(
-        f"S21 at 1 GHz, {corner}, {name} range" for corner in corners for name in ("high", "low")) + " |"
-    lines = [header, "|---|" + "---|" * (2 * len(corners))]
+    header = "| Driving stage's offset from vgb | " + " | ".join(
+        f"{corner}, {name}" for corner in corners for name in ("S21 high", "S21 low", "step")) + " |"
+    lines = [header, "|---|" + "---|" * (3 * len(corners))]
     for offset in OFFSETS_MV:
-        cells = [f"{data[corner][(high, offset)]:.2f} dB" for corner in corners for high in (1, 0)]
+        cells = []
+        for corner in corners:
+            high, low = data[corner][(1, offset)], data[corner][(0, offset)]
+            cells += [f"{high:.2f} dB", f"{low:.2f} dB", f"{high - low:.2f} dB"]
         lines.append(f"| {offset:+d} mV | " + " | ".join(cells) + " |")
-    return (f"S21 at 1 GHz against the input's DC offset from vgb, at tt and at {worst_corner}, the corner with "
-            f"the least S21 at 1 GHz (interface bench, extracted core):\n\n" + "\n".join(lines))
+    return (f"S21 at 1 GHz and the range step against the driving stage's DC offset from vgb, at tt and at "
+            f"{worst_corner}, the corner with the least S21 at 1 GHz (interface bench, extracted core):\n\n"
+            + "\n".join(lines))
+
+
+def noise_table(run):
+    lines = ["| Corner | NF at 1 GHz | highest NF, 0.1 to 3 GHz | NF at 16 MHz | highest frequency above 6.5 dB | "
+             "the gate bias's share |", "|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        figures = printed(run, "noise", corner)
+        edge = figures["nf_edge_mhz"]
+        lines.append(f"| {corner} | {figures['nf_db']:.2f} dB | {figures['nf_band_db']:.2f} dB | "
+                     f"{figures['nf_16m_db']:.2f} dB | {'none' if edge == 0 else f'{edge:.0f} MHz'} | "
+                     f"{figures['nf_bias_share_db']:.2f} dB |")
+    return "\n".join(lines)
+
+
+def figure_table(values, rows, pending):
+    """Tabulate project rows by their figures: tt, the worst corner, the limit and the status."""
+    lines = ["| Figure | Limit | tt | Worst | At | Status |", "|---|---|---|---|---|---|"]
+    for row, label in rows:
+        entries = values.get(row["name"])
+        if not entries:
+            raise DatasheetError(f"row {row['name']}: no value in the run")
+        unit = f" {row['unit']}" if row.get("unit") else ""
+        typical = [value for where, value, _, _ in entries if where == "tt"]
+        low = worst(row, entries)
+        lines.append(f"| {label} | {limit_text(row)} | {number(typical[0]) + unit if typical else ''} | "
+                     f"{number(low[1])}{unit} | {low[0]} | {status(row, entries, pending)} |")
+    return "\n".join(lines)
+
+
+MODE_ROWS = (("powerdown_long_supply_na", "supply current in the last 10 us of a 50 us power-down"),
+             ("powerdown_long_input_na", "current drawn from the driving stage in the same 10 us"),
+             ("powerdown_long_settle_us", "settling after en rises from the 50 us power-down"),
+             ("range_toggle_low_us", "settling after range falls"),
+             ("range_toggle_high_us", "settling after range rises again"))
+
+
+def modes_table(values, rows, pending):
+    named = {row["name"]: row for row in rows}
+    missing = [name for name, _ in MODE_ROWS if name not in named]
+    if missing:
+        raise DatasheetError(f"no row {', '.join(missing)} in the configuration")
+    return figure_table(values, [(named[name], label) for name, label in MODE_ROWS], pending)
 
 
 def power_table(values):
@@ -247,6 +311,7 @@ def main(argv=None):
         commit, verdict = check_inputs(run, arguments.commit, arguments.allow_changes)
         rows = load_rows(arguments.config)
         values = load_values(run)
+        pending = load_pending(ROOT / "signoff" / "pending")
         limits_names = {row["name"] for row in load_rows("signoff/distamp.limits.toml")}
         specification = [row for row in rows if row["name"] in limits_names]
         project = [row for row in rows if row["name"] not in limits_names]
@@ -259,11 +324,13 @@ def main(argv=None):
                   f"The model's eye record names its own run.")
         fills = {
             "origin": origin,
-            "rows": rows_table(specification, values),
-            "project_rows": rows_table(project, values),
+            "rows": rows_table(specification, values, pending),
+            "project_rows": rows_table(project, values, pending),
             "vgb": vgb_table(run),
             "offset": offset_table(run, worst_corner),
+            "noise": noise_table(run),
             "power": power_table(values),
+            "modes": modes_table(values, rows, pending),
             "model": model_table(run),
         }
         text = arguments.template.read_text()

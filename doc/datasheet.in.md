@@ -58,7 +58,9 @@ S-parameters at the five corners, high range solid and low range dashed. The spe
 
 ![S21, S11 and S22](plots/sparams.png)
 
-The noise figure rises below about 300 MHz, to about 14 dB at 100 MHz at typical. There, within the gate-bias loop's bandwidth, the loop copies the replica's channel noise onto vgb, and the gate termination passes it to the gates. The 415 pF on vgb shunts it only at higher frequencies. The specification's noise row is at 1 GHz, and the figure there is flat to 3 GHz.
+The noise figure is flat from about 1 GHz to 3 GHz and climbs below, because the gate-bias loop copies the replica branch's noise onto vgb and vcas within its bandwidth, and the gate termination passes about half of vgb's noise to the gates. The dashed curves hold vgb and vcas each with an external 1 uF. What remains there is the cells' own flicker noise, which no gate bias moves. The bias's share is the solid curve minus the dashed one, and a project row holds it to 0.4 dB from 16 MHz to 3 GHz. Today's gate bias misses that row at every corner, and the row is open in signoff/pending until the gate bias is redesigned. A 2 Gb/s PRBS7 has spectral lines from 16 MHz, so this noise reaches the eye.
+
+{{noise}}
 
 ![Noise figure](plots/noise.png)
 
@@ -74,9 +76,11 @@ The range step over the 20-run fixed-seed mismatch at typical.
 
 ## Driving stage
 
-The input is DC-coupled, and the driving stage must hold its output common mode at vgb. A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and the bias loop does not correct that, because it senses vgb and not the gates. The gain then moves as below. vgb also steps down when the range pin falls, and it stays between 0.6 and 1.0 V in both ranges at every corner (project rows vgb_high_v and vgb_low_v), which is the window that the driving stage's output common mode must reach.
+The input is DC-coupled, and the driving stage must hold its output common mode at vgb. vgb steps down when the range pin falls, and it stays between 0.6 and 1.0 V in both ranges at every corner (project rows vgb_high_v and vgb_low_v), which is the window that the driving stage's output common mode must reach.
 
 {{vgb}}
+
+A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and today's bias loop does not correct that, because it senses vgb and not the gates. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). The gain and the range step then move as below. Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window, and the range step at +30 mV misses at the fast corners, so those rows are open in signoff/pending.
 
 {{offset}}
 
@@ -87,6 +91,10 @@ With en low, every current in the core stops, vcas is pulled to vss and vgb is l
 {{power}}
 
 The reference current sets every bias: the cells' current, the vgb driver's idle current and the cascode bias are all mirrored from it, and the range pin switches mirror legs into the replica. The reference must be present before en rises. The start-up time is counted from en rising with the reference present.
+
+A driving stage with a real common-mode loop does not hold still while vgb floats. It follows vgb with its own offset, so it walks vgb toward a rail during a long power-down, and the bias loop must pull vgb back when en rises. The figures below come from the driving-stage model above: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state.
+
+{{modes}}
 
 ## Model
 
