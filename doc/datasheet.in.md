@@ -36,7 +36,7 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 | Supply vdd | 1.7 to 1.9 V |
 | Temperature | -40 to 85 C |
 | Reference current iref | 100 uA into the pin |
-| Source | 50 ohm, its DC level held at vgb |
+| Source | 50 ohm, its common-mode loop holding its DC level at vgb |
 | Load | 100 ohm to vdd with the next stage's input gate |
 | Signal | 200 mV peak-to-peak into a matched 50 ohm at 2 Gb/s |
 
@@ -80,7 +80,7 @@ The input is DC-coupled, and the driving stage must hold its output common mode 
 
 {{vgb}}
 
-A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and today's bias loop does not correct that, because it senses vgb and not the gates. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). The gain and the range step then move as below. Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window, and the range step at +30 mV misses at the fast corners, so those rows are open in signoff/pending.
+A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and today's bias loop does not correct that, because it senses vgb and not the gates. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). The gain and the range step then move as below. Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window, and the range step at +30 mV misses at ff_hot, so that row is open in signoff/pending. The eye, supply power, interface and mode-change figures come from this driving-stage model. The S-parameter, noise, range-step, start-up and first power-down figures hold the source exactly at vgb, because they define the amplifier's own figures against a plain 50 ohm source.
 
 {{offset}}
 
@@ -92,7 +92,7 @@ With en low, every current in the core stops, vcas is pulled to vss and vgb is l
 
 The reference current sets every bias: the cells' current, the vgb driver's idle current and the cascode bias are all mirrored from it, and the range pin switches mirror legs into the replica. The reference must be present before en rises. The start-up time is counted from en rising with the reference present.
 
-A driving stage with a real common-mode loop does not hold still while vgb floats. It follows vgb with its own offset, so it walks vgb toward a rail during a long power-down, and the bias loop must pull vgb back when en rises. The figures below come from the driving-stage model above: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state.
+A driving stage with a real common-mode loop does not hold still while vgb floats. It follows vgb with its own offset, so it walks vgb toward a rail during a long power-down, and the bias loop must pull vgb back when en rises. The figures below come from the driving-stage model above: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state. The power-down currents are averaged over its last 10 us, when vgb and the input have reached vdd. While vgb climbs, at about 51 mV/us, the stage feeds it about 19 uA, and when en rises with the gates at vdd the cells draw about three times their normal current until the vgb sink pulls vgb back (waveforms of the powerdown_long bench at the five corners, on the circuits of commit 5ce1443).
 
 {{modes}}
 

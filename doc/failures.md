@@ -113,3 +113,29 @@ The noise bench's new sweep from 0.1 to 3 GHz, written for the datasheet, shows 
 | pb | 14.8 dB |
 
 So the noise enters between the replica's drain and vgb. Within the gate-bias loop's bandwidth the loop copies the replica branch's channel noise onto vgb, and the gate termination passes about half of it to the gates. Above the loop's crossover the 415 pF bank shunts vgb, which is why 1 GHz is clean. The fix needs either a slow bias loop with a separate low-impedance driver for the termination's return current (the class-AB sink named above) or a replica of much larger gm. Neither was attempted with the model and the datasheet, and the datasheet shows the curve.
+
+# A real driving stage and the whole band
+
+The benches of this part ask what a user of the IP would meet: the noise figure from 16 MHz, a driving stage whose common-mode loop has a 1 MHz bandwidth and a 10 mV offset, a 50 us power-down, range changes, and the replica's own accuracy. Figures come from `make signoff` at commit 04125d8 on the extracted core. Every row that today's circuit misses is open in `signoff/pending` and waits for the gate bias's second design. No fix was attempted in this part.
+
+## The gate bias's share of the noise figure
+
+The noise figure as built minus the same with vgb and vcas each held by an external 1 uF is 9.9 dB (ss_cold) to 12.0 dB (tt) at its worst point, at 16 to 25 MHz, against 0.4 dB. `.noise` contributions at tt and ff_hot (scratch copies of the noise bench on the circuits of commit 47e9a73, devices mapped to nets through the extracted netlist) put 95 % of the output noise at 16 MHz and 66 to 84 % at 100 MHz in the bias generator and range switch. The largest parts are the replica's M1 (xm1r, mostly flicker at 16 MHz, 22 to 31 %), the reference diode (xmref, 23 to 30 %), the en pass switch from iref to nbias (xpassn, 20 %), the high-range leg (xmb1, 7 %) and the shift resistor (xrb, 3 to 10 %). The loop copies this onto vgb within its bandwidth, and the gate termination passes about half of it to the gates. With vgb alone held, the cascode bias chain (xmnb, then pb and xmpc into vcas, with xmref and xpassn) still makes 32 % of the output noise at 16 MHz at tt and 55 % at ff_hot, because vcas is a diode with 10 pF and about 1.5 kohm at low frequency.
+
+## Range step with the driving stage 30 mV above vgb
+
+The range step is 5.84 dB at ff_hot with the stage 30 mV above vgb, against 6 dB. The loop regulates vgb, while the gates sit on the divider between the input's level and vgb, so 30 mV at the input puts about 15 mV on the gates. That adds current in both ranges, and the low range gains more because its cells sit nearer weak inversion. At -30 mV the step is 9.51 dB at ss_cold, inside the window.
+
+## Settling after a 50 us power-down
+
+The supply current and v(out) settle 6.1 us (ss_hot) to 9.4 us (ff_cold) after en rises, against 2 us. With en low vgb floats, and the stage, which follows vgb 10 mV above it, walks vgb up at about 51 mV/us to vdd. When en rises the gates are at vdd, so the cells draw 26 to 37 mA and v(out) falls to 0.2 to 0.4 V. The 400 uA vgb sink then pulls vgb down at only 120 to 145 mV/us, because the stage lags vgb by its 160 ns pole and pushes about 280 uA back through the 105 ohm of source, gate line and termination. Range changes settle within 1.17 us, because vgb moves only 0.11 to 0.13 V between ranges. These were read from waveforms of scratch copies of the two benches on the circuits of commit 5ce1443.
+
+## The replica's matching and the loop's accuracy
+
+Over the 20 mismatch samples, the four cells' current over the replica's ranges from 23.17 to 27.02 against a nominal of 25.365 (sigma 4.2 %), and four samples fall outside 5 %. The replica is three 4 um fingers against the cells' 112, so its own threshold mismatch and that of the mirrors that feed it set the spread.
+
+The gates sit 7.0 (ff_cold) to 11.8 mV (ss_cold) above the replica's gate less the designed shift in the high range and 5.8 to 8.9 mV in the low range, against 3 mV. Two parts were measured. The stage's 10 mV offset puts the gates 4.7 to 5.7 mV above vgb, which the loop does not see. The shift itself falls short by 2.2 to 6.3 mV in the high range (50.1 mV against 53.1 mV at tt, so about 94 uA through the shift resistor instead of 100 uA) and 1.0 to 3.4 mV in the low range. The shortfall's cause was not analysed. A loop that senses the gates would remove the first part but not the second.
+
+## Eye budgets with the driving-stage model
+
+With the stage's 10 mV offset on the eye bench, the output trough is 0.497 V at ss_hot (0.536 V with the ideal source) against the 0.50 V budget, and vgb wanders 30.5 to 37.0 mV against 30 mV. The offset raises the cells' current by about 4 %. The eye ratio still meets the specification at every corner (0.836 at ff_hot).
