@@ -3,6 +3,7 @@ VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/distamp.toml
+GDS := build/gds/da_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp_high
 CORNER ?= tt
@@ -27,8 +28,6 @@ sim: setup $(GDS)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # draw the core
-GDS := build/gds/da_core.gds
-
 gds: $(GDS)
 
 $(GDS): $(wildcard layout/*.py) $(VENV)/.done

@@ -9,7 +9,7 @@ iref vdd iref dc 100u
 vrange range 0 {vdd}
 ven en 0 {vdd}
 
-* driving stage: 50 ohm source whose common mode follows vgb
+* driving stage held at vgb: the loop is broken at vgbs, which this stage would close again below 1 MHz
 .include benches/common_mode.inc
 rsrc cm in 50
 

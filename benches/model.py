@@ -77,6 +77,7 @@ def swing(folder, name, levels, level):
 
 def noise(folder, name, level):
     """Return the input-referred noise density, incident-wave terms, mean power over 0.1 to 3 GHz."""
+    # ideal driving stage: the noise density against a bare 50 ohm source, as the noise bench
     body = [
         f".include {ROOT / 'benches' / 'common_mode.inc'}",
         ".options sparse",

@@ -70,6 +70,7 @@ def whole(folder, name, sweep, range_level="{vdd}"):
     Port 1 is 50 ohm on the driving stage's common mode, port 2 the next
     stage's 100 ohm to vdd.
     """
+    # ideal driving stage: S-parameters against a plain 50 ohm port at vgb
     body = [
         f".include {ROOT / 'benches' / 'common_mode.inc'}",
         "v1 port 0 dc 0 ac 1 portnum 1 z0 50",
