@@ -35,17 +35,15 @@ foreach high 1 0
     sp lin 1 1e9 1e9
     let s21 = db(s_2_1)
     echo "offset $high $offset $&s21"
-  end
 
-  * the window's two ends
-  alter vdrvoffset dc = -0.03
-  sp lin 1 1e9 1e9
-  let s21 = db(s_2_1)
-  set s21_m30_$high = $&s21
-  alter vdrvoffset dc = 0.03
-  sp lin 1 1e9 1e9
-  let s21 = db(s_2_1)
-  set s21_p30_$high = $&s21
+    * keep the window's two ends
+    if $offset = -30
+      set s21_m30_$high = $&s21
+    end
+    if $offset = 30
+      set s21_p30_$high = $&s21
+    end
+  end
 end
 
 echo "s21_minus30_db = $s21_m30_1"
