@@ -4,11 +4,13 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 CONFIG := signoff/distamp.toml
 GDS := build/gds/da_core.gds
+LEF := build/lef/da_core.lef
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp_high
 CORNER ?= tt
 
-.PHONY: setup main sim prbs gds layout-png test pytest signoff model-eye touchstone plots datasheet
+.PHONY: setup main sim prbs gds lef layout-png test pytest signoff model-eye touchstone plots datasheet
 
 # Python with scikit-rf for the measurements
 setup: $(VENV)/.done
@@ -33,9 +35,24 @@ gds: $(GDS)
 $(GDS): $(wildcard layout/*.py) $(VENV)/.done
 	python3 layout/da_core.py --out $@
 
-# picture of the drawn core for the README
+# LEF abstract of the drawn core, from its GDS
+lef: $(LEF)
+
+$(LEF): $(GDS) layout/lef.tcl
+	@test -f $(MAGICRC) || { echo "lef: error: $(MAGICRC) is missing, set PDK_ROOT" >&2; exit 1; }
+	@mkdir -p $(dir $(LEF))
+	@rm -f $(LEF)
+	@echo "lef: magic on $(GDS), log in $(LEF:.lef=.log)"
+	@LEF_GDS=$(GDS) LEF_OUT=$(LEF) magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl \
+	  </dev/null >$(LEF:.lef=.log) 2>&1 || { tail -n 20 $(LEF:.lef=.log) >&2; exit 1; }
+	@grep -q '^MACRO da_core' $(LEF) 2>/dev/null || { echo "lef: error: Magic wrote no LEF for da_core" >&2; rm -f $(LEF); exit 1; }
+	@grep -q '^  PIN ' $(LEF) || { echo "lef: error: $(LEF) has no PIN" >&2; rm -f $(LEF); exit 1; }
+	@echo "lef: wrote $(LEF) with $$(grep -c '^  PIN ' $(LEF)) pins"
+
+# picture of the drawn core and the lines' footprint for the README
+
 layout-png: $(GDS)
-	python3 tools/layout_png.py $(GDS) doc/da_core.png
+	python3 tools/layout_png.py --sections $(GDS) doc/da_core.png
 
 # regenerate the eye bench's pattern source
 prbs:
@@ -69,12 +86,12 @@ plots: setup
 datasheet: plots
 	python3 tools/datasheet.py --run $(RUN) --out doc/datasheet.md $(if $(COMMIT),--commit $(COMMIT))
 
-test: pytest gds signoff
+test: pytest gds lef signoff
 
 pytest: setup
 	python3 -m pytest -v tools
 
-signoff: setup $(GDS)
+signoff: setup $(GDS) $(LEF)
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then sed 's/^/  /' signoff/pending; else echo "  none"; fi
 	@for config in $(CONFIGS); do \

@@ -14,7 +14,7 @@ from blocks import echoed, simulate  # noqa: E402
 NFET = "sky130_fd_pr__nfet_01v8"
 REPLICA_GATES = ("xbias_rg", "xbias.rg")
 SHIFT_AMPS = {"high": 100e-6, "low": 62.5e-6}
-REPLICA_AMPS = {"high": 400e-6, "low": 100e-6}
+REPLICA_AMPS = {"high": 500e-6, "low": 125e-6}
 SENSE_AMPS = 100e-6
 LOAD_SENSE_AMPS = 10e-6
 PLAUSIBLE = (0.8, 1.2)
@@ -96,7 +96,7 @@ def deck(gate, fingers):
         "vd4 drains d4 dc 0",
         "xrload drains vdd sky130_fd_pr__res_generic_po w=10 l=20.63",
         f"isense 0 sense dc {SENSE_AMPS:g}",
-        "xrsense sense 0 sky130_fd_pr__res_generic_po w=1 l=10.4",
+        "xrsense sense 0 sky130_fd_pr__res_generic_po w=1 l=8.8",
         f"iloadsense 0 loadsense dc {LOAD_SENSE_AMPS:g}",
         "xrloadsense loadsense 0 sky130_fd_pr__res_generic_po w=0.5 l=220.5",
     ]

@@ -16,21 +16,28 @@ xpassn iref en nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0
 xpassp iref enb nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xnbpd nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
 
-* replica current: the range legs sink 400 or 100 uA from this diode, copied 1:1 into the replica
+* replica current: the range legs sink 400 or 100 uA from this diode, copied 5:4 into the replica
+* Ten units against eight give each of the four replica fingers about 120 uA, close to the
+* density of the three-finger replica that the shift below was first sized for.
 xmpd irep irep vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
 + ad=9.28 pd=68.64 as=10.44 ps=77.22
 xirpu irep en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xmprep rep irep vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
-+ ad=9.28 pd=68.64 as=10.44 ps=77.22
+xmprep rep irep vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20
++ ad=11.6 pd=85.8 as=12.76 ps=94.38
 
-* replica: three fingers of a gain cell, its gate raised above vgbs by the shift below
-xm1r repmid rg vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3
-+ ad=2.32 pd=17.16 as=2.32 ps=17.16
-xm2r rep vcas repmid vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 pd=17.16 as=3.48 ps=25.74
+* replica: one 4 um finger of M1 beside each cell, so that its centroid is the cells'
+* Their drains join on one strap along the core; the cascode stays at the bias generator,
+* which keeps the loop's high-impedance node rep short.
+xm1r1 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xm1r2 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xm1r3 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xm1r4 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+* cascode at the cells' current density
+xm2r rep vcas repmid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5
++ ad=2.9 pd=21.45 as=3.48 ps=25.74
 
-* replica gate shift: 100 uA (high range) or 62 uA (low range) through 500 ohm of poly
-* The cells sit about 50 mV below the replica's gate, so their current falls where the
+* replica gate shift: 100 uA (high range) or 62 uA (low range) through 450 ohm of poly
+* The cells sit about 45 mV below the replica's gate, so their current falls where the
 * poly is high (ss_hot, whose headroom binds) and rises where it is low (ff_hot, whose
 * noise binds): 2.1 mA and 2.6 mA a cell against 2.3 mA at typical. Half the shift
 * current follows the range so that the step stays near 8 dB.
@@ -38,7 +45,7 @@ xmpsf rg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
 xmpsr rg irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
-xrb rg vgbs sky130_fd_pr__res_generic_po w=1 l=10.4
+xrb rg vgbs sky130_fd_pr__res_generic_po w=1 l=8.8
 
 * replica off with en low
 xreppd rep enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
@@ -90,9 +97,5 @@ xmpc vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 xmc vcas vcas vcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
 xrc vcn vss sky130_fd_pr__res_generic_po w=0.5 l=29.4
 xvcpd vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
-
-* vcas decoupling: 10.7 pF in the same long unit, so 15 ohm at 1 GHz
-xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=8
-+ ad=5.8 pd=40.58 as=5.8 ps=40.58
 
 .ends bias_gen

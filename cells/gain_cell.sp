@@ -13,4 +13,9 @@ xm1 mid g vss vss sky130_fd_pr__nfet_01v8 w=112 l=0.15 nf=28
 xm2 d vcas mid vss sky130_fd_pr__nfet_01v8 w=96 l=0.15 nf=24
 + ad=13.92 pd=102.96 as=15.08 ps=111.54
 
+* local vcas decoupling: two long units, so the four cells give 10.7 pF (15 ohm at 1 GHz)
+* Each cell's share sits beside it, because vcas runs about 540 um along the core.
+xcvcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=2
++ ad=5.8 pd=40.58 as=5.8 ps=40.58
+
 .ends gain_cell

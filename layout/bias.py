@@ -17,23 +17,28 @@ CHANNEL = 7.4
 # channel tracks, bottom up
 # The order keeps each nmos riser below any pmos riser of another net at the same x.
 TRACKS = [
-    ("nbias", TRACK), ("lb0", TRACK), ("lb1", TRACK), ("en", TRACK), ("range", TRACK),
+    ("repmid", TRACK), ("nbias", TRACK), ("lb0", TRACK), ("lb1", TRACK), ("en", TRACK), ("range", TRACK),
     ("enb", TRACK), ("iref", TRACK), ("vcn", TRACK), ("ex", TRACK), ("repd", TRACK),
     ("irep", TRACK), ("rep", TRACK), ("vcas", TRACK), ("pb", TRACK), ("rg", TRACK),
     ("vgbs", TRACK), ("vgb", 2.5),
 ]
-PORTS = ["iref", "en", "range", "vgb", "vgbs", "vcas", "rg", "rep"]
+PORTS = ["iref", "en", "range", "vgb", "vgbs", "vcas", "rg", "repmid"]
 
 # split xrl into series segments
 # netgen merges series resistors, so the lengths must add up to exactly 220.5 um.
 XRL_LENGTHS = [6.3] * 35
 XRC_LENGTH = 29.4
-XRB_LENGTH = 10.4
+XRB_LENGTH = 8.8
 RES_PITCH = 1.0
 MIM_SIDE = 16.0
 
+# DC at the top of the window, before the 1.25 margin
+SUPPLY_AMPS = 2.5e-3
+VGB_AMPS = 0.8e-3
+REPMID_AMPS = 0.6e-3
 
-def fingers(lay, cell, x, base, up, w, l, strips, gates, kind, supply, extend=None):
+
+def fingers(lay, cell, x, base, up, w, l, strips, gates, kind, supply, extend=None, via1_cuts=None):
     """One diffusion with a gate finger between each pair of strips.
 
     base is the diffusion edge away from the channel and up is +1 when the
@@ -41,9 +46,11 @@ def fingers(lay, cell, x, base, up, w, l, strips, gates, kind, supply, extend=No
     the others get via1 and met2 that the channel extends. Consecutive fingers
     on one gate net share a poly bar on the channel side. A strip on the net
     of the bar above it is tied to that bar. Returns the channel terminals
-    as (net, x1, x2, y) and the row's right edge.
+    as (net, x1, x2, y) and the row's right edge, and adds each strip's via1
+    count to via1_cuts under (net, kind).
     """
     extend = extend or {}
+    via1_cuts = {} if via1_cuts is None else via1_cuts
     pitch = l + SD
     right_edge = x + len(gates) * pitch + SD
 
@@ -103,7 +110,8 @@ def fingers(lay, cell, x, base, up, w, l, strips, gates, kind, supply, extend=No
         start = -0.35 if net == supply else 0
         box("met1", left, right, start, far - 0.02 if over else w)
         if net != supply:
-            cut_array(lay, cell, "via1", *region(left + 0.07, right - 0.07, 0.085, w - 0.085))
+            count = cut_array(lay, cell, "via1", *region(left + 0.07, right - 0.07, 0.085, w - 0.085))
+            via1_cuts[(net, kind)] = via1_cuts.get((net, kind), 0) + count
             box("met2", left, right, 0, w)
             terminals.append((net, left, right, base))
 
@@ -153,21 +161,25 @@ def unit_row(units, supply):
 def draw(lay):
     cell = lay.cell("bias")
     terminals = []
+    via1_cuts = {}
 
     # draw the 100 uA nmos units: sink, range legs, reference and cascode bias
     drains = ["vgb", "lb1", "lb0", "vgb", "lb1", "iref", "vgb", "pb", "lb1", "vgb"]
     strips, gates = unit_row([(drain, "iref" if drain == "iref" else "nbias") for drain in drains], "vss")
     x_nmos = 0.6
-    found, x = fingers(lay, cell, x_nmos, NMOS_BASE, 1, WIDTH, LONG, strips, gates, "n", "vss")
+    found, x = fingers(lay, cell, x_nmos, NMOS_BASE, 1, WIDTH, LONG, strips, gates, "n", "vss", via1_cuts=via1_cuts)
     terminals += found
 
-    # add the short nmos: range switches, error pair, cascode diode, enable logic
+    # add the short nmos: range switches, cascode diode, error transistor, replica cascode, matched diode, enable logic
+    # The replica cascode sits where no pmos irep riser comes down over its rep strips, and its
+    # vcas stub falls between two pmos rep risers. A change to either row can short them.
     small_nmos = [
         (["lb1", "irep", "lb1", "irep", "lb1", "irep", "lb1"], ["range"] * 6, WIDTH, {"range": (0, 0.8)}),
         (["lb0", "irep", "lb0"], ["en"] * 2, WIDTH, {"en": (0, 0.8)}),
-        (["vss", "ex", "vss", "ex", "vss"], ["rep"] * 4, WIDTH, {}),
-        (["vss", "repd", "vss", "repd", "vss"], ["repd"] * 4, WIDTH, {}),
         (["vcn", "vcas"], ["vcas"], WIDTH, {"vcas": (0, 0.4)}),
+        (["vss", "ex", "vss", "ex", "vss"], ["rep"] * 4, WIDTH, {}),
+        (["repmid", "rep", "repmid", "rep", "repmid", "rep"], ["vcas"] * 5, WIDTH, {"vcas": (0, 0.8)}),
+        (["vss", "repd", "vss", "repd", "vss"], ["repd"] * 4, WIDTH, {}),
         (["enb", "vss", "nbias"], ["en", "enb"], 0.5, {"en": (0.8, 0), "enb": (0, 0.8)}),
         (["vss", "rep"], ["enb"], 0.5, {"enb": (0.4, 0)}),
         (["vss", "vcas"], ["enb"], 1.0, {"enb": (0.4, 0)}),
@@ -175,7 +187,7 @@ def draw(lay):
     ]
     for strips, gates, w, extend in small_nmos:
         x += GAP + max([reach[0] for reach in extend.values()], default=0)
-        found, x = fingers(lay, cell, x, NMOS_BASE, 1, w, SHORT, strips, gates, "n", "vss", extend)
+        found, x = fingers(lay, cell, x, NMOS_BASE, 1, w, SHORT, strips, gates, "n", "vss", extend, via1_cuts)
         terminals += found
         x += max([reach[1] for reach in extend.values()], default=0)
     nmos_right = x
@@ -193,18 +205,18 @@ def draw(lay):
 
     # draw the pmos mirrors
     # The row is shifted by one finger so that its drains fall between the nmos drains.
-    irep_half = [("irep", "irep"), ("rep", "irep")] * 4
+    irep_half = [("rep", "irep"), ("irep", "irep")] * 4 + [("rep", "irep")]
     units = irep_half + [("rg", "irep")] + irep_half[::-1]
     units += [(drain, "pb") for drain in ["vcas", "pb", "repd", "rg", "repd", "pb", "vcas"]]
     strips, gates = unit_row(units, "vdd")
     x_pmos = x_nmos + LONG + SD
-    found, x = fingers(lay, cell, x_pmos, pmos_base, -1, WIDTH, LONG, strips, gates, "p", "vdd")
+    found, x = fingers(lay, cell, x_pmos, pmos_base, -1, WIDTH, LONG, strips, gates, "p", "vdd", via1_cuts=via1_cuts)
     terminals += found
 
     # put the vgb driver beside its diode, its drains on one met2 plate
     x += GAP
     strips = ["vdd", "ex", "vdd"] + ["vgb", "vdd"] * 4
-    found, right = fingers(lay, cell, x, pmos_base, -1, WIDTH, SHORT, strips, ["ex"] * 10, "p", "vdd")
+    found, right = fingers(lay, cell, x, pmos_base, -1, WIDTH, SHORT, strips, ["ex"] * 10, "p", "vdd", via1_cuts=via1_cuts)
     terminals += [terminal for terminal in found if terminal[0] != "vgb"]
     pitch = SHORT + SD
     terminals.append(("vgb", x + 3 * pitch, x + 9 * pitch + SD, pmos_base))
@@ -218,7 +230,7 @@ def draw(lay):
     ]
     for strips, gates, extend in small_pmos:
         x += GAP
-        found, x = fingers(lay, cell, x, pmos_base, -1, 1.0, SHORT, strips, gates, "p", "vdd", extend)
+        found, x = fingers(lay, cell, x, pmos_base, -1, 1.0, SHORT, strips, gates, "p", "vdd", extend, via1_cuts)
         terminals += found
         x += max([reach[1] for reach in extend.values()], default=0)
     pmos_right = x
@@ -282,19 +294,46 @@ def draw(lay):
         "vss": [("met1", (0, VSS_RAIL[0], right_edge, VSS_RAIL[1]))],
         "vdd": [("met1", (0, vdd_rail[0], right_edge, vdd_rail[1]))],
     }
+    spans, risers = {}, {}
     for net, (y1, y2) in tracks.items():
         landing = sorted(terminal for terminal in terminals if terminal[0] == net)
         x1 = 0 if net in PORTS else landing[0][1] - 0.1
         x2 = capm[0] if net == "ex" else max((terminal[2] for terminal in landing), default=1.0) + 0.1
         lay.box(cell, "met3", x1, y1, x2, y2)
+        spans[net] = x2 - x1
 
         # let overlapping risers share the first one's cuts
         covered = []
+        risers[net] = []
         for _, left, right, start in landing:
             lay.box(cell, "met2", left, min(start, y1), right, max(start, y2))
+            count = 0
             if not any(left <= done for done in covered):
-                cut_array(lay, cell, "via2", left + 0.045, y1 + 0.1, right - 0.045, y2 - 0.1)
+                count = cut_array(lay, cell, "via2", left + 0.045, y1 + 0.1, right - 0.045, y2 - 0.1)
                 covered.append(right)
+            risers[net].append({"width": right - left, "length": abs(start - y1), "cuts": count, "kind": "p" if start > y2 else "n"})
         if net in PORTS:
             pins[net] = [("met3", (0, y1, 1.0, y2))]
-    return cell, pins
+
+    # list the DC paths for the current table
+    # The vgb output current comes from the driver's pmos plate, so only its riser and cuts are counted.
+    def wire(name, amps, layer, width, length):
+        return {"name": f"bias, {name}", "amps": amps, "layer": layer, "width": round(width, 3), "length": round(length, 3)}
+
+    def cuts(name, amps, cut, count):
+        return {"name": f"bias, {name}", "amps": amps, "cut": cut, "count": count}
+
+    paths = [
+        wire("vdd rail met1", SUPPLY_AMPS, "met1", vdd_rail[1] - vdd_rail[0], right_edge),
+        wire("vss rail met1", SUPPLY_AMPS, "met1", VSS_RAIL[1] - VSS_RAIL[0], right_edge),
+    ]
+    for net, kind, amps in (("vgb", "p", VGB_AMPS), ("repmid", "n", REPMID_AMPS)):
+        y1, y2 = tracks[net]
+        carrying = [riser for riser in risers[net] if riser["kind"] == kind]
+        paths += [
+            wire(f"{net} track met3", amps, "met3", y2 - y1, spans[net]),
+            cuts(f"{net} via2", amps, "via2", sum(riser["cuts"] for riser in carrying)),
+            wire(f"{net} risers met2", amps, "met2", sum(riser["width"] for riser in carrying), max(riser["length"] for riser in carrying)),
+            cuts(f"{net} via1", amps, "via1", via1_cuts[(net, kind)]),
+        ]
+    return cell, pins, paths

@@ -1,197 +1,404 @@
 #!/usr/bin/env python3
 # distamp core
 import argparse
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import bias  # noqa: E402
-import gain_array  # noqa: E402
+import cell_tile  # noqa: E402
+import floorplan  # noqa: E402
 import passives  # noqa: E402
+from floorplan import CELL_X, DT_X, GT_X, HEIGHT, PAD  # noqa: E402
+from paths import Limits, PathError, PathTable  # noqa: E402
 from primitives import Layout, via_stack  # noqa: E402
 
-# placement of the parts, lower-left corners in um
-DECOUPLING = (0.0, 0.0)
-ARRAY = (250.0, 242.0)
-GATE_TERMINATION = (322.0, 244.0)
-DRAIN_TERMINATION = (250.0, 285.0)
-BIAS = (226.0, 242.0)
+# currents at the top of the core-current window: the four cells' current over iref
+# reaches 108 in the high range (the da_core row), so 2.7 mA a cell, and the reverse
+# termination carries half of it
+CELL_AMPS = 2.7e-3
+DT_AMPS = 2 * CELL_AMPS
+BIAS_AMPS = 2.5e-3
+GM_CELL = 0.025
+SHARED_RETURN_LIMIT = 0.5
 
-PAD = 2.4
-GATE_PAD_Y = 234.6
-DRAIN_PAD_Y = 281.0
+# the strip, in um: gate taps on the bottom edge, drain taps on the top edge
+import os
+TILE_TOP = float(os.environ.get("DA_TILE_TOP", HEIGHT - PAD - 2.0))
+DRAIN_LANDING = 4.0
+DT_VDD_Y = 70.0
+BUS = {"vcas": (8.0, 1.0), "rg": (11.0, 1.0), "repmid": (15.0, 3.0)}
+VDD_BUS = (39.0, 43.0)
+VSS_BUS = (25.0, 35.0)
+BUS_START = CELL_X[0] - 40.0
+STUB = 2.0
+STUB_LANDING = 3.0
+STRAP = 15.0
+STRAP_NARROW = 20.0
 
-# channel between the bias generator and the array
-VGB_X = (234.0, 236.5)
-RG_X = 238.0
-VCAS_X = 241.0
-REP_X = 245.0
-VDD_X = 230.0
-VSS_X = (227.0, 230.0)
-RG_Y = 238.9
-VCAS_Y = 322.0
-VGB_Y = (217.4, 222.4)
+# the gt end: gate termination, bias generator, bank and the room reserved beside it
+BIAS_X = GT_X + 12.0
+BIAS_Y = 45.0
+BANK_GAP = 12.0
+BIAS_VSS_STRAP = (80.0, 86.0)
+BIAS_VDD_STRAP = (102.0, 110.0)
+BANK_Y = 3.0
+# room for a bank of about 750 pF in the same rows, beside today's 415 pF
+BANK_RESERVED_PF = 750.0
+BANK_DRAWN_PF = 415.0
+VGB_BAR = (16.0, 22.0)
+TOP_PINS = ["iref", "en", "range", "vgbs", "vcas"]
+PIN_WIDTH = 1.0
+PIN_PITCH = 8.0
 
 
-def moved(box, offset, mirror_x=False, mirror_y=False):
-    """A part's box in the top cell, for a part placed at offset (mirrored about an axis first)."""
+def moved(box, offset, mirror_x=False):
+    """A part's box in the top cell, for a part placed at offset (mirrored about the x axis first)."""
     x, y = offset
     if mirror_x:
         box = (box[0], -box[3], box[2], -box[1])
-    if mirror_y:
-        box = (-box[2], box[1], -box[0], box[3])
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
-
-
-def pin(pins, net, offset, mirror_x=False, mirror_y=False):
-    return moved(pins[net][0][1], offset, mirror_x, mirror_y)
 
 
 def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
 
-def wire(lay, cell, layer, points, width):
-    """An orthogonal wire of the given width through the points (centre line)."""
-    half = width / 2
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        lay.box(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
-
-def landing(lay, cell, bottom, top, x, y, width=1.0, height=1.0):
+def landing(lay, cell, bottom, top, x, y, width=0.6, height=0.6):
     """A via stack centred at (x, y)."""
     box = (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
     via_stack(lay, cell, bottom, top, *box)
     return box
 
 
-def pad(lay, cell, net, x, y):
-    """A met5 landing for a line tap, stacked down to met3."""
-    landing(lay, cell, "met3", "met5", x, y, PAD, PAD)
-    lay.label(cell, "met5", x, y, net)
+def pad(lay, cell, net, x, edge, stacked=True):
+    """A met5 landing for a line tap on the top or bottom edge, stacked down to met3 where the tap arrives there."""
+    y1, y2 = (HEIGHT - PAD, HEIGHT) if edge == "top" else (0.0, PAD)
+    box = (x - PAD / 2, y1, x + PAD / 2, y2)
+    if stacked:
+        via_stack(lay, cell, "met3", "met5", *box)
+    else:
+        lay.box(cell, "met5", *box)
+    lay.label(cell, "met5", x, (y1 + y2) / 2, net)
+    return box
 
 
-def draw():
-    lay = Layout("da_core")
-    top = lay.top
+class Strip:
+    """The top cell, its path table and its pins."""
 
-    # parts
-    decoupling, decoupling_pins = passives.draw(lay)
-    lay.place(top, decoupling, *DECOUPLING)
-    array, array_pins = gain_array.draw(lay)
-    lay.place(top, array, *ARRAY)
-    (gate_end, gate_end_pins), (drain_end, drain_end_pins) = passives.draw_terminations(lay)
-    lay.place(top, gate_end, *GATE_TERMINATION)
-    drain_at = (DRAIN_TERMINATION[0], DRAIN_TERMINATION[1] + lay.bbox(drain_end)[3])
-    lay.place(top, drain_end, *drain_at, mirror_x=True)
-    generator, generator_pins = bias.draw(lay)
-    lay.place(top, generator, *BIAS, mirror_y=True)
+    def __init__(self, table):
+        self.lay = Layout("da_core")
+        self.top = self.lay.top
+        self.table = table
 
-    def bias_pin(net):
-        return pin(generator_pins, net, BIAS, mirror_y=True)
+    def box(self, layer, *box):
+        return self.lay.box(self.top, layer, *box)
 
-    def drain_end_pin(net):
-        return pin(drain_end_pins, net, drain_at, mirror_x=True)
+    def stack(self, bottom, top, *box):
+        via_stack(self.lay, self.top, bottom, top, *box)
+        return box
 
-    # gate taps down to their pads, gt at the line's end
-    for tap in (1, 2, 3, 4):
-        box = pin(array_pins, f"g{tap}", ARRAY)
-        lay.box(top, "met3", box[0], GATE_PAD_Y, box[2], box[3])
-        pad(lay, top, f"g{tap}", centre(box)[0], GATE_PAD_Y)
-    box = pin(gate_end_pins, "gt", GATE_TERMINATION)
-    via_stack(lay, top, "met3", "met5", *box)
-    lay.label(top, "met5", *centre(box), "gt")
+    def pin(self, net, layer, box):
+        """Label a pin on its metal; the box must touch the core's outline."""
+        self.lay.label(self.top, layer, *centre(box), net)
 
-    # drain taps up to their pads, dt at the line's reverse end
-    for tap in (1, 2, 3, 4):
-        box = pin(array_pins, f"d{tap}", ARRAY)
-        lay.box(top, "met3", box[0], box[1], box[2], DRAIN_PAD_Y)
-        pad(lay, top, f"d{tap}", centre(box)[0], DRAIN_PAD_Y)
-    box = drain_end_pin("dt")
-    via_stack(lay, top, "met3", "met5", *box)
-    lay.label(top, "met5", *centre(box), "dt")
 
-    # vgb: bias generator, the bank's series resistor and the gate termination on one wide met4 path
-    source = bias_pin("vgb")
-    lay.box(top, "met3", source[0], source[1], VGB_X[1], source[3])
-    via_stack(lay, top, "met3", "met4", VGB_X[0], source[1], VGB_X[1], source[3])
-    end = pin(gate_end_pins, "vgb", GATE_TERMINATION)
-    via_stack(lay, top, "met3", "met4", *end)
-    bank = pin(decoupling_pins, "vgb", DECOUPLING)
-    via_stack(lay, top, "met3", "met4", bank[0] + 1.0, bank[1] + 1.0, bank[2] - 1.0, bank[3] - 1.0)
-    lay.box(top, "met4", VGB_X[0], VGB_Y[0], VGB_X[1], source[3])
-    lay.box(top, "met4", VGB_X[0], VGB_Y[0], end[2], VGB_Y[1])
-    lay.box(top, "met4", bank[0] + 1.0, VGB_Y[0], bank[2] - 1.0, bank[3] - 1.0)
-    lay.box(top, "met4", end[0], VGB_Y[0], end[2], end[3])
-    lay.label(top, "met4", (VGB_X[0] + VGB_X[1]) / 2, (VGB_Y[0] + VGB_Y[1]) / 2, "vgb")
+def draw_cells(strip):
+    """Four tiles at the taps, with their gate stubs, drain pads, vss straps and bus drops."""
+    lay = strip.lay
+    tile, tile_pins, tile_paths = cell_tile.draw(lay)
+    height = lay.bbox(tile)[3]
+    tile_y = TILE_TOP - height
+    axis = tile_pins["centre"][0][1][0]
+    buses = {net: tile_y - depth for net, (depth, _) in BUS.items()}
 
-    # rg: bias generator to the replica's gate under the array
-    source = bias_pin("rg")
-    target = pin(array_pins, "rg", ARRAY)
-    lay.box(top, "met3", source[0], source[1], RG_X + 0.5, source[3])
-    via_stack(lay, top, "met3", "met4", RG_X - 0.5, source[1], RG_X + 0.5, source[3])
-    wire(lay, top, "met4", [(RG_X, centre(source)[1]), (RG_X, RG_Y), (centre(target)[0], RG_Y)], 0.4)
-    landing(lay, top, "met3", "met4", centre(target)[0], RG_Y, 0.9, 0.9)
-    lay.box(top, "met3", target[0], RG_Y, target[2], target[3])
+    for index, x in enumerate(CELL_X):
+        offset = (x - axis, tile_y)
+        lay.place(strip.top, tile, *offset)
+        number = index + 1
 
-    # vcas: bias generator to the array's cascode gates and round to the vcas bank
-    source = bias_pin("vcas")
-    lay.box(top, "met3", source[0], source[1], VCAS_X + 0.5, source[3])
-    via_stack(lay, top, "met3", "met4", VCAS_X - 0.5, source[1], VCAS_X + 0.5, source[3])
-    target = pin(array_pins, "vcas", ARRAY)
-    branch = landing(lay, top, "met2", "met4", VCAS_X, centre(target)[1])
-    lay.box(top, "met2", branch[2], target[1], target[2], target[3])
-    strap = pin(decoupling_pins, "vcas", DECOUPLING)
-    far = landing(lay, top, "met2", "met4", centre(strap)[0], strap[3] - 3.0, strap[2] - strap[0], 4.0)
-    wire(lay, top, "met4", [(VCAS_X, centre(source)[1]), (VCAS_X, VCAS_Y), (centre(far)[0], VCAS_Y), centre(far)], 0.6)
-    lay.label(top, "met4", VCAS_X, VCAS_Y, "vcas")
+        def tile_pin(net, which=0):
+            return moved(tile_pins[net][which][1], offset)
 
-    # rep: bias generator to the replica's drain, straight over the array on met4
-    # The replica's drain is the loop's high-impedance node, so its wiring is kept short.
-    source = bias_pin("rep")
-    target = pin(array_pins, "rep", ARRAY)
-    lay.box(top, "met3", source[0], source[1], REP_X + 0.5, source[3])
-    via_stack(lay, top, "met3", "met4", REP_X - 0.5, source[1], REP_X + 0.5, source[3])
-    drop = landing(lay, top, "met2", "met4", centre(target)[0], target[3] + 1.2)
-    wire(lay, top, "met4", [(REP_X, centre(source)[1]), (centre(drop)[0], centre(source)[1]), centre(drop)], 0.4)
-    lay.box(top, "met2", target[0], target[1], target[2], drop[1] + 0.1)
+        # drain up to its pad
+        drain = tile_pin("d")
+        if HEIGHT - PAD - drain[3] < 2 * DRAIN_LANDING:
+            strip.box("met3", drain[0], drain[3] - 0.5, drain[2], HEIGHT - PAD + 0.5)
+            pad(lay, strip.top, f"d{number}", x, "top")
+        else:
+            strip.box("met3", x - DRAIN_LANDING / 2, drain[3] - 0.5, x + DRAIN_LANDING / 2, drain[3] + DRAIN_LANDING)
+            strip.stack("met3", "met5", x - DRAIN_LANDING / 2, drain[3], x + DRAIN_LANDING / 2, drain[3] + DRAIN_LANDING)
+            strip.box("met5", x - STUB / 2, drain[3], x + STUB / 2, HEIGHT - PAD + 0.5)
+            pad(lay, strip.top, f"d{number}", x, "top", stacked=False)
 
-    # vdd: drain termination to the bias generator's rail
-    source = drain_end_pin("vdd")
-    rail = bias_pin("vdd")
-    lay.box(top, "met3", VDD_X - 1.0, source[1], source[2], source[3])
-    via_stack(lay, top, "met3", "met4", VDD_X - 1.0, source[1], VDD_X + 1.0, source[3])
-    lay.box(top, "met4", VDD_X - 1.0, rail[1], VDD_X + 1.0, source[3])
-    lay.box(top, "met1", rail[2] - 1.0, rail[1], VDD_X + 1.0, rail[3])
-    via_stack(lay, top, "met1", "met4", VDD_X - 1.0, rail[1], VDD_X + 1.0, rail[3])
-    lay.label(top, "met4", VDD_X, (rail[1] + source[3]) / 2, "vdd")
+        # gate down a met5 stub to its pad
+        gate = tile_pin("g")
+        top_of_stub = tile_y - 3.5
+        strip.box("met3", gate[0], top_of_stub, gate[2], gate[1] + 0.5)
+        strip.stack("met3", "met5", x - STUB_LANDING / 2, top_of_stub, x + STUB_LANDING / 2, top_of_stub + STUB_LANDING)
+        strip.box("met5", x - STUB / 2, PAD - 0.5, x + STUB / 2, top_of_stub + STUB_LANDING)
+        pad(lay, strip.top, f"g{number}", x, "bottom", stacked=False)
 
-    # vss: array strap and bias rail down to the bank's vss bar
-    strap = pin(array_pins, "vss", ARRAY)
-    bar = pin(decoupling_pins, "vss", DECOUPLING)
-    lay.box(top, "met2", strap[2] - 16.0, bar[1], strap[2], strap[1] + 1.0)
-    rail = bias_pin("vss")
-    lay.box(top, "met1", rail[2] - 1.0, rail[1], VSS_X[1], rail[3])
-    via_stack(lay, top, "met1", "met2", VSS_X[0], rail[1], VSS_X[1], rail[3])
-    lay.box(top, "met2", VSS_X[0], bar[1], VSS_X[1], rail[3])
-    lay.label(top, "met2", *centre(bar), "vss")
+        # bias nets down to their buses on met4
+        for net in BUS:
+            source = tile_pin(net)
+            middle = centre(source)[0]
+            strip.box("met3", source[0], source[1] - 1.6, source[2], source[1] + 0.5)
+            landing(lay, strip.top, "met3", "met4", middle, source[1] - 1.2)
+            strip.box("met4", middle - 0.3, buses[net], middle + 0.3, source[1] - 0.9)
+            landing(lay, strip.top, "met3", "met4", middle, buses[net])
 
-    # ports on the bias generator's edge
-    for net in ("iref", "en", "range", "vgbs"):
-        lay.label(top, "met3", *centre(bias_pin(net)), net)
+        # vss straps from the landing zones down to the cell's own pins on the bottom edge
+        for which in range(len(tile_pins["vss"])):
+            zone = tile_pin("vss", which)
+            strip.stack("met2", "met4", *zone)
+            # Below the buses each strap widens away from the gate stub, to keep its coupling off the tap.
+            toward = -1 if centre(zone)[0] < x else 1
+            inner = zone[0] if toward < 0 else zone[2]
+            outer = inner + toward * STRAP
+            x1, x2 = sorted((inner, outer))
+            narrow = tile_y - STRAP_NARROW
+            strip.box("met4", zone[0], narrow, zone[2], zone[3])
+            strip.box("met4", x1, 0.0, x2, narrow + 0.5)
+            strip.box("met4", min(x1, zone[0]), narrow - 0.5, max(x2, zone[2]), narrow + 0.5)
+            strip.stack("met3", "met4", x1, VSS_BUS[0], x2, VSS_BUS[1])
+            strip.pin("vss", "met4", (x1, 0.0, x2, 1.0))
 
-    return lay, top
+        # the tile's own paths, then its pads and straps
+        strip.table.add(tile_paths, amps_per_share=CELL_AMPS, prefix=f"cell {number}: ")
+        strip.table.cuts(f"d{number} pad: via3", CELL_AMPS, "via3", floorplan_cuts("via3", PAD))
+        strip.table.cuts(f"d{number} pad: via4", CELL_AMPS, "via4", floorplan_cuts("via4", PAD))
+        strip.table.wire(f"d{number}: met3 to its pad", CELL_AMPS, "met3", drain[2] - drain[0], HEIGHT - PAD - drain[3] + 1.0)
+        zone = tile_pins["vss"][0][1]
+        strip.table.wire(f"cell {number} vss: two met4 straps past the buses", CELL_AMPS, "met4",
+                         2 * (zone[2] - zone[0]), STRAP_NARROW + zone[1])
+        strip.table.wire(f"cell {number} vss: two met4 straps", CELL_AMPS, "met4", 2 * STRAP, tile_y - STRAP_NARROW)
+        strip.table.cuts(f"cell {number} vss: via2 at the zones", CELL_AMPS, "via2",
+                         2 * floorplan_cuts("via2", zone[2] - zone[0], zone[3] - zone[1]))
+        strip.table.cuts(f"cell {number} vss: via3 at the zones", CELL_AMPS, "via3",
+                         2 * floorplan_cuts("via3", zone[2] - zone[0], zone[3] - zone[1]))
+
+    # buses along the strip to the bias generator
+    for net, (depth, width) in BUS.items():
+        y = buses[net]
+        strip.box("met3", BUS_START, y - width / 2, BIAS_X - 6.0 + 1.5 * list(BUS).index(net) + 0.3, y + width / 2)
+    strip.box("met3", BUS_START, VSS_BUS[0], GT_X - 20.0, VSS_BUS[1])
+    length = BIAS_X - BUS_START
+    for net, (depth, width) in BUS.items():
+        strip.table.route(f"{net} along the strip", "met3", width, length)
+    strip.table.route("vss bus along the strip", "met3", VSS_BUS[1] - VSS_BUS[0], GT_X - 20.0 - BUS_START)
+    strip.table.route("gate stub, each tap", "met5", STUB, tile_y - PAD)
+    return buses
+
+
+def floorplan_cuts(cut, width, height=None):
+    """Cuts that via_stack puts in a box of the given size."""
+    from primitives import CUTS, ENCLOSE
+
+    height = width if height is None else height
+    size, space = CUTS[cut]["size"], CUTS[cut]["space"]
+    inset = max(ENCLOSE[cut][1], ENCLOSE[cut][3])
+
+    def count(length):
+        return max(1, int((length - 2 * inset - size) // (size + space)) + 1)
+
+    return count(width) * count(height)
+
+
+def draw_dt_end(strip, terminations):
+    """The reverse drain termination at dt, and vdd on the left edge."""
+    lay = strip.lay
+    drain_end, drain_pins, drain_paths = terminations[1]
+    # Its vdd head sits at a fixed height and a met3 riser reaches the pad, so a body of another
+    # length still leaves the two heads apart.
+    dt_pin = drain_pins["dt"][0][1]
+    vdd_pin = drain_pins["vdd"][0][1]
+    offset = (DT_X - centre(dt_pin)[0], DT_VDD_Y - vdd_pin[1])
+    lay.place(strip.top, drain_end, *offset)
+    riser = moved(dt_pin, offset)
+    strip.box("met3", riser[0], riser[1], riser[2], HEIGHT - PAD + 0.5)
+    pad(lay, strip.top, "dt", DT_X, "top")
+
+    # vdd head out to the left edge, and down to the tie
+    head = moved(drain_pins["vdd"][0][1], offset)
+    strip.box("met3", 0.0, head[1], head[2], head[3])
+    strip.stack("met3", "met4", 0.0, head[1], 6.0, head[3])
+    strip.box("met4", 0.0, VDD_BUS[0], 6.0, head[3])
+    strip.stack("met3", "met4", 0.0, VDD_BUS[0], 6.0, VDD_BUS[1])
+    strip.pin("vdd", "met4", (0.0, head[1], 1.0, head[3]))
+
+    strip.table.add(drain_paths)
+    strip.table.wire("dt: met3 riser to its pad", DT_AMPS, "met3", riser[2] - riser[0], HEIGHT - PAD - riser[3])
+    strip.table.cuts("dt pad: via3", DT_AMPS, "via3", floorplan_cuts("via3", PAD))
+    strip.table.cuts("dt pad: via4", DT_AMPS, "via4", floorplan_cuts("via4", PAD))
+    strip.table.wire("vdd: dt's head to the left edge, met3", DT_AMPS, "met3", head[3] - head[1], head[2])
+    strip.table.cuts("vdd: left edge via3", DT_AMPS, "via3", floorplan_cuts("via3", 6.0, head[3] - head[1]))
+
+
+def draw_gt_end(strip, buses, terminations):
+    """The gate termination, the bias generator, the vgb bank and the pins past gt."""
+    lay = strip.lay
+    gate_end, gate_pins, gate_paths = terminations[0]
+    generator, generator_pins, generator_paths = bias.draw(lay)
+    bank, bank_pins, bank_paths = passives.draw(lay)
+
+    # gate termination upside down: gt on its pad, vgb on the bar
+    gt_pin = gate_pins["gt"][0][1]
+    gate_at = (GT_X - centre(gt_pin)[0], PAD - 0.5 + gt_pin[3])
+    lay.place(strip.top, gate_end, *gate_at, mirror_x=True)
+    gt_head = moved(gt_pin, gate_at, mirror_x=True)
+    vgb_head = moved(gate_pins["vgb"][0][1], gate_at, mirror_x=True)
+    pad(lay, strip.top, "gt", GT_X, "bottom")
+
+    # bias generator past gt, its ports on its left edge
+    lay.place(strip.top, generator, BIAS_X, BIAS_Y)
+
+    def port(net):
+        return moved(generator_pins[net][0][1], (BIAS_X, BIAS_Y))
+
+    # bank past the bias generator, with the room for the larger bank after it
+    bank_x = BIAS_X + lay.bbox(generator)[2] + BANK_GAP
+    lay.place(strip.top, bank, bank_x, BANK_Y)
+    bank_vgb = moved(bank_pins["vgb"][0][1], (bank_x, BANK_Y))
+    end = float(math.ceil(bank_x + lay.bbox(bank)[2] * BANK_RESERVED_PF / BANK_DRAWN_PF))
+
+    # vgb bar from the termination's head to the bank's resistor
+    strip.box("met3", vgb_head[0], VGB_BAR[0], bank_vgb[0] - 6.0, VGB_BAR[1])
+    strip.box("met3", vgb_head[0], vgb_head[1], vgb_head[2], VGB_BAR[1])
+    riser = (bank_vgb[0] - 6.0, bank_vgb[0] + 0.5)
+    strip.stack("met3", "met4", riser[0], VGB_BAR[0], riser[1] - 0.5, VGB_BAR[1])
+    strip.box("met4", riser[0], VGB_BAR[0], riser[1], max(bank_vgb[3], VGB_BAR[1]))
+    strip.stack("met3", "met4", riser[0], bank_vgb[1], riser[1], bank_vgb[3])
+    strip.box("met3", riser[0], bank_vgb[1], bank_vgb[2], bank_vgb[3])
+
+    # vgb from the bias generator's output down to the bar, and the vgb pin
+    output = port("vgb")
+    tap_x = output[0] + 1.5
+    landing(lay, strip.top, "met3", "met4", tap_x, centre(output)[1], 0.8, output[3] - output[1])
+    strip.box("met4", tap_x - 0.4, VGB_BAR[0], tap_x + 0.4, centre(output)[1])
+    strip.stack("met3", "met4", tap_x - 0.4, VGB_BAR[0], tap_x + 0.4, VGB_BAR[1])
+    vgb_pin_x = riser[0] - 4.0
+    strip.stack("met3", "met4", vgb_pin_x - 1.0, VGB_BAR[0], vgb_pin_x + 1.0, VGB_BAR[1])
+    strip.box("met4", vgb_pin_x - 1.0, 0.0, vgb_pin_x + 1.0, VGB_BAR[1])
+    strip.pin("vgb", "met4", (vgb_pin_x - 1.0, 0.0, vgb_pin_x + 1.0, 1.0))
+
+    # cell buses down to their ports
+    for index, net in enumerate(BUS):
+        target = port(net)
+        x = BIAS_X - 6.0 + 1.5 * index
+        y = centre(target)[1]
+        landing(lay, strip.top, "met3", "met4", x, buses[net])
+        strip.box("met4", x - 0.3, min(y, buses[net]) - 0.3, x + 0.3, max(y, buses[net]) + 0.3)
+        landing(lay, strip.top, "met3", "met4", x, y, 0.6, target[3] - target[1])
+        strip.box("met3", x, target[1], target[0] + 0.5, target[3])
+
+    # bias pins up to the top edge, past the drain line's end
+    # Each port's track is its net's alone across the block, so it is extended to the tap.
+    for index, net in enumerate(TOP_PINS):
+        source = port(net)
+        x = BIAS_X + 30.0 + PIN_PITCH * index
+        strip.box("met3", source[0], source[1], x + 0.4, source[3])
+        landing(lay, strip.top, "met3", "met4", x, centre(source)[1], 0.6, source[3] - source[1])
+        strip.box("met4", x - PIN_WIDTH / 2, centre(source)[1], x + PIN_WIDTH / 2, HEIGHT)
+        strip.pin(net, "met4", (x - PIN_WIDTH / 2, HEIGHT - 1.0, x + PIN_WIDTH / 2, HEIGHT))
+
+    # vss on met5 from the strip's bus over to the bias generator and the bank
+    tie = (GT_X - 30.0, VSS_BUS[0], bank_x + 40.0, VSS_BUS[1])
+    strip.stack("met3", "met5", tie[0], tie[1], tie[0] + 10.0, tie[3])
+    strip.box("met5", *tie)
+    rail = moved(generator_pins["vss"][0][1], (BIAS_X, BIAS_Y))
+    vss_strap = (BIAS_X + BIAS_VSS_STRAP[0], BIAS_X + BIAS_VSS_STRAP[1])
+    strip.stack("met1", "met4", vss_strap[0], rail[1], vss_strap[1], rail[3])
+    strip.box("met4", vss_strap[0], VSS_BUS[0], vss_strap[1], rail[3])
+    strip.stack("met4", "met5", vss_strap[0], VSS_BUS[0], vss_strap[1], VSS_BUS[1])
+    for zone in bank_pins["vss"]:
+        box = moved(zone[1], (bank_x, BANK_Y))
+        strip.stack("met2", "met4", *box)
+        strip.box("met4", box[0], 0.0, box[2], box[3])
+        strip.pin("vss", "met4", (box[0], 0.0, box[2], 1.0))
+        if box[2] <= tie[2]:
+            strip.stack("met4", "met5", *box)
+            strip.box("met5", box[0], box[1], box[2], tie[3])
+
+    # vdd from the bias generator's rail up to its pin and down to the tie
+    # The strap lands on the MIM's top plate, which the block already stacks onto its vdd rail.
+    rail = moved(generator_pins["vdd"][0][1], (BIAS_X, BIAS_Y))
+    vdd_strap = (BIAS_X + BIAS_VDD_STRAP[0], BIAS_X + BIAS_VDD_STRAP[1])
+    strip.box("met4", vdd_strap[0], VDD_BUS[0], vdd_strap[1], HEIGHT)
+    strip.pin("vdd", "met4", (vdd_strap[0], HEIGHT - 1.0, vdd_strap[1], HEIGHT))
+    if VDD_BUS[1] > BIAS_Y or VDD_BUS[0] < VSS_BUS[1]:
+        raise ValueError("the vdd tie must pass between the vss bus and the bias generator")
+    strip.box("met3", 0.0, VDD_BUS[0], vdd_strap[1], VDD_BUS[1])
+    strip.stack("met3", "met4", vdd_strap[0], VDD_BUS[0], vdd_strap[1], VDD_BUS[1])
+    strip.table.route("vdd tie along the strip", "met3", VDD_BUS[1] - VDD_BUS[0], vdd_strap[1])
+
+    # paths of the end
+    strip.table.add(gate_paths)
+    strip.table.add(generator_paths)
+    strip.table.add(bank_paths)
+    strip.table.wire("bias vss: met4 strap", BIAS_AMPS, "met4", vss_strap[1] - vss_strap[0], BIAS_Y - VSS_BUS[0])
+    strip.table.cuts("bias vss: via1 to the rail", BIAS_AMPS, "via1",
+                     floorplan_cuts("via1", vss_strap[1] - vss_strap[0], rail[3] - rail[1]))
+    strip.table.wire("bias vdd: met4 strap", BIAS_AMPS, "met4", vdd_strap[1] - vdd_strap[0], HEIGHT - rail[1])
+    strip.table.route("vgb bar, termination to bank", "met3", VGB_BAR[1] - VGB_BAR[0], bank_vgb[0] - vgb_head[0])
+    return end
+
+
+def source_return(table, number=1):
+    """Resistance from a cell's M1 sources to its own vss pins, from the table's rows.
+
+    The source strips drop straight into the tile's strap over the two landing
+    zones, so the strap's length along the tile is not in the path.
+    """
+    rows = {path.name: path.resistance for path in table.paths}
+    zones = [rows[f"cell {number}: vss strap via1 under the {side} landing zone"] for side in ("left", "right")]
+    own = 1 / sum(1 / value for value in zones)
+    for name in ("via2 at the zones", "via3 at the zones", "two met4 straps past the buses", "two met4 straps"):
+        own += rows[f"cell {number} vss: {name}"]
+    return own
+
+
+def draw(limits=None):
+    table = PathTable(limits or Limits.default())
+    strip = Strip(table)
+    buses = draw_cells(strip)
+    terminations = passives.draw_terminations(strip.lay)
+    draw_dt_end(strip, terminations)
+    end = draw_gt_end(strip, buses, terminations)
+
+    # mark the outline, which holds the room reserved beside the bank
+    strip.box("boundary", 0.0, 0.0, end, HEIGHT)
+    return strip, end
 
 
 def main():
     parser = argparse.ArgumentParser(description="Draw the distamp core into a GDS file.")
     parser.add_argument("--out", type=Path, default=Path("build/gds/da_core.gds"))
     arguments = parser.parse_args()
-    print("da_core: drawing the parts and the wiring")
-    lay, _ = draw()
+
+    print("da_core: section pitch and footprint")
+    print("\n".join(floorplan.table()))
+    print("da_core: drawing the strip")
+    strip, end = draw()
+    print(strip.table.report())
+    own = max(source_return(strip.table, number) for number in range(1, 5))
+    print(f"\nEach cell's source returns through its own two vss pins, {own:.3f} ohm from its M1 sources, "
+          f"which costs 20 log10(1 + gm R) = {20 * math.log10(1 + GM_CELL * own):.3f} dB of S21 at {GM_CELL * 1e3:.0f} mS a cell. "
+          f"Inside the core the four cells share no part of that path (0 ohm, limit {SHARED_RETURN_LIMIT} ohm), "
+          f"while every vss pin lands on the chip's ground. Wire resistance and inductance are not extracted.")
+    if own > SHARED_RETURN_LIMIT:
+        print(f"da_core: error: a cell's source return of {own:.3f} ohm is over {SHARED_RETURN_LIMIT} ohm", file=sys.stderr)
+        return 1
+    try:
+        strip.table.check()
+    except PathError as problem:
+        print(f"da_core: error: {problem}", file=sys.stderr)
+        return 1
+
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    lay.write(arguments.out)
+    strip.lay.write(arguments.out)
     print(f"da_core: wrote {arguments.out}")
     return 0
 
