@@ -10,12 +10,17 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+GDS = ROOT / "build" / "gds" / "da_core.gds"
+GATE_AREA_UM2 = 28 * 4.0 * 0.15
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 OFFSETS_MV = [-30, -20, -10, 0, 10, 20, 30]
 MODEL_ROWS = {"model_err_db": "model against extracted", "model_step_db": "model"}
 BENCH_SOURCES = {"line_q": "lumped line model"}
-REPORTING = ["tests", "datasheet.py", "plots.py", "touchstone.py", "model_eye.py", "layout_png.py"]
+REPORTING = ["tests", "datasheet.py", "plots.py", "touchstone.py", "model_eye.py", "layout_png.py", "pins.py", "wiring.py"]
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
 
@@ -295,6 +300,83 @@ def model_table(run):
             "`spec/model/<corner>/model.params` in the run folder):\n\n" + "\n".join(lines))
 
 
+def pin_table():
+    import pins
+
+    try:
+        box, found = pins.read_pins(GDS)
+        text = pins.table(found)
+    except pins.PinError as problem:
+        raise DatasheetError(str(problem)) from None
+    return box, text
+
+
+def strip_text(box):
+    import floorplan
+
+    return (f"The core measures {box.width():.0f} x {box.height():.0f} um ({box.width() * box.height() / 1e6:.3f} mm2), "
+            f"read from the outline of `build/gds/da_core.gds`. The sections' sizes below come from the modified "
+            f"Wheeler expression for square met5 spirals of 20 um turns and 2 um spaces, and each tap-to-tap spacing "
+            f"adds a gap of {floorplan.SECTION_GAP:.0f} um.\n\n" + "\n".join(floorplan.table()))
+
+
+def antenna_text():
+    import paths
+
+    limits = paths.Limits.default()
+    tap = paths.antenna_allowance(limits, GATE_AREA_UM2, 20.0)
+    line = paths.antenna_allowance(limits, 4 * GATE_AREA_UM2, 20.0)
+    return (f"Each gate tap carries the gates of one cell's M1, {GATE_AREA_UM2:.1f} um2. The kit's technology LEF "
+            f"gives met5 a side-area ratio of {tap.ratio:.0f} ({tap.keyword} with no diode), so a tap allows "
+            f"{tap.allowed_area:.0f} um2 of met5 side wall, about {tap.length / 1000:.1f} mm of a 20 um turn. The gate "
+            f"line joins all four taps, {4 * GATE_AREA_UM2:.1f} um2 of gate, which allows about "
+            f"{line.length / 1000:.1f} mm of met5 line. The core's own met5 on a gate tap is a 2 um stub under 0.1 mm "
+            f"long. Antenna rules are not run by the sign-off, so a line drawn longer than this needs a diode.")
+
+
+def sparameter(run, corner, entry, frequency):
+    path = run / "spec" / "sp_high" / corner / "sp.txt"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    data = np.loadtxt(path, skiprows=1)
+    column = {"s11": 1, "s21": 3}[entry]
+    index = int(np.argmin(abs(data[:, 0] - frequency)))
+    return 20 * np.log10(abs(data[index, column] + 1j * data[index, column + 1]))
+
+
+def bringup_text(run, values):
+    lines = ["| Corner | vgb high / low | vcas | iref pin | out, high / low | supply current, high range | low range |",
+             "|---|---|---|---|---|---|---|"]
+    supply = {}
+    for corner in CORNERS:
+        figures = printed(run, "bringup", corner)
+        high = figures["pin_high_ma"] + figures["load_high_ma"]
+        low = figures["pin_low_ma"] + figures["load_low_ma"]
+        supply[corner] = (high, low)
+        lines.append(f"| {corner} | {figures['vgb_high_v']:.3f} / {figures['vgb_low_v']:.3f} V | {figures['vcas_high_v']:.3f} V | "
+                     f"{figures['iref_high_v']:.3f} V | {figures['out_high_v']:.3f} / {figures['out_low_v']:.3f} V | "
+                     f"{high:.2f} mA | {low:.2f} mA |")
+    down = values["powerdown_long_supply_na"]
+    typical_down = [value for where, value, _, _ in down if where == "tt"][0]
+    first = ["| Measurement | Expected at tt | Over the corners |", "|---|---|---|"]
+    s21 = {corner: sparameter(run, corner, "s21", 1e9) for corner in CORNERS}
+    s11 = {corner: sparameter(run, corner, "s11", 1e9) for corner in CORNERS}
+    step = {where: value for where, value, _, _ in values["range_step_db"]}
+    first.append(f"| S21 at 1 GHz, high range | {s21['tt']:.2f} dB | {min(s21.values()):.2f} to {max(s21.values()):.2f} dB |")
+    first.append(f"| S11 at 1 GHz, high range | {s11['tt']:.1f} dB | {min(s11.values()):.1f} to {max(s11.values()):.1f} dB |")
+    first.append(f"| range step at 1 GHz | {step['tt']:.2f} dB | {min(step.values()):.2f} to {max(step.values()):.2f} dB |")
+    first.append(f"| supply current with en low, reference excluded | {typical_down:.2g} nA | "
+                 f"{min(value for _, value, _, _ in down):.2g} to {max(value for _, value, _, _ in down):.2g} nA |")
+    currents = [value for pair in supply.values() for value in pair]
+    return ("DC levels and supply current at the operating point in each range, with the driving-stage model on the input "
+            "and the next stage on the output (bringup bench, extracted core). The supply current counts the amplifier's "
+            "vdd pins and the next stage's 100 ohm, which carries about half the cells' current, and leaves out iref:\n\n"
+            + "\n".join(lines)
+            + f"\n\nThe supply current spans {min(currents):.2f} to {max(currents):.2f} mA over the corners and ranges. "
+            "The first measurements to make, with the values that the same run gives (S-parameters from the sp_high bench, "
+            "the step from range_step, the power-down current from powerdown_long):\n\n" + "\n".join(first))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Fill the datasheet template's tables from a signoff run.")
     parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/distamp", help="signoff run folder")
@@ -322,8 +404,13 @@ def main(argv=None):
                   f"Every table and plot below comes from one run of `signoff run {arguments.config}` at commit "
                   f"{commit}, which ended SIGNOFF {verdict}, read from its folder `build/signoff/distamp`. "
                   f"The model's eye record names its own run.")
+        box, pin_rows = pin_table()
         fills = {
             "origin": origin,
+            "pins": pin_rows,
+            "strip": strip_text(box),
+            "antenna": antenna_text(),
+            "bringup": bringup_text(run, values),
             "rows": rows_table(specification, values, pending),
             "project_rows": rows_table(project, values, pending),
             "vgb": vgb_table(run),

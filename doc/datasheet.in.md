@@ -108,8 +108,24 @@ The model's 10,000-bit PRBS7 eye at every corner is recorded in [the model's eye
 
 `make touchstone` writes the whole amplifier's S-parameters from a sign-off run, one Touchstone 2.0 file per corner and range, under `build/touchstone/` (`distamp_<corner>_<range>.s2p`, 10 MHz to 20 GHz, 50 ohm at the input and 100 ohm at the output). They are not kept in the repository.
 
-## Layout
+## Bring-up
 
-The drawn core measures about 371 x 322 um. The line taps are met5 pads where the lines land.
+Apply vdd first, then the 100 uA reference into iref, then set range and raise en. The bias generator starts from the reference, so en must not rise before iref flows. With en low the core draws only leakage (below), and range can change at any time.
 
-![The drawn core](da_core.png)
+{{bringup}}
+
+## The drawn core
+
+The core, da_core, is a strip that sits between the two lines. The gate taps g1 to g4 lie along its bottom edge and the drain taps d1 to d4 along its top edge at the sections' pitch, each cell beside its own taps. gt is at the gate line's far end on the bottom edge and dt at the drain line's near end on the top edge. The line sections are drawn by the integrator outside the core, and the picture outlines their footprint beside it. The bias generator sits past gt, next to the gate termination, and the 415 pF vgb bank beside it. The room after the bank is reserved for a bank of about 750 pF. Each cell has its own replica finger, its own vcas decoupling and its own two vss pins.
+
+![The drawn core and the lines' footprint](da_core.png)
+
+{{strip}}
+
+Every pin is on the core's boundary. The ten taps are met5 pads of 8 x 8 um, and the drain pads and dt stack down to met3 through 9 via4 cuts. Positions are measured from the core's lower-left corner along the edge that the pin sits on. `make lef` writes the core's abstract under `build/lef/`. The DC currents are those at the top of the core-current window, which the layout's path table holds every path to with 25 % margin by the kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj = 90 C). Join vgbs to vgb, and land every vdd and vss pin on the chip's supply and ground, because each cell's source current returns through its own two vss pins.
+
+{{pins}}
+
+{{antenna}}
+
+Wire resistance and inductance are not extracted (capacitance only). `make gds` prints each DC path's resistance from the LEF's sheet resistance and each long route's partial inductance, and the README gives the cells' source return.
