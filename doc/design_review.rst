@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, and P1 to P5 from the review of the plan for the second gate bias and the strip. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, and P1 to P5 from the review of the plan for the second gate bias and the strip. Where the strip settles a case, the last column names the table or run that shows it. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
 
 .. list-table::
    :header-rows: 1
@@ -131,17 +131,17 @@ The plan was reviewed before design work by working concrete cases through it at
      - Each drain tap's 2.3 to 2.6 mA crosses one via4 cut, which the kit's technology LEF allows 2.49 mA, and dt's 5 mA crosses two.
      - high
      - Every DC path sized for the top of the current window with 25 % margin, with a path table that refuses a GDS that breaks a limit.
-     - Open: the core redrawn as a strip between its lines, with the layout script's path table.
+     - The path table that `make gds` prints and enforces (layout/paths.py, from the kit's technology LEF for sky130_fd_sc_hd). Each drain pad holds 25 via4 cuts for 2.7 mA and dt's 25 for 5.4 mA, and the worst path is the reverse termination's licon at 78 % of the limit assumed for it. tests/cases/small_tap_pads.patch plants 2.4 um pads with one via4 cut, and pytest sees the script refuse the GDS. The layout fault still patches the new scripts and is caught.
    * - X5
      - The array's 10.5 mA leaves through one 2 um met2 bar, about 7 ohm in series with all four sources if the chip's ground lands at its label.
      - high
      - vss and vdd enter wide on the core's boundary beside the cells, with the shared source return at or under 0.5 ohm.
-     - Open: the strip, with the source return's resistance in the path table and the README.
+     - Each cell returns its source current through its own two met4 straps to two vss pins on the bottom edge beside its gate tap, 0.17 ohm from its M1 sources (0.04 dB of S21), and no part of that path is shared inside the core. vdd enters at the left edge beside dt and on the top edge at the bias generator. `make gds` prints the figure and refuses a path over 0.5 ohm. Wire resistance is not extracted, and the README says so.
    * - X6
      - The ports sit inside the core, and the ten line taps are met5 pads 7 um apart, while a line section drawn in met5 is a spiral 100 to 160 um across.
      - high
      - da_core as a strip with each cell beside its taps at the sections' pitch, every port on its boundary, a pin table and a LEF abstract.
-     - Open: the strip, with da_core.toml's lef check and every row on the re-extracted strip.
+     - da_core is a strip 2161 x 110 um with the taps at a 180 um pitch computed from the sections' spirals (layout/floorplan.py), every port on the boundary (tools/pins.py refuses one inside), the pin table in the datasheet, and `make lef`, which da_core.toml's lef check reads. Every row ran on the re-extracted strip at five corners and in the mismatch run.
    * - X7
      - make main on a fresh clone stopped at the missing GDS, and CI never ran it.
      - high
@@ -161,12 +161,12 @@ The plan was reviewed before design work by working concrete cases through it at
      - A passive return of 415 pF is 24 ohm at 16 MHz and moves about 32 to 36 mV over PRBS7's running disparity, while a quiet active return needs about 0.2 S of gm.
      - high
      - The passive path: at least 500 pF where the bank's overdrive is least, a slow loop, and a wander budget of 30 mV with the eye row as the judge.
-     - Open: the second gate bias. Today the eye bench prints vgb_wander_mv and bias_loop prints zvgb_ohm at every corner.
+     - Open: the second gate bias. The strip has moved today's 415 pF bank next to the gate termination and reserved the room beside it for about 750 pF (the outline includes it). The eye bench prints vgb_wander_mv and bias_loop prints zvgb_ohm at every corner.
    * - P3
      - A loop that senses the gate line closes through a driving stage that follows vgb, which doubles its gain below the stage's 1 MHz.
      - high
      - The sense gets a port of its own, and bias_loop breaks the loop there with the driving-stage model in place.
-     - Open: the second gate bias. Today bias_loop breaks the loop at vgbs with the ideal driving stage.
+     - Open: the second gate bias. The strip brings vgb and vgbs out as separate pins on the boundary, so a sense port joined outside the core has its place. Today bias_loop breaks the loop at vgbs with the ideal driving stage.
    * - P4
      - A stage following vgb with 10 mV of offset drives about 95 uA through the termination while vgb is held and walks it to a rail while it floats, and a 2 us segment cannot show slow settling.
      - medium

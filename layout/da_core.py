@@ -21,6 +21,7 @@ from primitives import Layout, via_stack  # noqa: E402
 CELL_AMPS = 2.7e-3
 DT_AMPS = 2 * CELL_AMPS
 BIAS_AMPS = 2.5e-3
+GATE_AMPS = 0.8e-3
 GM_CELL = 0.025
 SHARED_RETURN_LIMIT = 0.5
 
@@ -28,7 +29,7 @@ SHARED_RETURN_LIMIT = 0.5
 import os
 TILE_TOP = float(os.environ.get("DA_TILE_TOP", HEIGHT - PAD - 2.0))
 DRAIN_LANDING = 4.0
-DT_VDD_Y = 70.0
+DT_VDD_Y = 75.0
 BUS = {"vcas": (8.0, 1.0), "rg": (11.0, 1.0), "repmid": (15.0, 3.0)}
 VDD_BUS = (39.0, 43.0)
 VSS_BUS = (25.0, 35.0)
@@ -218,8 +219,9 @@ def draw_dt_end(strip, terminations):
     offset = (DT_X - centre(dt_pin)[0], DT_VDD_Y - vdd_pin[1])
     lay.place(strip.top, drain_end, *offset)
     riser = moved(dt_pin, offset)
-    strip.box("met3", riser[0], riser[1], riser[2], HEIGHT - PAD + 0.5)
-    pad(lay, strip.top, "dt", DT_X, "top")
+    riser = (riser[0], riser[1], riser[2], HEIGHT - PAD + 0.5)
+    strip.stack("met3", "met5", *riser)
+    pad(lay, strip.top, "dt", DT_X, "top", stacked=False)
 
     # vdd head out to the left edge, and down to the tie
     head = moved(drain_pins["vdd"][0][1], offset)
@@ -230,9 +232,10 @@ def draw_dt_end(strip, terminations):
     strip.pin("vdd", "met4", (0.0, head[1], 1.0, head[3]))
 
     strip.table.add(drain_paths)
-    strip.table.wire("dt: met3 riser to its pad", DT_AMPS, "met3", riser[2] - riser[0], HEIGHT - PAD - riser[3])
-    strip.table.cuts("dt pad: via3", DT_AMPS, "via3", floorplan_cuts("via3", PAD))
-    strip.table.cuts("dt pad: via4", DT_AMPS, "via4", floorplan_cuts("via4", PAD))
+    strip.table.cuts("dt: via3 on the termination's head", DT_AMPS, "via3",
+                     floorplan_cuts("via3", riser[2] - riser[0], riser[3] - riser[1]))
+    strip.table.cuts("dt: via4 on the termination's head", DT_AMPS, "via4",
+                     floorplan_cuts("via4", riser[2] - riser[0], riser[3] - riser[1]))
     strip.table.wire("vdd: dt's head to the left edge, met3", DT_AMPS, "met3", head[3] - head[1], head[2])
     strip.table.cuts("vdd: left edge via3", DT_AMPS, "via3", floorplan_cuts("via3", 6.0, head[3] - head[1]))
 
@@ -250,7 +253,10 @@ def draw_gt_end(strip, buses, terminations):
     lay.place(strip.top, gate_end, *gate_at, mirror_x=True)
     gt_head = moved(gt_pin, gate_at, mirror_x=True)
     vgb_head = moved(gate_pins["vgb"][0][1], gate_at, mirror_x=True)
-    pad(lay, strip.top, "gt", GT_X, "bottom")
+    strip.stack("met3", "met5", *gt_head)
+    pad(lay, strip.top, "gt", GT_X, "bottom", stacked=False)
+    strip.table.cuts("gt: via4 on the termination's head", GATE_AMPS, "via4",
+                     floorplan_cuts("via4", gt_head[2] - gt_head[0], gt_head[3] - gt_head[1]))
 
     # bias generator past gt, its ports on its left edge
     lay.place(strip.top, generator, BIAS_X, BIAS_Y)

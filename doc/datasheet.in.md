@@ -80,7 +80,7 @@ The input is DC-coupled, and the driving stage must hold its output common mode 
 
 {{vgb}}
 
-A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and today's bias loop does not correct that, because it senses vgb and not the gates. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). The gain and the range step then move as below. Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window, and the range step at +30 mV misses at ff_hot, so that row is open in signoff/pending. The eye, supply power, interface and mode-change figures come from this driving-stage model. The S-parameter, noise, range-step, start-up and first power-down figures hold the source exactly at vgb, because they define the amplifier's own figures against a plain 50 ohm source.
+A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and today's bias loop does not correct that, because it senses vgb and not the gates. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). The gain and the range step then move as below. Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window, and the range step at +30 mV meets its row at ff_hot with almost no margin (the table below), because the loop does not hold the cells' current against the offset. The eye, supply power, interface and mode-change figures come from this driving-stage model. The S-parameter, noise, range-step, start-up and first power-down figures hold the source exactly at vgb, because they define the amplifier's own figures against a plain 50 ohm source.
 
 {{offset}}
 
@@ -122,7 +122,7 @@ The core, da_core, is a strip that sits between the two lines. The gate taps g1 
 
 {{strip}}
 
-Every pin is on the core's boundary. The ten taps are met5 pads of 8 x 8 um, and the drain pads and dt stack down to met3 through 9 via4 cuts. Positions are measured from the core's lower-left corner along the edge that the pin sits on. `make lef` writes the core's abstract under `build/lef/`. The DC currents are those at the top of the core-current window, which the layout's path table holds every path to with 25 % margin by the kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj = 90 C). Join vgbs to vgb, and land every vdd and vss pin on the chip's supply and ground, because each cell's source current returns through its own two vss pins.
+Every pin is on the core's boundary. The ten taps are met5 pads of 8 x 8 um, and the drain pads and dt stack down to met3 through 25 via4 cuts. Positions are measured from the core's lower-left corner along the edge that the pin sits on. `make lef` writes the core's abstract under `build/lef/`. The DC currents are those at the top of the core-current window, which the layout's path table holds every path to with 25 % margin by the kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj = 90 C). Join vgbs to vgb, and land every vdd and vss pin on the chip's supply and ground, because each cell's source current returns through its own two vss pins.
 
 {{pins}}
 

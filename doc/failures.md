@@ -139,3 +139,31 @@ The gates sit 7.0 (ff_cold) to 11.8 mV (ss_cold) above the replica's gate less t
 ## Eye budgets with the driving-stage model
 
 With the stage's 10 mV offset on the eye bench, the output trough is 0.497 V at ss_hot (0.536 V with the ideal source) against the 0.50 V budget, and vgb wanders 30.5 to 37.0 mV against 30 mV. The offset raises the cells' current by about 4 %. The eye ratio still meets the specification at every corner (0.836 at ff_hot).
+
+# The strip
+
+Figures in the entries below come from `signoff sim signoff/distamp.toml sp_high --corner ss_hot` and `signoff run signoff/da_core.toml` on the working tree between commits 303838a and cc04cdf, with `tools/wiring.py` summing each net's extracted capacitance.
+
+## Ripple of 1.53 dB at ss_hot in a strip 200 um tall
+
+The first strip was 200 um tall, so that today's 415 pF bank fitted beside the gate termination in eight rows. The cells sat at the drain edge, and each gate tap reached its cell through a met5 stub of about 146 um. The stub, its pad and its landing added about 10 fF to each gate tap (34 fF of wiring against 17 to 24 fF in the first drawing), and S21's ripple at ss_hot rose from 1.34 dB to 1.53 dB against 1.5 dB. Moving the cells toward the gate edge traded the gate's wiring for the drain's and changed nothing: at a tile top of 150 um the gate fell to 30.7 fF and the drain rose to 35.5 fF for 1.529 dB, and at 110 um 27.1 and 39.2 fF gave 1.546 dB, so a femtofarad on a drain tap costs about 0.011 dB and one on a gate tap about 0.007 dB. The bank now has four rows of 78 units, the strip is 110 um tall, and the gate stub is about 56 um of 2 um met5 with a met5-only pad. Gate taps carry 26.1 fF of wiring, drain taps 33.2 fF, and the ripple at ss_hot is 1.476 dB, with gt and dt landing on met5-only pads through stacks on their own heads. The cost is length: the strip is 2161 um long, because the room for a 750 pF bank in four rows takes about 520 um after today's bank.
+
+## Replica fingers of 3.75 um
+
+Split into four parts, the replica became four single fingers. Four fingers of 3.75 um at 500 uA kept the three-finger replica's current density and the 53 mV shift, and matched the cells' current at tt, but on the extracted strip the cells' current over iref reached 107.9 at ff_cold against the row's 108, up from 101.7 in the first drawing. The kit bins nfet_01v8 by finger width, and 3.75 um and 4 um sit in one bin, yet the width terms still moved the ratio with the corner, as the first cut's 5.09 um replica did. The replica fingers are now 4 um like the cells', with the replica mirror at 10 units against the legs' 8 (500 uA) and a shift resistor of 450 ohm (l = 8.8 um), which gives 92.3 at tt and 78.8 (ss_cold) to 103.2 (ff_hot) over the corners.
+
+## vcas shorted to vss
+
+The first assembly widened each cell's vss straps toward the gate stub over the whole height, across the met4 drops that bring vcas down to its bus. LVS reported the ports vcas and vss shorted. The straps now stay as wide as their landing zones past the buses and widen away from the stub below them.
+
+## Bus drops that missed their landings
+
+In the 110 um strip the bias generator's ports sit above the cells' buses, while the drops had been drawn for ports below them. Each met4 drop stopped 0.1 um short of its landing, and LVS found the cells' cascode gates and the replica gates cut off from the bias generator. The drops now span from the lower to the upper of the two ends.
+
+## LEF abstract with -hide
+
+`lef write -hide` ran for minutes on the strip without writing a byte, while it had taken 2 s on the first drawings of the strip in the same work. The change that made it run on was not found: drawing the gate pads stacked again, or the vss straps as before, did not bring it back, and a 200 um strip drawn later ran on as well. Without -hide Magic writes the abstract in about 15 s with each layer's own obstructions, and signoff's lef check passes on it, so `make lef` writes it that way.
+
+## Bias-loop phase margin on the strip
+
+The gate-bias loop's phase margin fell from 58 degrees (ss_cold) to 50.5 degrees (ss_hot and ss_cold, low range) on the strip. The locked row asks for 45 degrees and is met. The replica now carries 500 uA instead of 385 uA, which raises the loop's gain, and rg and repmid each carry about 140 to 160 fF of wiring along the strip. The node that set the margin before, rep, stays inside the bias generator at 60 fF. The budget of 60 degrees belongs to the second gate bias.
