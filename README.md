@@ -7,7 +7,7 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 Two choices depart from a plain 50 ohm termination and a plain mirror, both for the noise figure at the fast, hot corner (ff, 1.7 V, 85 C, low poly), where the poly terminations read about 4 % low:
 
 - The gate termination is 55 ohm at typical, so it stays at or above 50 ohm at that corner. A low termination raises its own noise and lowers the share of the source that reaches the gates. It costs S11 about 3 dB at ss_hot, where the termination reads 64 ohm and S11 is still -13.2 dB.
-- The replica's gate sits about 50 mV above vgb, from 100 uA (62 uA in the low range) through 500 ohm of the same poly. The cells therefore carry less current where the poly is high (2.1 mA a cell at ss_hot, whose output headroom binds) and more where it is low (2.6 mA at ff_hot), against 2.3 mA at typical. The reference current still sets the bias, and the shift comes from mirrors of it.
+- The replica's gate sits about 45 mV above vgb, from 100 uA (62 uA in the low range) through 450 ohm of the same poly. The cells therefore carry less current where the poly is high (2.1 mA a cell at ss_hot, whose output headroom binds) and more where it is low (2.6 mA at ff_hot), against 2.3 mA at typical. The reference current still sets the bias, and the shift comes from mirrors of it.
 
 ```
             Lg/2      Lg        Lg        Lg       Lg/2
@@ -34,62 +34,96 @@ Two choices depart from a plain 50 ohm termination and a plain mirror, both for 
 
 ## Results
 
-Every row of the specification below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `make signoff` (`signoff run` on both configurations) at commit 04125d8, the run that the datasheet is generated from. The worst corner is given for each row. [The datasheet](doc/datasheet.md) holds every row with the source of its figure, the curves, the facts that the driving stage's designer needs, power-down, mode changes and start-up, and the model.
+Every row of the specification below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn as a strip between its lines and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `make signoff` (`signoff run` on both configurations) at commit 43ac77a, the run that the datasheet is generated from. The worst corner is given for each row, and the last column gives the typical figure of the first drawing (the same command at commit 303838a) for comparison. [The datasheet](doc/datasheet.md) holds every row with the source of its figure, the curves, the facts that the driving stage's designer needs, power-down, mode changes and start-up, bring-up, the core's pins, and the model.
 
 The benches drive the input from a model of the driving stage: a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and a 10 mV offset. The S-parameter, noise, range-step, start-up and short power-down benches hold the source exactly at vgb instead, because they define the amplifier's own figures against a plain 50 ohm source.
 
-| Figure | Limit | Worst | Corner | tt | Status |
-|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 dB | 8.98 dB | ff_hot | 10.43 dB | met |
-| least S21, 0.1 to 3 GHz | at least 7 dB | 8.50 dB | ff_hot | 9.77 dB | met |
-| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.34 dB | ss_hot | 0.91 dB | met |
-| range step at 1 GHz | 6 to 10 dB | 7.29 dB | ff_cold | 7.83 dB | met |
-| range step, 20-seed mismatch | 6 to 10 dB | 7.43 to 8.42 dB | tt | | met |
-| noise figure at 1 GHz | at most 6.5 dB | 6.32 dB | ff_hot | 5.37 dB | met |
-| greatest S11, high range | at most -8 dB | -13.2 dB | ss_hot | -17.0 dB | met |
-| greatest S11, low range | at most -8 dB | -13.9 dB | ss_hot | -18.8 dB | met |
-| least Rollett K, high and low range | above 1 | 7.1 and 15.1 | ff_cold | 8.9 and 24.3 | met |
-| least B1, high and low range | above 0 | 0.97 and 0.96 | ss_hot | 0.99 and 0.98 | met |
-| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.836 | ff_hot | 0.880 | met |
-| supply power | at most 28 mW | | | 20.3 mW | met |
-| gate-bias loop phase margin, both ranges | at least 45 degrees | 58.0 degrees | ss_cold | 66 and 70 degrees | met |
-| start-up from en | at most 2 us | 0.28 us | ss_cold | 0.17 us | met |
-| composed against whole-circuit S21 | at most 0.3 dB | | | 2e-5 dB | met |
-| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.079 dB | ff_hot | 0.024 dB | met |
-| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.37 dB | missed, gates nothing |
-| 3 dB bandwidth (stretch) | at least 4.5 GHz | 5.2 GHz | ss_hot | 7.8 GHz | met |
-| greatest S22 (project row) | at most -8 dB | | | -25.5 dB | met |
-| power-down supply current (project row) | at most 10 uA | 148 nA | ff_hot | 1.6 nA | met |
-| input DC from vgb (project rows) | at most 1 mV | below 1e-10 mV | | | met |
-| the model's own range step (project row) | 6 to 10 dB | 7.34 dB | ff_cold | 7.90 dB | met |
-| vgb, high and low range (project rows) | 0.6 to 1.0 V | 0.89 and 0.69 V | ss_cold and ff_hot | 0.85 and 0.74 V | met |
-| the gate bias's share of the noise figure, 16 MHz to 3 GHz (project row) | at most 0.4 dB | 12.0 dB | tt | 12.0 dB | missed, open |
-| S21 at 1 GHz, driving stage 30 mV below and above vgb (project rows) | at least 7 dB | 8.41 and 9.43 dB | ff_hot | 9.68 and 11.09 dB | met |
-| range step, driving stage 30 mV below vgb (project row) | 6 to 10 dB | 9.51 dB | ss_cold | 9.05 dB | met |
-| range step, driving stage 30 mV above vgb (project row) | 6 to 10 dB | 5.84 dB | ff_hot | 6.45 dB | missed, open |
-| supply and input current, last 10 us of a 50 us power-down (project rows) | at most 10 uA and 1 uA | 29 nA and 0.15 nA | ff_hot | 0.67 nA and 0.02 nA | met |
-| settling after en rises from a 50 us power-down (project row) | at most 2 us | 9.36 us | ff_cold | 7.61 us | missed, open |
-| settling after range falls and rises (project rows) | at most 2 us | 1.17 and 0.56 us | ff_hot | 0.95 and 0.53 us | met |
-| the cells' current over the replica's, 20-seed mismatch (da_core row) | within 5 % of 25.365 | 23.17 to 27.02 | tt | | missed, open |
-| the gates from the replica's gate less the designed shift, high and low range (da_core rows) | within 3 mV | 11.8 and 8.9 mV | ss_cold | 8.2 and 6.6 mV | missed, open |
+| Figure | Limit | Worst | Corner | tt | Status | tt, first drawing |
+|---|---|---|---|---|---|---|
+| S21 at 1 GHz | at least 7 dB | 8.93 dB | ff_hot | 10.41 dB | met | 10.43 dB |
+| least S21, 0.1 to 3 GHz | at least 7 dB | 8.39 dB | ff_hot | 9.69 dB | met | 9.77 dB |
+| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.476 dB | ss_hot | 1.04 dB | met | 0.91 dB |
+| range step at 1 GHz | 6 to 10 dB | 7.30 dB | ff_cold | 7.79 dB | met | 7.83 dB |
+| range step, 20-seed mismatch | 6 to 10 dB | 7.42 to 8.35 dB | tt | | met | 7.43 to 8.42 dB |
+| noise figure at 1 GHz | at most 6.5 dB | 6.34 dB | ff_hot | 5.37 dB | met | 5.37 dB |
+| greatest S11, high range | at most -8 dB | -12.9 dB | ss_hot | -16.4 dB | met | -17.0 dB |
+| greatest S11, low range | at most -8 dB | -13.8 dB | ss_hot | -18.0 dB | met | -18.8 dB |
+| least Rollett K, high and low range | above 1 | 7.3 and 15.3 | ff_cold | 9.0 and 24.2 | met | 8.9 and 24.3 |
+| least B1, high and low range | above 0 | 0.98 and 0.96 | ss_hot | 1.00 and 0.99 | met | 0.99 and 0.98 |
+| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.842 | ff_hot | 0.883 | met | 0.880 |
+| supply power | at most 28 mW | | | 20.5 mW | met | 20.3 mW |
+| gate-bias loop phase margin, both ranges | at least 45 degrees | 50.5 degrees | ss_cold | 65 and 59 degrees | met | 70 and 66 degrees |
+| start-up from en | at most 2 us | 0.27 us | ss_cold | 0.17 us | met | 0.17 us |
+| composed against whole-circuit S21 | at most 0.3 dB | | | 1e-5 dB | met | 2e-5 dB |
+| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.105 dB | ss_cold | 0.065 dB | met | 0.024 dB |
+| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.37 dB | missed, gates nothing | 5.37 dB |
+| 3 dB bandwidth (stretch) | at least 4.5 GHz | 4.99 GHz | ss_hot | 7.1 GHz | met | 7.8 GHz |
+| greatest S22 (project row) | at most -8 dB | | | -23.5 dB | met | -25.5 dB |
+| power-down supply current (project row) | at most 10 uA | 148 nA | ff_hot | 1.7 nA | met | 1.6 nA |
+| input DC from vgb (project rows) | at most 1 mV | below 1e-10 mV | | | met | |
+| the model's own range step (project row) | 6 to 10 dB | 7.35 dB | ff_cold | 7.88 dB | met | 7.90 dB |
+| vgb, high and low range (project rows) | 0.6 to 1.0 V | 0.89 and 0.69 V | ss_cold and ff_hot | 0.85 and 0.74 V | met | 0.85 and 0.74 V |
+| output DC, high range (project row) | at least 1.05 V | 1.154 V | ss_hot | 1.312 V | met | |
+| the gate bias's share of the noise figure, 16 MHz to 3 GHz (project row) | at most 0.4 dB | 11.9 dB | tt | 11.9 dB | missed, open | 12.0 dB |
+| S21 at 1 GHz, driving stage 30 mV below and above vgb (project rows) | at least 7 dB | 8.36 and 9.41 dB | ff_hot | 9.67 and 11.06 dB | met | 9.68 and 11.09 dB |
+| range step, driving stage 30 mV below vgb (project row) | 6 to 10 dB | 9.40 dB | ss_hot | 8.98 dB | met | 9.05 dB |
+| range step, driving stage 30 mV above vgb (project row) | 6 to 10 dB | 6.006 dB | ff_hot | 6.47 dB | met | 6.45 dB (5.84 dB at ff_hot) |
+| supply and input current, last 10 us of a 50 us power-down (project rows) | at most 10 uA and 1 uA | 29 nA and 0.15 nA | ff_hot | 0.68 nA and 0.02 nA | met | 0.67 nA and 0.02 nA |
+| settling after en rises from a 50 us power-down (project row) | at most 2 us | 9.36 us | ff_cold | 7.64 us | missed, open | 7.61 us |
+| settling after range falls and rises (project rows) | at most 2 us | 1.13 and 0.54 us | ff_hot | 0.93 and 0.52 us | met | 0.95 and 0.53 us |
+| the cells' current over iref, high and low range (da_core rows) | 76 to 108 and 18 to 30 | 78.8 to 103.2 and 20.0 to 28.1 | ss_cold to ff_hot | 92.3 and 24.0 | met | 92.3 and 23.9 |
+| the cells' current over the replica's, 20-seed mismatch (da_core row) | within 5 % of 20.284 | 18.70 to 21.28 | tt | | missed, open | 23.17 to 27.02 of 25.365 |
+| the gates from the replica's gate less the designed shift, high and low range (da_core rows) | within 3 mV | 10.8 and 8.3 mV | ss_cold | 7.7 and 6.4 mV | missed, open | 8.2 and 6.6 mV |
 
-"Missed, open" rows stand in `signoff/pending` with today's figure, so both configurations end SIGNOFF OPEN. Each waits for the gate bias's second design. The stretch noise figure is missed at typical, and stretch rows gate nothing. `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match, the cells' DC current over the reference in both ranges, and the replica rows above.
+"Missed, open" rows stand in `signoff/pending` with today's figure, so both configurations end SIGNOFF OPEN. Each waits for the gate bias's second design. The stretch noise figure is missed at typical, and stretch rows gate nothing. `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match, the lef check on its abstract, the cells' DC current over the reference in both ranges, and the replica rows above.
 
-The noise figure is flat above about 1 GHz and climbs below, where the gate-bias loop copies the replica branch's noise onto vgb and vcas. It is above 6.5 dB below 248 MHz at tt and below 517 MHz at ff_hot, and reaches 13.5 dB at 100 MHz and 22.0 dB at 16 MHz at tt. With vgb and vcas each held by an external 1 uF, the same bench reads 6.83 dB at 100 MHz and 10.1 dB at 16 MHz at tt (7.66 and 10.7 dB at ff_hot). That remainder is the cells' own flicker noise, which no gate bias moves. The gate bias's share, the difference, is 9.9 to 12.0 dB at its worst point over the corners.
+The strip moved some figures. The ripple at ss_hot rose from 1.34 dB to 1.476 dB, 0.024 dB inside the specification, because each gate tap now reaches its cell through about 56 um of met5 and carries 26 fF of wiring against 17 to 24 fF (doc/failures.md). The gate-bias loop lost about 7 degrees, because the replica of four fingers beside the cells carries 500 uA instead of 385 uA. The range step with the driving stage 30 mV above vgb now meets its row at ff_hot, by 6 mdB. The replica of four single fingers changed the nominal quotient of the cells' current over the replica's from 25.365 to 20.284, and its spread over the 20 samples stays near 4 % (sigma 3.9 % against 4.2 %).
 
-Two more things depend on the gate bias today. A driving stage 30 mV above vgb moves the gates by about 15 mV, because the loop senses vgb and not the gates, and the range step falls to 5.84 dB at ff_hot. With en low vgb floats, so a driving stage that follows it walks it to vdd during a long power-down, and after en rises the 400 uA vgb sink takes 6 to 9.4 us to pull it back against the stage.
+The noise figure is flat above about 1 GHz and climbs below, where the gate-bias loop copies the replica branch's noise onto vgb and vcas. With vgb and vcas each held by an external 1 uF, what remains is the cells' own flicker noise, which no gate bias moves. The gate bias's share, the difference, is 9.4 to 11.9 dB at its worst point over the corners. The datasheet's noise table gives the band at every corner.
 
-The crossings that the locked corners leave out were run once outside CI, on the extracted core, with sp_high, noise, eye and bias_loop at each of four more corners: ss with low poly at 85 C and 1.7 V, ss with low poly at -40 C and 1.9 V, ff with high poly at -40 C and 1.9 V, and ff with high poly at 85 C and 1.7 V (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there holds. The tightest is the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB, 0.1 dB above ff_hot, so the low-poly corners bind the noise figure whatever the transistors. The others are a least S21 of 8.57 dB, a ripple of 1.28 dB (ff with high poly, hot), an eye ratio of 0.864, a trough of 0.526 V and a phase margin of 63.7 degrees at worst.
+With en low vgb floats, so a driving stage that follows it walks it to vdd during a long power-down, and after en rises the 400 uA vgb sink takes 6 to 9.4 us to pull it back against the stage.
 
-One extracted eye run at tt takes 149 s on one thread (`make sim BENCH=eye CORNER=tt`).
+The crossings that the locked corners leave out were run once outside CI on the first drawing of the core, with the ideal driving stage, with sp_high, noise, eye and bias_loop at each of four more corners: ss with low poly at 85 C and 1.7 V, ss with low poly at -40 C and 1.9 V, ff with high poly at -40 C and 1.9 V, and ff with high poly at 85 C and 1.7 V (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there held. The tightest was the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB. They were not rerun on the strip or with the driving-stage model.
 
-With the driving-stage model on the eye bench, the output trough is 0.497 V at ss_hot and 0.552 V at ss_cold, and vgb wanders 30.5 to 37.0 mV, against budgets of 0.50 V and 30 mV. |Z(vgb)| reaches 6 to 15 ohm against 5 ohm. `doc/failures.md` gives these beside the earlier figures.
+One extracted eye run at tt takes 145 s on one thread (`make sim BENCH=eye CORNER=tt` on the strip, between commits cc04cdf and 6b97524), against 149 s on the first drawing. `make signoff` took 6 min 34 s on 8 cores at commit 43ac77a.
+
+With the driving-stage model on the eye bench, vgb wanders 31.4 (ss_cold) to 37.0 mV (ff_hot) against the 30 mV budget and the trough at ss_hot is 0.492 V against 0.50 V. |Z(vgb)| from 10 MHz to 3 GHz reaches 6.6 to 13.1 ohm over the corners and ranges against 5 ohm (bias_loop). `doc/failures.md` gives these beside the earlier figures.
 
 ## Layout
 
-![The drawn core](doc/da_core.png)
+![The drawn core and the lines' footprint](doc/da_core.png)
 
-`layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it. The large block is the 415 pF vgb decoupling in 310 MOS units of 20 x 8 um, so that the extracted netlist stays small. The gain array above it holds the four cells and the replica in one row of fingers, common-centroid about the replica with dummies at both ends. The bias generator and range switch sit to its left, the gate termination to the right of the array and the reverse drain termination above it. The line taps (g1 to g4, gt, d1 to d4, dt) are met5 pads where the lines land. The ports iref, en, range and vgbs are labelled on met3 at the bias generator's edge, between it and the array, vdd on met4 and vss on met2. The core measures about 371 x 322 um.
+`layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it, with the line sections' footprint outlined beside the core (in the picture only, not in the GDS). The core is a strip of 2161 x 110 um between the two lines. The gate taps g1 to g4 are met5 pads on its bottom edge and the drain taps d1 to d4 on its top edge, 180 um apart, which is the drain section's met5 spiral (159.6 um across for 890 pH in three 20 um turns, by the modified Wheeler expression) plus a 20 um gap. `layout/floorplan.py` computes the spacing, and the datasheet tables it for every section. dt is at the left end on the top edge and gt 120 um past g4 on the bottom edge.
+
+Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, one 4 um replica finger between the M1 halves with its own dummies, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits past gt, and the replica's cascode and high-impedance node rep stay inside the bias generator (60 fF of wiring, as in the first drawing). The 415 pF vgb bank is next to the gate termination, past the bias generator, in four rows of 20 x 8 um units, and the outline includes the room after it for a bank of about 750 pF in the same rows. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, vgbs and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
+
+`make gds` prints every DC path with its current at the top of the core-current window (2.7 mA a cell, 5.4 mA in dt), the layer and width or cut count, the limit from the kit's technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE at Tj = 90 C, 25 % margin) and its resistance from the LEF's sheet resistance, and each long route with its partial inductance as a straight bar. It refuses to write a GDS with a path over its limit. The worst path is the reverse termination's licon array at 78 % of the 0.1 mA a licon that is assumed for it, because the LEF gives licon no figure. Each drain pad holds 25 via4 cuts. Each cell's source return, from its M1 sources to its own two vss pins, is 0.17 ohm, which costs 20·log10(1 + gm·R) = 0.04 dB of S21 at 25 mS a cell. The four cells share no part of it inside the core, so the shared return is 0 ohm against the 0.5 ohm budget, provided that every vss pin lands on the chip's ground. Wire resistance and inductance are not extracted (capacitance only), so this table is the only account of them: vcas and rg run 712 um of 1 um met3 (33 ohm and about 1.0 nH), repmid 712 um of 3 um met3, and each gate stub is 56.6 um of 2 um met5 (0.8 ohm and 46 pH).
+
+Each port's extracted wiring capacitance in fF, in the first drawing and on the strip (`tools/wiring.py` on the two runs' extracted netlists; rep, rg and repmid are inner nets of the bias generator):
+
+| net | first drawing (303838a) | strip (43ac77a) |
+|---|---|---|
+| g1 | 23.9 | 26.1 |
+| g2 | 21.9 | 26.1 |
+| g3 | 19.1 | 26.1 |
+| g4 | 16.5 | 26.1 |
+| d1 | 34.9 | 33.2 |
+| d2 | 34.2 | 33.2 |
+| d3 | 32.7 | 33.2 |
+| d4 | 31.5 | 33.2 |
+| gt | 3.9 | 5.3 |
+| dt | 8.1 | 9.6 |
+| vgb | 91.0 | 107.8 |
+| vgbs | 14.4 | 20.1 |
+| vcas | 176.9 | 289.2 |
+| iref | 16.9 | 24.4 |
+| range | 7.6 | 19.3 |
+| en | 21.0 | 29.4 |
+| vdd | 147.5 | 347.6 |
+| vss | 3995.0 | 4683.9 |
+| xbias_rep | 58.4 | 60.4 |
+| xbias_rg | 32.0 | 125.3 |
+| xbias_repmid | 10.9 | 148.0 |
 
 ## Use
 
@@ -101,7 +135,7 @@ This runs the tests, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make test` draws the core before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`.
+`make test` draws the core and writes its LEF abstract before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`.
 
 After a whole run of `signoff run signoff/distamp.toml`, `make datasheet` draws the plots and fills `doc/datasheet.md` from that run, and `make touchstone` writes its S-parameters per corner and range as Touchstone files under `build/touchstone/`. `make model-eye` runs the model's 10,000-bit PRBS7 eye at every corner, with parameters from each corner's block simulations, and records it in `doc/model-eye.md` (about ten minutes, so it is not part of CI).
 
@@ -110,7 +144,7 @@ After a whole run of `signoff run signoff/distamp.toml`, `make datasheet` draws 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: gain_cell, gain_array, line_section, gate_line, drain_line, terminations, bias_gen, range_switch, da_core, distamp |
-| `layout/` | the klayout.db scripts that draw da_core: primitives, gain array, bias generator, decoupling and terminations, and the top |
+| `layout/` | the klayout.db scripts that draw da_core: primitives, the floorplan, the cell tile, bias generator, decoupling and terminations, the path table, the top, and the Magic script for the LEF abstract |
 | `benches/` | ngspice testbenches, the shared harness and the PRBS source that `tools/prbs.py` generates |
 | `model/` | the real-number SystemVerilog model and its two testbenches |
 | `tools/` | the S-parameter, eye and composition measurements (numpy and scikit-rf), the model's parameters and runs, the datasheet's tables and plots, the layout picture, and their tests |

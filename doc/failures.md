@@ -167,3 +167,7 @@ In the 110 um strip the bias generator's ports sit above the cells' buses, while
 ## Bias-loop phase margin on the strip
 
 The gate-bias loop's phase margin fell from 58 degrees (ss_cold) to 50.5 degrees (ss_hot and ss_cold, low range) on the strip. The locked row asks for 45 degrees and is met. The replica now carries 500 uA instead of 385 uA, which raises the loop's gain, and rg and repmid each carry about 140 to 160 fF of wiring along the strip. The node that set the margin before, rep, stays inside the bias generator at 60 fF. The budget of 60 degrees belongs to the second gate bias.
+
+## Eye budgets on the strip
+
+On the strip (`make signoff` at commit 43ac77a) the trough at ss_hot is 0.492 V against the 0.50 V budget and vgb wanders 31.4 (ss_cold) to 37.0 mV (ff_hot) against 30 mV, with the eye ratio at 0.842 (ff_hot). The cells carry about 1 % more current at ss_hot than in the first drawing, because the replica of four single fingers tracks the poly a little less. Both budgets wait for the second gate bias, which holds the cells' current and gives vgb its larger bank.
