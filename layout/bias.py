@@ -1,5 +1,5 @@
 # distamp bias generator and range switch
-from primitives import ENDCAP, GATE_BAR, GATE_BAR_GAP, IMPLANT, SD, cut_array, poly_resistor, tap, via_stack
+from primitives import ENDCAP, GATE_BAR, GATE_BAR_GAP, IMPLANT, SD, cut_array, poly_across, poly_resistor, tap, via_stack
 
 WIDTH = 4.0
 LONG = 0.5
@@ -128,24 +128,6 @@ def fingers(lay, cell, x, base, up, w, l, strips, gates, kind, supply, extend=No
         cut_array(lay, cell, "via1", *region(centre - 0.075, centre + 0.075, middle - 0.075, middle + 0.075))
         terminals.append((net, centre - RISER / 2, centre + RISER / 2, at(middle - 0.16)))
     return terminals, right_edge
-
-
-def poly_across(lay, cell, x, y, w, l, head=0.6):
-    """A res_generic_po body of l by w running right from (x, y), with contact heads.
-
-    The same drawing as primitives.poly_resistor turned on its side; returns
-    the met1 boxes of the two ends (left, right).
-    """
-    lay.box(cell, "poly", x - head, y, x + l + head, y + w)
-    lay.box(cell, "polyres", x, y, x + l, y + w)
-    ends = []
-    for x1, x2 in ((x - head, x - 0.1), (x + l + 0.1, x + l + head)):
-        lay.box(cell, "npc", x1 - 0.1, y - 0.1, x2 + 0.1, y + w + 0.1)
-        cut_array(lay, cell, "licon", x1 + 0.08, y + 0.08, x2 - 0.08, y + w - 0.08)
-        lay.box(cell, "li", x1, y, x2, y + w)
-        cut_array(lay, cell, "mcon", x1 + 0.08, y + 0.08, x2 - 0.08, y + w - 0.08)
-        ends.append(lay.box(cell, "met1", x1, y, x2, y + w))
-    return ends
 
 
 def unit_row(units, supply):

@@ -13,7 +13,7 @@ import floorplan  # noqa: E402
 import passives  # noqa: E402
 from floorplan import CELL_X, DT_X, GT_X, HEIGHT, PAD  # noqa: E402
 from paths import Limits, PathError, PathTable  # noqa: E402
-from primitives import Layout, via_stack  # noqa: E402
+from primitives import CUTS, ENCLOSE, Layout, via_stack  # noqa: E402
 
 # currents at the top of the core-current window: the four cells' current over iref
 # reaches 108 in the high range (the da_core row), so 2.7 mA a cell, and the reverse
@@ -26,9 +26,7 @@ GM_CELL = 0.025
 SHARED_RETURN_LIMIT = 0.5
 
 # the strip, in um: gate taps on the bottom edge, drain taps on the top edge
-import os
-TILE_TOP = float(os.environ.get("DA_TILE_TOP", HEIGHT - PAD - 2.0))
-DRAIN_LANDING = 4.0
+TILE_TOP = HEIGHT - PAD - 2.0
 DT_VDD_Y = 75.0
 BUS = {"vcas": (8.0, 1.0), "rg": (11.0, 1.0), "repmid": (15.0, 3.0)}
 VDD_BUS = (39.0, 43.0)
@@ -125,14 +123,8 @@ def draw_cells(strip):
 
         # drain up to its pad
         drain = tile_pin("d")
-        if HEIGHT - PAD - drain[3] < 2 * DRAIN_LANDING:
-            strip.box("met3", drain[0], drain[3] - 0.5, drain[2], HEIGHT - PAD + 0.5)
-            pad(lay, strip.top, f"d{number}", x, "top")
-        else:
-            strip.box("met3", x - DRAIN_LANDING / 2, drain[3] - 0.5, x + DRAIN_LANDING / 2, drain[3] + DRAIN_LANDING)
-            strip.stack("met3", "met5", x - DRAIN_LANDING / 2, drain[3], x + DRAIN_LANDING / 2, drain[3] + DRAIN_LANDING)
-            strip.box("met5", x - STUB / 2, drain[3], x + STUB / 2, HEIGHT - PAD + 0.5)
-            pad(lay, strip.top, f"d{number}", x, "top", stacked=False)
+        strip.box("met3", drain[0], drain[3] - 0.5, drain[2], HEIGHT - PAD + 0.5)
+        pad(lay, strip.top, f"d{number}", x, "top")
 
         # gate down a met5 stub to its pad
         gate = tile_pin("g")
@@ -196,8 +188,6 @@ def draw_cells(strip):
 
 def floorplan_cuts(cut, width, height=None):
     """Cuts that via_stack puts in a box of the given size."""
-    from primitives import CUTS, ENCLOSE
-
     height = width if height is None else height
     size, space = CUTS[cut]["size"], CUTS[cut]["space"]
     inset = max(ENCLOSE[cut][1], ENCLOSE[cut][3])

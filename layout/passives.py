@@ -1,7 +1,7 @@
 # distamp decoupling and line terminations
 import klayout.db as db
 
-from primitives import SD, cut_array, mos, poly_resistor, snap, tap, um, via_stack
+from primitives import SD, cut_array, mos, poly_across, poly_resistor, snap, tap, um, via_stack
 
 # The kit's technology LEF gives no figure for licon, so 0.1 mA a licon is assumed as a
 # conservative bound and handed to the path table with the head's licon count.
@@ -76,23 +76,6 @@ def bank(lay, cell, x, y, rows, columns):
     return lay.box(cell, "met2", left - 0.3, 0.0, right + 0.3, cap_tap[3] + 0.1)
 
 
-def resistor_across(lay, cell, x, y, w, l, head):
-    """A res_generic_po body of l by w running right from (x, y), with contact heads.
-
-    Returns the met1 boxes of the two ends (left, right).
-    """
-    lay.box(cell, "poly", x - head, y, x + l + head, y + w)
-    lay.box(cell, "polyres", x, y, x + l, y + w)
-    ends = []
-    for x1, x2 in ((x - head, x - 0.1), (x + l + 0.1, x + l + head)):
-        lay.box(cell, "npc", x1 - 0.1, y - 0.1, x2 + 0.1, y + w + 0.1)
-        cut_array(lay, cell, "licon", x1 + 0.08, y + 0.08, x2 - 0.08, y + w - 0.08)
-        lay.box(cell, "li", x1, y, x2, y + w)
-        cut_array(lay, cell, "mcon", x1 + 0.08, y + 0.08, x2 - 0.08, y + w - 0.08)
-        ends.append(lay.box(cell, "met1", x1, y, x2, y + w))
-    return ends
-
-
 def draw(lay):
     """The vgb bank, its series resistor on the left and vss landings along the bottom."""
     cell = lay.cell("decoupling")
@@ -100,7 +83,7 @@ def draw(lay):
 
     # stand the series resistor at the left edge, halfway up the bank
     height = BANK_BASE + (BANK_ROWS - 1) * ROW_PITCH + UNIT_W
-    vgb_end, vgbc_end = resistor_across(lay, cell, VGB_PAD + 0.1, snap((height - RESR_W) / 2), RESR_W, RESR_L, RESR_HEAD)
+    vgb_end, vgbc_end = poly_across(lay, cell, VGB_PAD + 0.1, snap((height - RESR_W) / 2), RESR_W, RESR_L, RESR_HEAD)
     vgb = (0.0, vgb_end[1], vgb_end[2], vgb_end[3])
     via_stack(lay, cell, "met1", "met3", *vgb)
     pins["vgb"] = [("met3", vgb)]

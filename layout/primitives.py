@@ -226,3 +226,21 @@ def poly_resistor(lay, cell, x, y, w, l, head=0.6):
         cut_array(lay, cell, "mcon", x + 0.08, y1 + 0.08, x + w - 0.08, y2 - 0.08)
         ends.append(lay.box(cell, "met1", x, y1, x + w, y2))
     return ends
+
+
+def poly_across(lay, cell, x, y, w, l, head=0.6):
+    """A res_generic_po body of l by w running right from (x, y), with contact heads.
+
+    The same drawing as poly_resistor turned on its side; returns the met1
+    boxes of the two ends (left, right).
+    """
+    lay.box(cell, "poly", x - head, y, x + l + head, y + w)
+    lay.box(cell, "polyres", x, y, x + l, y + w)
+    ends = []
+    for x1, x2 in ((x - head, x - 0.1), (x + l + 0.1, x + l + head)):
+        lay.box(cell, "npc", x1 - 0.1, y - 0.1, x2 + 0.1, y + w + 0.1)
+        cut_array(lay, cell, "licon", x1 + 0.08, y + 0.08, x2 - 0.08, y + w - 0.08)
+        lay.box(cell, "li", x1, y, x2, y + w)
+        cut_array(lay, cell, "mcon", x1 + 0.08, y + 0.08, x2 - 0.08, y + w - 0.08)
+        ends.append(lay.box(cell, "met1", x1, y, x2, y + w))
+    return ends

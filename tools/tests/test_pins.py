@@ -63,3 +63,21 @@ def test_table_needs_every_pin(tmp_path):
         table({name: places for name, places in pins.items() if name != "en"})
     with pytest.raises(PinError, match="no description"):
         table(pins | {"spare": [("met4", "top", 2.0)]})
+
+
+def test_drawn_core_has_every_pin_on_its_outline(tmp_path):
+    print("pins: the drawn core puts every port on its outline")
+    import subprocess
+    import sys
+
+    from conftest import TOOLS
+
+    gds = tmp_path / "da_core.gds"
+    result = subprocess.run([sys.executable, str(TOOLS.parent / "layout" / "da_core.py"), "--out", str(gds)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    box, pins = read_pins(gds)
+    assert set(pins) == set(PINS)
+    assert box.height() < box.width()
+    assert {edge for _, edge, _ in pins["g1"]} == {"bottom"}
+    assert {edge for _, edge, _ in pins["d1"]} == {"top"}
