@@ -1,8 +1,6 @@
 # distamp gain cell tile
-import klayout.db as db
-
 import passives
-from primitives import ENDCAP, GATE_BAR, GATE_BAR_GAP, SD, cut_array, mos, tap, um, via_stack
+from primitives import ENDCAP, GATE_BAR, GATE_BAR_GAP, SD, cut_array, cuts_inside, mos, tap, via_stack
 
 WIDTH = 4.0
 LENGTH = 0.15
@@ -97,12 +95,6 @@ def finger(lay, cell, x, y):
     cut_array(lay, cell, "mcon", x + 0.12, head_y1 + 0.08, x + width - 0.12, head_y2 - 0.08)
     head = lay.box(cell, "met1", x + 0.06, head_y1 + 0.02, x + width - 0.06, head_y2 - 0.02)
     return strips, head
-
-
-def count(lay, cell, layer, box):
-    """Cuts of a layer that lie wholly inside a box."""
-    cuts = db.Region(cell.begin_shapes_rec(lay.index[layer]))
-    return cuts.merged().inside(db.Region(db.Box(*(um(value) for value in box)))).count()
 
 
 def carries(path):
@@ -246,7 +238,7 @@ def draw(lay):
         for x1, x2 in ((x - BAR_OFFSET[1], x - BAR_OFFSET[0]), (x + BAR_OFFSET[0], x + BAR_OFFSET[1])):
             mid_strap = lay.box(cell, "met2", x1, strap_bottom, x2, rail_top)
             via_stack(lay, cell, "met1", "met2", x1, rail_bottom, x2, rail_top)
-    strap_via1 = count(lay, cell, "via1", (mid_strap[0], rail_bottom, mid_strap[2], rail_top))
+    strap_via1 = cuts_inside(lay, cell, "via1", (mid_strap[0], rail_bottom, mid_strap[2], rail_top))
 
     # join the two halves of mid on met3
     middle = (BAR_OFFSET[0] + BAR_OFFSET[1]) / 2
@@ -281,7 +273,7 @@ def draw(lay):
     for x in (xa, xb):
         riser = lay.box(cell, "met2", x - RISER / 2, riser_bottom, x + RISER / 2, DRAIN_PAD + DRAIN_JOIN)
         via_stack(lay, cell, "met2", "met3", x - RISER / 2, DRAIN_PAD, x + RISER / 2, DRAIN_PAD + DRAIN_JOIN)
-    riser_via2 = count(lay, cell, "via2", (xa - RISER / 2, DRAIN_PAD, xa + RISER / 2, DRAIN_PAD + DRAIN_JOIN))
+    riser_via2 = cuts_inside(lay, cell, "via2", (xa - RISER / 2, DRAIN_PAD, xa + RISER / 2, DRAIN_PAD + DRAIN_JOIN))
     join = lay.box(cell, "met3", xa - RISER / 2, DRAIN_PAD, xb + RISER / 2, DRAIN_PAD + DRAIN_JOIN)
     drain_up = lay.box(cell, "met3", centre - DRAIN_PIN / 2, DRAIN_PAD, centre + DRAIN_PIN / 2, HEIGHT)
     pins["d"] = [("met3", (drain_up[0], HEIGHT - 1.0, drain_up[2], HEIGHT))]
@@ -298,7 +290,7 @@ def draw(lay):
     m1_strip = lower["a"]["strips"][1]
 
     def strip_cuts(layer, strip, row):
-        return count(lay, cell, layer, (strip[0], ROW_BASE[row], strip[1], ROW_BASE[row] + WIDTH))
+        return cuts_inside(lay, cell, layer, (strip[0], ROW_BASE[row], strip[1], ROW_BASE[row] + WIDTH))
 
     paths += [
         cuts("M2 drain strip mcon, each", 2 / 24, "mcon", strip_cuts("mcon", drain_strip, "m2")),
@@ -319,7 +311,7 @@ def draw(lay):
         wire("vss strap, met1", 0.5, "met1", (0, 0, width, VSS_TOP), along="x"),
         wire("vss strap, met2", 0.5, "met2", (0, 0, width, VSS_TOP), along="x"),
     ]
-    paths += [cuts(f"vss strap via1 under the {side} landing zone", 0.5, "via1", count(lay, cell, "via1", zone))
+    paths += [cuts(f"vss strap via1 under the {side} landing zone", 0.5, "via1", cuts_inside(lay, cell, "via1", zone))
               for side, zone in zip(("left", "right"), zones)]
     paths += [
         cuts("replica drain via1", REPLICA_SHARE, "via1", replica_via1),

@@ -13,7 +13,7 @@ import floorplan  # noqa: E402
 import passives  # noqa: E402
 from floorplan import CELL_X, DT_X, GT_X, HEIGHT, PAD  # noqa: E402
 from paths import Limits, PathError, PathTable  # noqa: E402
-from primitives import CUTS, ENCLOSE, Layout, via_stack  # noqa: E402
+from primitives import Layout, via_stack  # noqa: E402
 
 # currents at the top of the core-current window: the four cells' current over iref
 # reaches 108 in the high range (the da_core row), so 2.7 mA a cell, and the reverse
@@ -61,6 +61,11 @@ def moved(box, offset, mirror_x=False):
     return (box[0] + x, box[1] + y, box[2] + x, box[3] + y)
 
 
+def bus_drop_x(net):
+    """Where a cell bus turns down to its port on the bias generator's left edge."""
+    return BIAS_X - 6.0 + 1.5 * list(BUS).index(net)
+
+
 def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
@@ -76,12 +81,13 @@ def pad(lay, cell, net, x, edge, stacked=True):
     """A met5 landing for a line tap on the top or bottom edge, stacked down to met3 where the tap arrives there."""
     y1, y2 = (HEIGHT - PAD, HEIGHT) if edge == "top" else (0.0, PAD)
     box = (x - PAD / 2, y1, x + PAD / 2, y2)
+    counts = {}
     if stacked:
-        via_stack(lay, cell, "met3", "met5", *box)
+        counts = via_stack(lay, cell, "met3", "met5", *box)
     else:
         lay.box(cell, "met5", *box)
     lay.label(cell, "met5", x, (y1 + y2) / 2, net)
-    return box
+    return counts
 
 
 class Strip:
@@ -96,8 +102,8 @@ class Strip:
         return self.lay.box(self.top, layer, *box)
 
     def stack(self, bottom, top, *box):
-        via_stack(self.lay, self.top, bottom, top, *box)
-        return box
+        """Draw a via stack and return the number of cuts on each cut layer."""
+        return via_stack(self.lay, self.top, bottom, top, *box)
 
     def pin(self, net, layer, box):
         """Label a pin on its metal; the box must touch the core's outline."""
@@ -124,7 +130,7 @@ def draw_cells(strip):
         # drain up to its pad
         drain = tile_pin("d")
         strip.box("met3", drain[0], drain[3] - 0.5, drain[2], HEIGHT - PAD + 0.5)
-        pad(lay, strip.top, f"d{number}", x, "top")
+        drain_pad = pad(lay, strip.top, f"d{number}", x, "top")
 
         # gate down a met5 stub to its pad
         gate = tile_pin("g")
@@ -144,9 +150,11 @@ def draw_cells(strip):
             landing(lay, strip.top, "met3", "met4", middle, buses[net])
 
         # vss straps from the landing zones down to the cell's own pins on the bottom edge
+        zone_cuts = {"via2": 0, "via3": 0}
         for which in range(len(tile_pins["vss"])):
             zone = tile_pin("vss", which)
-            strip.stack("met2", "met4", *zone)
+            for cut, number_of_cuts in strip.stack("met2", "met4", *zone).items():
+                zone_cuts[cut] += number_of_cuts
             # Below the buses each strap widens away from the gate stub, to keep its coupling off the tap.
             toward = -1 if centre(zone)[0] < x else 1
             inner = zone[0] if toward < 0 else zone[2]
@@ -161,22 +169,20 @@ def draw_cells(strip):
 
         # the tile's own paths, then its pads and straps
         strip.table.add(tile_paths, amps_per_share=CELL_AMPS, prefix=f"cell {number}: ")
-        strip.table.cuts(f"d{number} pad: via3", CELL_AMPS, "via3", floorplan_cuts("via3", PAD))
-        strip.table.cuts(f"d{number} pad: via4", CELL_AMPS, "via4", floorplan_cuts("via4", PAD))
+        strip.table.cuts(f"d{number} pad: via3", CELL_AMPS, "via3", drain_pad["via3"])
+        strip.table.cuts(f"d{number} pad: via4", CELL_AMPS, "via4", drain_pad["via4"])
         strip.table.wire(f"d{number}: met3 to its pad", CELL_AMPS, "met3", drain[2] - drain[0], HEIGHT - PAD - drain[3] + 1.0)
         zone = tile_pins["vss"][0][1]
         strip.table.wire(f"cell {number} vss: two met4 straps past the buses", CELL_AMPS, "met4",
                          2 * (zone[2] - zone[0]), STRAP_NARROW + zone[1])
         strip.table.wire(f"cell {number} vss: two met4 straps", CELL_AMPS, "met4", 2 * STRAP, tile_y - STRAP_NARROW)
-        strip.table.cuts(f"cell {number} vss: via2 at the zones", CELL_AMPS, "via2",
-                         2 * floorplan_cuts("via2", zone[2] - zone[0], zone[3] - zone[1]))
-        strip.table.cuts(f"cell {number} vss: via3 at the zones", CELL_AMPS, "via3",
-                         2 * floorplan_cuts("via3", zone[2] - zone[0], zone[3] - zone[1]))
+        strip.table.cuts(f"cell {number} vss: via2 at the zones", CELL_AMPS, "via2", zone_cuts["via2"])
+        strip.table.cuts(f"cell {number} vss: via3 at the zones", CELL_AMPS, "via3", zone_cuts["via3"])
 
     # buses along the strip to the bias generator
     for net, (depth, width) in BUS.items():
         y = buses[net]
-        strip.box("met3", BUS_START, y - width / 2, BIAS_X - 6.0 + 1.5 * list(BUS).index(net) + 0.3, y + width / 2)
+        strip.box("met3", BUS_START, y - width / 2, bus_drop_x(net) + 0.3, y + width / 2)
     strip.box("met3", BUS_START, VSS_BUS[0], GT_X - 20.0, VSS_BUS[1])
     length = BIAS_X - BUS_START
     for net, (depth, width) in BUS.items():
@@ -184,18 +190,6 @@ def draw_cells(strip):
     strip.table.route("vss bus along the strip", "met3", VSS_BUS[1] - VSS_BUS[0], GT_X - 20.0 - BUS_START)
     strip.table.route("gate stub, each tap", "met5", STUB, tile_y - PAD)
     return buses
-
-
-def floorplan_cuts(cut, width, height=None):
-    """Cuts that via_stack puts in a box of the given size."""
-    height = width if height is None else height
-    size, space = CUTS[cut]["size"], CUTS[cut]["space"]
-    inset = max(ENCLOSE[cut][1], ENCLOSE[cut][3])
-
-    def count(length):
-        return max(1, int((length - 2 * inset - size) // (size + space)) + 1)
-
-    return count(width) * count(height)
 
 
 def draw_dt_end(strip, terminations):
@@ -210,24 +204,22 @@ def draw_dt_end(strip, terminations):
     lay.place(strip.top, drain_end, *offset)
     riser = moved(dt_pin, offset)
     riser = (riser[0], riser[1], riser[2], HEIGHT - PAD + 0.5)
-    strip.stack("met3", "met5", *riser)
+    riser_cuts = strip.stack("met3", "met5", *riser)
     pad(lay, strip.top, "dt", DT_X, "top", stacked=False)
 
     # vdd head out to the left edge, and down to the tie
     head = moved(drain_pins["vdd"][0][1], offset)
     strip.box("met3", 0.0, head[1], head[2], head[3])
-    strip.stack("met3", "met4", 0.0, head[1], 6.0, head[3])
+    edge_cuts = strip.stack("met3", "met4", 0.0, head[1], 6.0, head[3])
     strip.box("met4", 0.0, VDD_BUS[0], 6.0, head[3])
     strip.stack("met3", "met4", 0.0, VDD_BUS[0], 6.0, VDD_BUS[1])
     strip.pin("vdd", "met4", (0.0, head[1], 1.0, head[3]))
 
     strip.table.add(drain_paths)
-    strip.table.cuts("dt: via3 on the termination's head", DT_AMPS, "via3",
-                     floorplan_cuts("via3", riser[2] - riser[0], riser[3] - riser[1]))
-    strip.table.cuts("dt: via4 on the termination's head", DT_AMPS, "via4",
-                     floorplan_cuts("via4", riser[2] - riser[0], riser[3] - riser[1]))
+    strip.table.cuts("dt: via3 on the termination's head", DT_AMPS, "via3", riser_cuts["via3"])
+    strip.table.cuts("dt: via4 on the termination's head", DT_AMPS, "via4", riser_cuts["via4"])
     strip.table.wire("vdd: dt's head to the left edge, met3", DT_AMPS, "met3", head[3] - head[1], head[2])
-    strip.table.cuts("vdd: left edge via3", DT_AMPS, "via3", floorplan_cuts("via3", 6.0, head[3] - head[1]))
+    strip.table.cuts("vdd: left edge via3", DT_AMPS, "via3", edge_cuts["via3"])
 
 
 def draw_gt_end(strip, buses, terminations):
@@ -243,10 +235,9 @@ def draw_gt_end(strip, buses, terminations):
     lay.place(strip.top, gate_end, *gate_at, mirror_x=True)
     gt_head = moved(gt_pin, gate_at, mirror_x=True)
     vgb_head = moved(gate_pins["vgb"][0][1], gate_at, mirror_x=True)
-    strip.stack("met3", "met5", *gt_head)
+    gt_cuts = strip.stack("met3", "met5", *gt_head)
     pad(lay, strip.top, "gt", GT_X, "bottom", stacked=False)
-    strip.table.cuts("gt: via4 on the termination's head", GATE_AMPS, "via4",
-                     floorplan_cuts("via4", gt_head[2] - gt_head[0], gt_head[3] - gt_head[1]))
+    strip.table.cuts("gt: via4 on the termination's head", GATE_AMPS, "via4", gt_cuts["via4"])
 
     # bias generator past gt, its ports on its left edge
     lay.place(strip.top, generator, BIAS_X, BIAS_Y)
@@ -281,9 +272,9 @@ def draw_gt_end(strip, buses, terminations):
     strip.pin("vgb", "met4", (vgb_pin_x - 1.0, 0.0, vgb_pin_x + 1.0, 1.0))
 
     # cell buses down to their ports
-    for index, net in enumerate(BUS):
+    for net in BUS:
         target = port(net)
-        x = BIAS_X - 6.0 + 1.5 * index
+        x = bus_drop_x(net)
         y = centre(target)[1]
         landing(lay, strip.top, "met3", "met4", x, buses[net])
         strip.box("met4", x - 0.3, min(y, buses[net]) - 0.3, x + 0.3, max(y, buses[net]) + 0.3)
@@ -306,7 +297,7 @@ def draw_gt_end(strip, buses, terminations):
     strip.box("met5", *tie)
     rail = moved(generator_pins["vss"][0][1], (BIAS_X, BIAS_Y))
     vss_strap = (BIAS_X + BIAS_VSS_STRAP[0], BIAS_X + BIAS_VSS_STRAP[1])
-    strip.stack("met1", "met4", vss_strap[0], rail[1], vss_strap[1], rail[3])
+    rail_cuts = strip.stack("met1", "met4", vss_strap[0], rail[1], vss_strap[1], rail[3])
     strip.box("met4", vss_strap[0], VSS_BUS[0], vss_strap[1], rail[3])
     strip.stack("met4", "met5", vss_strap[0], VSS_BUS[0], vss_strap[1], VSS_BUS[1])
     for zone in bank_pins["vss"]:
@@ -335,8 +326,7 @@ def draw_gt_end(strip, buses, terminations):
     strip.table.add(generator_paths)
     strip.table.add(bank_paths)
     strip.table.wire("bias vss: met4 strap", BIAS_AMPS, "met4", vss_strap[1] - vss_strap[0], BIAS_Y - VSS_BUS[0])
-    strip.table.cuts("bias vss: via1 to the rail", BIAS_AMPS, "via1",
-                     floorplan_cuts("via1", vss_strap[1] - vss_strap[0], rail[3] - rail[1]))
+    strip.table.cuts("bias vss: via1 to the rail", BIAS_AMPS, "via1", rail_cuts["via1"])
     strip.table.wire("bias vdd: met4 strap", BIAS_AMPS, "met4", vdd_strap[1] - vdd_strap[0], HEIGHT - rail[1])
     strip.table.route("vgb bar, termination to bank", "met3", VGB_BAR[1] - VGB_BAR[0], bank_vgb[0] - vgb_head[0])
     return end

@@ -1,7 +1,5 @@
 # distamp decoupling and line terminations
-import klayout.db as db
-
-from primitives import SD, cut_array, mos, poly_across, poly_resistor, snap, tap, um, via_stack
+from primitives import SD, cut_array, cuts_inside, mos, poly_across, poly_resistor, snap, tap, via_stack
 
 # The kit's technology LEF gives no figure for licon, so 0.1 mA a licon is assumed as a
 # conservative bound and handed to the path table with the head's licon count.
@@ -103,12 +101,6 @@ def draw(lay):
     return cell, pins, []
 
 
-def drawn_cuts(lay, cell, cut, box):
-    """The number of cuts drawn wholly inside a box."""
-    window = db.Box(um(box[0]), um(box[1]), um(box[2]), um(box[3]))
-    return sum(1 for shape in cell.shapes(lay.index[cut]).each_overlapping(window) if shape.bbox().inside(window))
-
-
 def head_paths(lay, cell, title, net, amps, head, pad):
     """The DC path through one head, from its met3 pad down to the poly, checked against the limits.
 
@@ -119,7 +111,7 @@ def head_paths(lay, cell, title, net, amps, head, pad):
     paths = [{"name": f"{title}, {net} head {layer}", "amps": amps, "layer": layer, "width": width, "length": length}
              for layer in ("met3", "met2", "met1")]
     for cut, box in (("via2", pad), ("via1", pad), ("mcon", head), ("licon", head)):
-        paths.append({"name": f"{title}, {net} head {cut}", "amps": amps, "cut": cut, "count": drawn_cuts(lay, cell, cut, box)})
+        paths.append({"name": f"{title}, {net} head {cut}", "amps": amps, "cut": cut, "count": cuts_inside(lay, cell, cut, box)})
     paths[-1]["limit_per_cut"] = LICON_AMPS
     return paths
 

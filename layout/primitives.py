@@ -123,15 +123,24 @@ def via_stack(lay, cell, bottom, top, x1, y1, x2, y2):
 
     The box is the landing area; each metal is drawn over it and each cut
     array is inset by the larger enclosure that its two metals need.
+    Returns the number of cuts drawn on each cut layer.
     """
     first, last = STACK.index(bottom), STACK.index(top)
     for level in range(first, last + 1):
         lay.box(cell, STACK[level], x1, y1, x2, y2)
+    counts = {}
     for level in range(first, last):
         cut = VIA_BETWEEN[(STACK[level], STACK[level + 1])]
         below, below_end, above, above_end = ENCLOSE[cut]
         inset = max(below_end, above_end)
-        cut_array(lay, cell, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+        counts[cut] = cut_array(lay, cell, cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
+    return counts
+
+
+def cuts_inside(lay, cell, cut, box):
+    """The number of cuts of a layer, in the cell and below it, that lie wholly inside a box."""
+    shapes = db.Region(cell.begin_shapes_rec(lay.index[cut]))
+    return shapes.merged().inside(db.Region(db.Box(*(um(value) for value in box)))).count()
 
 
 def mos(lay, cell, x, y, w, l, nf, kind="n", gate="top", well=True):

@@ -58,28 +58,28 @@ def test_bar_inductance(table):
     assert route.resistance == pytest.approx(1.425)
 
 
+def check_verdict(table, name, refused):
+    """The table refuses exactly when the named path is over its limit."""
+    assert bool(table.violations()) == refused
+    if refused:
+        with pytest.raises(paths.PathError, match=name):
+            table.check()
+    else:
+        table.check()
+
+
 @pytest.mark.parametrize("factor, refused", [(1.001, True), (0.999, False)])
 def test_wire_at_its_limit(table, factor, refused):
     print(f"paths: a met4 wire carrying {factor} of its limit with margin")
     table.wire("strap", 13.6e-3 * factor / 1.25, "met4", 2.0, 50.0)
-    assert bool(table.violations()) == refused
-    if refused:
-        with pytest.raises(paths.PathError, match="strap"):
-            table.check()
-    else:
-        table.check()
+    check_verdict(table, "strap", refused)
 
 
 @pytest.mark.parametrize("factor, refused", [(1.001, True), (0.999, False)])
 def test_cuts_at_their_limit(table, factor, refused):
     print(f"paths: two via4 cuts carrying {factor} of their limit with margin")
     table.cuts("drop", 2 * 2.49e-3 * factor / 1.25, "via4", 2)
-    assert bool(table.violations()) == refused
-    if refused:
-        with pytest.raises(paths.PathError, match="drop"):
-            table.check()
-    else:
-        table.check()
+    check_verdict(table, "drop", refused)
 
 
 def test_add_takes_shares(table):
