@@ -50,7 +50,6 @@ $(LEF): $(GDS) layout/lef.tcl
 	@echo "lef: wrote $(LEF) with $$(grep -c '^  PIN ' $(LEF)) pins"
 
 # picture of the drawn core and the lines' footprint for the README
-
 layout-png: $(GDS)
 	python3 tools/layout_png.py --sections $(GDS) doc/da_core.png
 
