@@ -2,6 +2,7 @@ distamp interface: vgb in each range, and S21 at 1 GHz against the driving stage
 .param range_level = {vdd}
 .include benches/amplifier.inc
 .include benches/driver.inc
+edrven drven 0 en 0 1
 
 * 50 ohm port on the driving stage's output level, whose offset from vgb is stepped below
 v1 port 0 dc 0 ac 1 portnum 1 z0 50

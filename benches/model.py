@@ -55,7 +55,7 @@ def swing(folder, name, levels, level):
     """
     gate = levels["g1"]
     body = [
-        "xcore g g g g d d d d g d vgb vgb vcas iref range en vdd 0 da_core",
+        "xcore g g g g d d d d g d vgb g vcas iref range en vdd 0 da_core",
         f"vgate g 0 dc {gate:.9g}",
         "rload d vdd 100",
     ]

@@ -31,7 +31,7 @@ rsrcheld srcheld inheld 50 noisy=0
 xgateheld inheld g1held g2held g3held g4held gtheld 0 gate_line
 xdrainheld dtheld d1held d2held d3held d4held outheld 0 drain_line
 xcoreheld g1held g2held g3held g4held d1held d2held d3held d4held gtheld dtheld
-+ vgbheld vgbheld vcasheld irefheld range en vdd 0 da_core
++ vgbheld gtheld vcasheld irefheld range en vdd 0 da_core
 rloadheld outheld vdd 100 noisy=0
 cvgbheld vgbheld 0 1u
 cvcasheld vcasheld 0 1u

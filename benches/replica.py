@@ -14,11 +14,10 @@ from blocks import echoed, simulate  # noqa: E402
 NFET = "sky130_fd_pr__nfet_01v8"
 REPLICA_GATES = ("xbias_rg", "xbias.rg")
 SHIFT_AMPS = {"high": 100e-6, "low": 62.5e-6}
-REPLICA_AMPS = {"high": 500e-6, "low": 125e-6}
+REPLICA_AMPS = {"high": 2000e-6, "low": 500e-6}
 SENSE_AMPS = 100e-6
-LOAD_SENSE_AMPS = 10e-6
 PLAUSIBLE = (0.8, 1.2)
-VALUES = ("cells", "replica", "gates", "vgb", "rg", "load")
+VALUES = ("cells", "replica", "gates", "vgb", "rg")
 
 
 def subcircuits(text):
@@ -88,7 +87,8 @@ def deck(gate, fingers):
     prefix = "xcore." + gate[:-len("rg")]
     body = [
         f".include {ROOT / 'benches' / 'driver.inc'}",
-        "xcore gates gates gates gates d1 d2 d3 d4 gates drains vgb vgb vcas iref range en vdd 0 da_core",
+        "edrven drven 0 en 0 1",
+        "xcore gates gates gates gates d1 d2 d3 d4 gates drains vgb gates vcas iref range en vdd 0 da_core",
         "rsrc cm gates 50",
         "vd1 drains d1 dc 0",
         "vd2 drains d2 dc 0",
@@ -97,11 +97,9 @@ def deck(gate, fingers):
         "xrload drains vdd sky130_fd_pr__res_generic_po w=10 l=20.63",
         f"isense 0 sense dc {SENSE_AMPS:g}",
         "xrsense sense 0 sky130_fd_pr__res_generic_po w=1 l=8.8",
-        f"iloadsense 0 loadsense dc {LOAD_SENSE_AMPS:g}",
-        "xrloadsense loadsense 0 sky130_fd_pr__res_generic_po w=0.5 l=220.5",
     ]
     replica = " + ".join(f"@m.xcore.{path}.m{NFET}[id]" for path in fingers)
-    saved = ["v(gates)", "v(vgb)", f"v({prefix}rg)", f"v({prefix}rep)", f"v({prefix}repd)", "v(sense)", "v(loadsense)"]
+    saved = ["v(gates)", "v(vgb)", f"v({prefix}rg)", "v(sense)"]
     saved += [f"vd{cell}#branch" for cell in range(1, 5)]
     control = ["set numdgt=12", "save " + " ".join(saved)]
     for name in ("high", "low"):
@@ -114,19 +112,16 @@ def deck(gate, fingers):
             "let gates = v(gates)",
             f"let rg = v({prefix}rg)",
             "let vgb = v(vgb)",
-            f"let load = v({prefix}rep) - v({prefix}repd)",
             "let sense = v(sense)",
-            "let loadsense = v(loadsense)",
             *[f'echo "value {name}_{value} $&{value}"' for value in VALUES],
         ]
-    control += ['echo "value sense $&sense"', 'echo "value loadsense $&loadsense"']
+    control.append('echo "value sense $&sense"')
     return body, control
 
 
 def figures(values):
     """Return the bench's figures and the replica's current against its design, per range."""
     shift_ohms = values["sense"] / SENSE_AMPS
-    load_ohms = values["loadsense"] / LOAD_SENSE_AMPS
     result = {}
     plausibility = {}
     split = {}
@@ -136,15 +131,15 @@ def figures(values):
         result[f"{name}_over_replica"] = values[f"{name}_cells"] / replica
         result[f"accuracy_{name}_mv"] = 1000 * (values[f"{name}_gates"] - (values[f"{name}_rg"] - shift))
         result[f"replica_{name}_ua"] = 1e6 * replica
-        plausibility[name] = (replica, REPLICA_AMPS[name] - values[f"{name}_load"] / load_ohms)
-        split[name] = (values[f"{name}_gates"] - values[f"{name}_vgb"], values[f"{name}_rg"] - values[f"{name}_vgb"], shift)
+        plausibility[name] = (replica, REPLICA_AMPS[name])
+        split[name] = (values[f"{name}_gates"] - values[f"{name}_vgb"], values[f"{name}_rg"] - values[f"{name}_gates"], shift)
     return result, plausibility, split
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     names = [f"{name}_{value}" for name in ("high", "low") for value in VALUES]
-    names += ["sense", "loadsense"]
+    names.append("sense")
     try:
         # find the replica's fingers
         gate, fingers = replica_fingers(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
@@ -164,12 +159,12 @@ def main():
         result, plausibility, split = figures(values)
         for name, (measured, design) in plausibility.items():
             print(f"replica: {name} range, fingers {1e6 * measured:.2f} uA against {1e6 * design:.2f} uA "
-                  f"designed less xrl's share ({100 * (measured / design - 1):+.2f} %)", file=sys.stderr)
+                  f"designed ({100 * (measured / design - 1):+.2f} %)", file=sys.stderr)
             if not PLAUSIBLE[0] < measured / design < PLAUSIBLE[1]:
                 raise RuntimeError(f"{name} range: the fingers carry {measured:.4g} A against {design:.4g} A")
             offset, shift, design_shift = split[name]
             print(f"replica: {name} range, gates {1000 * offset:+.3f} mV from vgb, rg {1000 * shift:.3f} mV "
-                  f"above it against {1000 * design_shift:.3f} mV designed", file=sys.stderr)
+                  f"above the gates against {1000 * design_shift:.3f} mV designed", file=sys.stderr)
     except (OSError, KeyError, ValueError, RuntimeError) as problem:
         return fail("replica", problem)
 

@@ -1,7 +1,7 @@
 * distamp bias generator
 * Junction areas follow 0.29 um source and drain strips on every finger.
 
-.subckt bias_gen iref nbias irep vgb vgbs vcas en vdd vss
+.subckt bias_gen iref nbias irep vgb gts vcas en vdd vss
 
 * enable inverter, minimum size: it drives only switch gates
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
@@ -16,74 +16,87 @@ xpassn iref en nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0
 xpassp iref enb nbias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xnbpd nbias enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
 
-* replica current: the range legs sink 400 or 100 uA from this diode, copied 5:4 into the replica
-* Ten units against eight give each of the four replica fingers about 120 uA, close to the
-* density of the three-finger replica that the shift below was first sized for.
+* replica current: the range legs sink 400 or 100 uA from this diode, copied 5:1 into the replica
 xmpd irep irep vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16
 + ad=9.28 pd=68.64 as=10.44 ps=77.22
 xirpu irep en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xmprep rep irep vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=20
-+ ad=11.6 pd=85.8 as=12.76 ps=94.38
+xmprep rg irep vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=0.5 nf=80
++ ad=46.4 pd=343.2 as=47.56 ps=351.78
 
-* replica: one 4 um finger of M1 beside each cell, so that its centroid is the cells'
-* Their drains join on one strap along the core; the cascode stays at the bias generator,
-* which keeps the loop's high-impedance node rep short.
-xm1r1 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-xm1r2 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-xm1r3 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-xm1r4 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-* cascode at the cells' current density
-xm2r rep vcas repmid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5
-+ ad=2.9 pd=21.45 as=3.48 ps=25.74
+* replica: four 4 um fingers of M1 beside each cell, so that its centroid is the cells'
+* 64 um at 2 mA keeps the cells' length and the first replica's current density, and its
+* area holds the cells' current over the replica's to about 2 % in mismatch.
+xm1r1 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74
+xm1r2 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74
+xm1r3 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74
+xm1r4 repmid rg vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 pd=17.16 as=3.48 ps=25.74
 
-* replica gate shift: 100 uA (high range) or 62 uA (low range) through 450 ohm of poly
+* cascode at the cells' current density, its drain tied to the gates
+* The replica is a cascoded diode, so rg is the cells' gate voltage at the replica's density
+* with no amplifier and no loop of its own.
+xm2r rg vcas repmid vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20
++ ad=11.6 pd=85.8 as=12.18 ps=90.09
+xreppd rg enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
+
+* gate shift: 100 uA (high range) or 62.5 uA (low range) from rg through 450 ohm of poly
 * The cells sit about 45 mV below the replica's gate, so their current falls where the
 * poly is high (ss_hot, whose headroom binds) and rises where it is low (ff_hot, whose
-* noise binds): 2.1 mA and 2.6 mA a cell against 2.3 mA at typical. Half the shift
-* current follows the range so that the step stays near 8 dB.
+* noise binds). Half the shift follows the range so that the step stays near 8 dB.
+* The pmos pair puts back into rg what the sinks draw through the resistor, so the
+* replica carries its mirror's current, and the sinks alone set the shift.
 xmpsf rg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
 xmpsr rg irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
-xrb rg vgbs sky130_fd_pr__res_generic_po w=1 l=8.8
-
-* replica off with en low
-xreppd rep enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
-
-* replica node load: 24 kohm to a diode matched to the error transistor, so it carries no DC
-* It sets the node's pole in both ranges, which holds the loop's phase margin in the low range.
-* The drawn node carries about 60 fF of wiring, so 80 kohm left 36 degrees at ss_cold.
-xmxd repd repd vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 pd=17.16 as=3.48 ps=25.74
-xmpxd repd pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
-+ ad=2.32 pd=17.16 as=3.48 ps=25.74
-xrl rep repd sky130_fd_pr__res_generic_po w=0.5 l=220.5
-
-* error transistor: 100 uA in weak inversion for the most gm at the least current
-xmx ex rep vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4
-+ ad=2.32 pd=17.16 as=3.48 ps=25.74
-
-* pmos mirror 1:4 into vgb; 0.5 pF on its gate keeps the loop's noise off vgb at 1 GHz
-xmpx ex ex vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2
+xrb rg vr sky130_fd_pr__res_generic_po w=1 l=8.8
+xmssf vr nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xmpsc srd irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
-xcex vdd ex sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xexpu ex en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
-xmpout vgb ex vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
-+ ad=4.64 pd=34.32 as=5.8 ps=42.9
+xmnsd srd srd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xmssr vr srd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xcvr vss vr vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 pd=40.58 as=5.8 ps=40.58
 
-* vgb sink: four 100 uA units, the driver's idle current
-xmsink vgb nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=8
-+ ad=4.64 pd=34.32 as=5.8 ps=42.9
+* gate-line sense: gts is joined to gt outside the core; 10 kohm and 2.4 pF keep the wave out
+xrgs gts gs sky130_fd_pr__res_generic_po w=0.5 l=92.1
+xcgs vss gs vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=2 ad=5.8 pd=40.58 as=5.8 ps=40.58
 
-* vgb decoupling: 415 pF holds the termination's return current over a seven-bit run
-* Long units of 20 x 8 um keep the extracted device count low, and their channel
-* resistance (about 1 ohm for the bank) adds to the series 2.9 ohm, whose zero near
-* 130 MHz sits under the loop's crossover for phase margin.
-xresr vgb vgbc sky130_fd_pr__res_generic_po w=30 l=1.8
-xcvgb vss vgbc vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=310
-+ ad=5.8 pd=40.58 as=5.8 ps=40.58
+* error amplifier: gates against the replica's gate less the shift
+* A long pair keeps its offset near 0.5 mV and its gm low, so the integrator below stays small.
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xmia la gs tail vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 pd=32.58 as=4.64 ps=32.58
+xmib x vr tail vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 pd=32.58 as=4.64 ps=32.58
+xmla la la vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 pd=34.32 as=5.8 ps=42.9
+xmlb x la vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 pd=34.32 as=5.8 ps=42.9
 
-* fixed 100 uA for the cascode bias and the matched diode, whatever the range
+* integrator with its zero, and the pole that filters the loop's noise off the driver
+* The caps return to vss: the drain termination already puts vdd on the output, so a
+* cap to vdd here would buy no supply rejection.
+xrz x xz sky130_fd_pr__res_generic_po w=0.5 l=341
+xszi xz en xzc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
+xci vss xzc vss vss sky130_fd_pr__nfet_01v8 w=45 l=8 m=18 ad=13.05 pd=90.58 as=13.05 ps=90.58
+xcp vss x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=1 ad=5.8 pd=40.58 as=5.8 ps=40.58
+
+* vgb driver: pmos source against a fixed 0.7 mA sink, so it sources or sinks 0.6 mA of offset
+* The sink's gate is filtered far below 16 MHz. In power-down both sources open and every
+* filter holds its charge, so the driver restarts at its last current.
+xmpo vgb x pos vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6
++ ad=3.48 pd=25.74 as=4.06 ps=30.03
+xspo pos enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10
++ ad=5.8 pd=42.9 as=6.96 ps=51.48
+xsnf nbias en nbh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xrnf nbh nbf sky130_fd_pr__res_generic_po w=0.5 l=184.2
+xcnf vss nbf vss vss sky130_fd_pr__nfet_01v8 w=45 l=8 m=4 ad=13.05 pd=90.58 as=13.05 ps=90.58
+xmso vgb nbf nso vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=18
++ ad=10.44 pd=77.22 as=11.6 ps=85.8
+xsso nso en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=2.9 pd=21.45 as=3.48 ps=25.74
+
+* vgb decoupling: holds the termination's return over a seven-bit run on its own
+* Wide long units keep the extracted device count low; their channel resistance is counted
+* in the gate termination.
+xcvgb vss vgb vss vss sky130_fd_pr__nfet_01v8 w=45 l=8 m=280
++ ad=13.05 pd=90.58 as=13.05 ps=90.58
+
+* fixed 100 uA for the cascode bias and the shift, whatever the range
 xmnb pb nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
 xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
@@ -97,5 +110,12 @@ xmpc vcas pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4
 xmc vcas vcas vcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
 xrc vcn vss sky130_fd_pr__res_generic_po w=0.5 l=29.4
 xvcpd vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
+
+* vcas noise filter: 70 pF against the chain puts its corner near 1.5 MHz
+* The switch opens in power-down, so the filter keeps its charge while vcas is pulled down.
+* It is a pmos because an nmos gate at vdd barely turns on with vcas near 1.1 V.
+xsvf vcas enb vcf vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20
++ ad=11.6 pd=85.8 as=12.18 ps=90.09
+xcvf vss vcf vss vss sky130_fd_pr__nfet_01v8 w=45 l=8 m=26 ad=13.05 pd=90.58 as=13.05 ps=90.58
 
 .ends bias_gen

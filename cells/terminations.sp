@@ -9,7 +9,7 @@
 * Sized 10 % above the line so that it stays above 50 ohm at ff_hot (low poly, 85 C), where
 * the termination's own noise and its share of the gates' drive set the noise figure.
 * It reads 64 ohm at ss_hot, which costs S11 about 3 dB there and still leaves -13.2 dB.
-xrg gt vgb sky130_fd_pr__res_generic_po w=4 l=4.5
+xrg gt vgb sky130_fd_pr__res_generic_po w=4 l=4.74
 
 * drain line reverse end: 100 ohm to vdd, wide for half the cells' 10 mA DC
 xrd dt vdd sky130_fd_pr__res_generic_po w=10 l=20.63

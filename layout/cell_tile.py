@@ -1,11 +1,17 @@
 # distamp gain cell tile
-import passives
 from primitives import ENDCAP, GATE_BAR, GATE_BAR_GAP, SD, cut_array, cuts_inside, mos, tap, via_stack
 
 WIDTH = 4.0
 LENGTH = 0.15
 PITCH = LENGTH + SD
 REPLICA_WIDTH = 4.0
+REPLICA_FINGERS = 4
+
+# vcas decoupling units
+UNIT_W = 20.0
+UNIT_L = 8.0
+UNIT_PITCH = 22.5
+STRAP = 2.0
 
 # fingers a half, and at each row end
 HALF = {"m1": 14, "m2": 12}
@@ -24,6 +30,7 @@ GAP = 0.6
 CENTRE_CLEAR = 3.5         # centre line to the inner edge of each M1 half
 REPLICA_GAP = 0.6
 TAP_OFFSET = 2.7           # rg and repmid columns from the centre line
+REPMID_LINK = 1.2          # height of the replica drains' met2 link, three via2 at the column
 
 # routing tracks
 GATE_TRACK = 19.2
@@ -40,7 +47,7 @@ ZONE_CLEAR = 1.5           # landing zone to the nearest met3 column
 # current of a cell at its worst corner, and the margin that every DC path carries
 CELL_MA = 2.7
 DESIGN_MA = 1.25 * CELL_MA
-REPLICA_SHARE = 0.05       # 125 uA of replica current in the high range
+REPLICA_SHARE = 0.2        # 500 uA of replica current in the high range
 
 # DCCURRENTDENSITY AVERAGE at Tj = 90 C, sky130_fd_sc_hd__nom.tlef, LAYER met1 to met4 (mA per um of width)
 WIRE_MA = {"met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}
@@ -118,8 +125,8 @@ def capacitor_units(lay, cell, x, y, rows, columns):
     """
     rails = []
     for row in range(rows):
-        row_y = y + row * passives.ROW_PITCH
-        device = mos(lay, cell, x, row_y, passives.UNIT_W, passives.UNIT_L, columns, "n")
+        row_y = y + row * UNIT_PITCH
+        device = mos(lay, cell, x, row_y, UNIT_W, UNIT_L, columns, "n")
         rails.append(device)
 
         # tie a substrate tap into the source rail below the row
@@ -127,26 +134,26 @@ def capacitor_units(lay, cell, x, y, rows, columns):
         lay.box(cell, "met1", x, row_y - 1.3, device["outline"][2], row_y - 0.3)
 
     # close the last row with a tap above its gate bar
-    last_y = y + (rows - 1) * passives.ROW_PITCH + passives.UNIT_W
+    last_y = y + (rows - 1) * UNIT_PITCH + UNIT_W
     cap_tap = tap(lay, cell, x, last_y + 1.2, rails[0]["outline"][2], last_y + 1.7, "p")
 
-    left = x - 1.0 - passives.STRAP
+    left = x - 1.0 - STRAP
     right = rails[0]["outline"][2] + 1.0
     top = last_y + 1.7
     lay.box(cell, "met1", left, cap_tap[1], cap_tap[0] + 0.3, cap_tap[3])
     bottom = y - 1.3
-    vss = lay.box(cell, "met2", left, bottom, left + passives.STRAP, top)
-    gate = lay.box(cell, "met2", right, bottom, right + passives.STRAP, top)
-    lay.box(cell, "met1", left, bottom, left + passives.STRAP, top)
+    vss = lay.box(cell, "met2", left, bottom, left + STRAP, top)
+    gate = lay.box(cell, "met2", right, bottom, right + STRAP, top)
+    lay.box(cell, "met1", left, bottom, left + STRAP, top)
 
     # join each row's rails to the straps
     for device in rails:
         source, drain, gate_rail = device["S"], device["D"], device["G"]
         lay.box(cell, "met1", left, source[1], source[0] + 0.3, source[3])
         lay.box(cell, "met2", left, drain[1], drain[0] + 0.3, drain[3])
-        cut_array(lay, cell, "via1", left + 0.1, source[1] + 0.1, left + passives.STRAP - 0.1, source[3] - 0.1)
-        lay.box(cell, "met1", gate_rail[2] - 0.3, gate_rail[1], right + passives.STRAP, gate_rail[3])
-        cut_array(lay, cell, "via1", right + 0.1, gate_rail[1] + 0.07, right + passives.STRAP - 0.1, gate_rail[3] - 0.07)
+        cut_array(lay, cell, "via1", left + 0.1, source[1] + 0.1, left + STRAP - 0.1, source[3] - 0.1)
+        lay.box(cell, "met1", gate_rail[2] - 0.3, gate_rail[1], right + STRAP, gate_rail[3])
+        cut_array(lay, cell, "via1", right + 0.1, gate_rail[1] + 0.07, right + STRAP - 0.1, gate_rail[3] - 0.07)
     return vss, gate
 
 
@@ -161,7 +168,7 @@ def draw(lay):
     paths = []
 
     # decoupling units, one each side with the vcas strap facing the cell
-    vss_strap, vcas_strap = capacitor_units(lay, decoupling, 1.0 + passives.STRAP, 1.3, 1, 1)
+    vss_strap, vcas_strap = capacitor_units(lay, decoupling, 1.0 + STRAP, 1.3, 1, 1)
     centre = RING + vcas_strap[2] + GAP + island(DUMMY) + GAP + island(HALF["m1"]) + CENTRE_CLEAR
     width = 2 * centre
     lay.place(cell, decoupling, RING, DECOUPLING_BOTTOM)
@@ -201,29 +208,27 @@ def draw(lay):
     for x in (dummy_x, width - dummy_x):
         lay.box(cell, "met1", x - island(DUMMY) / 2, ROW_BASE["m1"] - 0.7, x + island(DUMMY) / 2, dummy_top)
 
-    # replica finger on the centre line, a dummy finger either side
-    # Each dummy has its own island, because one that shared the replica's drain strip would be a live
-    # device on repmid, which LVS keeps.
+    # replica fingers on the centre line, sources at both ends, and a dummy finger either side
+    # Each dummy has its own island, like the row-end dummies, so that no extracted device shares a strip
+    # with the replica.
     base = ROW_BASE["m1"]
-    replica_x = centre - island(1) / 2
-    (drain, source), head = finger(lay, cell, replica_x, base)
-    lay.box(cell, "met1", source[0], base - 0.7, source[2], source[3])
-    for x in (replica_x - REPLICA_GAP - island(1), replica_x + island(1) + REPLICA_GAP):
+    replica_x = centre - island(REPLICA_FINGERS) / 2
+    replica = mos(lay, cell, replica_x, base, REPLICA_WIDTH, LENGTH, REPLICA_FINGERS, "n", gate="top")
+    for x in (replica_x - REPLICA_GAP - island(1), replica_x + island(REPLICA_FINGERS) + REPLICA_GAP):
         _, dummy_head = finger(lay, cell, x, base)
         lay.box(cell, "met1", x, base - 0.7, x + island(1), dummy_head[3])
 
-    # replica drain out to the repmid column on met2
+    # replica drains out to the repmid column on met2
     repmid_x = centre - TAP_OFFSET
-    replica_via1 = cut_array(lay, cell, "via1", drain[0] + 0.07, drain[1] + 0.085, drain[2] - 0.07, drain[3] - 0.085)
-    lay.box(cell, "met2", *drain)
-    lay.box(cell, "met2", repmid_x - PIN / 2, base + 1.0, drain[2], base + 1.0 + PIN)
-    via_stack(lay, cell, "met2", "met3", repmid_x - PIN / 2, base + 1.0, repmid_x + PIN / 2, base + 1.0 + PIN)
-    repmid = lay.box(cell, "met3", repmid_x - PIN / 2, 0, repmid_x + PIN / 2, base + 1.0 + PIN)
+    link_top = base + 1.0 + REPMID_LINK
+    link = lay.box(cell, "met2", repmid_x - PIN / 2, base + 1.0, replica["D"][0], link_top)
+    link_via2 = via_stack(lay, cell, "met2", "met3", repmid_x - PIN / 2, base + 1.0, repmid_x + PIN / 2, link_top)["via2"]
+    repmid = lay.box(cell, "met3", repmid_x - PIN / 2, 0, repmid_x + PIN / 2, link_top)
     pins["repmid"] = [("met3", (repmid[0], 0, repmid[2], 1.0))]
 
     # replica gate across to the rg column on met2
     rg_x = centre + TAP_OFFSET
-    pad = raised_via(lay, cell, centre, head, "met2")
+    pad = raised_via(lay, cell, centre, replica["G"], "met2")
     lay.box(cell, "met2", pad[0], pad[1], rg_x + PIN / 2, pad[3])
     via_stack(lay, cell, "met2", "met3", rg_x - PIN / 2, pad[1], rg_x + PIN / 2, pad[3])
     lay.box(cell, "met3", rg_x - PIN / 2, 0, rg_x + PIN / 2, pad[3])
@@ -289,6 +294,9 @@ def draw(lay):
     drain_strip = m2["strips"][1]
     m1_strip = lower["a"]["strips"][1]
 
+    # The replica's sources join the strap, so each side carries half of the cell's and the replica's current.
+    vss_share = (1 + REPLICA_SHARE) / 2
+
     def strip_cuts(layer, strip, row):
         return cuts_inside(lay, cell, layer, (strip[0], ROW_BASE[row], strip[1], ROW_BASE[row] + WIDTH))
 
@@ -308,14 +316,23 @@ def draw(lay):
         cuts("M1 drain strip via1, each", 2 / 28, "via1", strip_cuts("via1", m1_strip, "m1")),
         cuts("M1 drain strip mcon, each", 2 / 28, "mcon", strip_cuts("mcon", m1_strip, "m1")),
         cuts("M1 source strip mcon, each", 2 / 28, "mcon", strip_cuts("mcon", lower["a"]["strips"][2], "m1")),
-        wire("vss strap, met1", 0.5, "met1", (0, 0, width, VSS_TOP), along="x"),
-        wire("vss strap, met2", 0.5, "met2", (0, 0, width, VSS_TOP), along="x"),
+        wire("vss strap, met1", vss_share, "met1", (0, 0, width, VSS_TOP), along="x"),
+        wire("vss strap, met2", vss_share, "met2", (0, 0, width, VSS_TOP), along="x"),
     ]
-    paths += [cuts(f"vss strap via1 under the {side} landing zone", 0.5, "via1", cuts_inside(lay, cell, "via1", zone))
+    paths += [cuts(f"vss strap via1 under the {side} landing zone", vss_share, "via1", cuts_inside(lay, cell, "via1", zone))
               for side, zone in zip(("left", "right"), zones)]
+
+    # replica paths, the inner strips at half its current
+    inner_drain, inner_source = replica["strips"][1], replica["strips"][2]
     paths += [
-        cuts("replica drain via1", REPLICA_SHARE, "via1", replica_via1),
+        cuts("replica drain strip mcon, each", REPLICA_SHARE / 2, "mcon", strip_cuts("mcon", inner_drain, "m1")),
+        cuts("replica drain strip via1, each", REPLICA_SHARE / 2, "via1", strip_cuts("via1", inner_drain, "m1")),
+        wire("replica drain link to the repmid column", REPLICA_SHARE, "met2", link, along="x"),
+        cuts("replica drain via2 at the repmid column", REPLICA_SHARE, "via2", link_via2),
         wire("replica drain to pin repmid", REPLICA_SHARE, "met3", repmid),
+        cuts("replica source strip mcon, each", REPLICA_SHARE / 2, "mcon", strip_cuts("mcon", inner_source, "m1")),
+        wire("replica source strip down to the strap, each", REPLICA_SHARE / 2, "met1",
+             (inner_source[0], replica["S"][1], inner_source[1], base)),
     ]
     for path in paths:
         if carries(path) < DESIGN_MA * path["share"] - 1e-9:

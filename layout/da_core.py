@@ -29,6 +29,8 @@ SHARED_RETURN_LIMIT = 0.5
 TILE_TOP = HEIGHT - PAD - 2.0
 DT_VDD_Y = 75.0
 BUS = {"vcas": (8.0, 1.0), "rg": (11.0, 1.0), "repmid": (15.0, 3.0)}
+# height of each bus drop's via3 landings; repmid's carry the replica's current
+DROP_LANDING = {"vcas": 0.6, "rg": 0.6, "repmid": 1.4}
 VDD_BUS = (39.0, 43.0)
 VSS_BUS = (25.0, 35.0)
 BUS_START = CELL_X[0] - 40.0
@@ -37,17 +39,18 @@ STUB_LANDING = 3.0
 STRAP = 15.0
 STRAP_NARROW = 20.0
 
-# the gt end: gate termination, bias generator, bank and the room reserved beside it
+# the gt end: gate termination, bias generator and the vgb bank up to the strip's end
 BIAS_X = GT_X + 12.0
 BIAS_Y = 45.0
-BANK_GAP = 12.0
+BANK_GAP = 3.0
 BIAS_VSS_STRAP = (80.0, 86.0)
 BIAS_VDD_STRAP = (102.0, 110.0)
 BANK_Y = 3.0
-# room for a bank of about 750 pF in the same rows, beside today's 415 pF
-BANK_RESERVED_PF = 750.0
-BANK_DRAWN_PF = 415.0
-VGB_BAR = (16.0, 22.0)
+# 1.13 pF measured on a 20 x 8 um unit at the bank's lowest bias (about 0.69 V), scaled by gate area
+BANK_DRAWN_PF = 1.13 * passives.BANK_UNITS * passives.UNIT_W / 20.0
+VGB_BAR = (12.0, 24.0)
+# met3 and met4 of the bar join over this length at each end
+VGB_JOIN = 8.0
 TOP_PINS = ["iref", "en", "range", "vgbs", "vcas"]
 PIN_WIDTH = 1.0
 PIN_PITCH = 8.0
@@ -119,6 +122,10 @@ def draw_cells(strip):
     axis = tile_pins["centre"][0][1][0]
     buses = {net: tile_y - depth for net, (depth, _) in BUS.items()}
 
+    # The replica's sources return through each cell's own vss pins.
+    replica_amps = CELL_AMPS * cell_tile.REPLICA_SHARE
+    vss_amps = CELL_AMPS + replica_amps
+
     for index, x in enumerate(CELL_X):
         offset = (x - axis, tile_y)
         lay.place(strip.top, tile, *offset)
@@ -141,13 +148,16 @@ def draw_cells(strip):
         pad(lay, strip.top, f"g{number}", x, "bottom", stacked=False)
 
         # bias nets down to their buses on met4
+        drops = {}
         for net in BUS:
             source = tile_pin(net)
             middle = centre(source)[0]
-            strip.box("met3", source[0], source[1] - 1.6, source[2], source[1] + 0.5)
-            landing(lay, strip.top, "met3", "met4", middle, source[1] - 1.2)
-            strip.box("met4", middle - 0.3, buses[net], middle + 0.3, source[1] - 0.9)
-            landing(lay, strip.top, "met3", "met4", middle, buses[net])
+            height = DROP_LANDING[net]
+            strip.box("met3", source[0], source[1] - 1.0 - height, source[2], source[1] + 0.5)
+            upper = strip.stack("met3", "met4", middle - 0.3, source[1] - 0.9 - height, middle + 0.3, source[1] - 0.9)
+            drop = strip.box("met4", middle - 0.3, buses[net], middle + 0.3, source[1] - 0.9)
+            lower = strip.stack("met3", "met4", middle - 0.3, buses[net] - height / 2, middle + 0.3, buses[net] + height / 2)
+            drops[net] = (upper["via3"], drop, lower["via3"])
 
         # vss straps from the landing zones down to the cell's own pins on the bottom edge
         zone_cuts = {"via2": 0, "via3": 0}
@@ -173,11 +183,15 @@ def draw_cells(strip):
         strip.table.cuts(f"d{number} pad: via4", CELL_AMPS, "via4", drain_pad["via4"])
         strip.table.wire(f"d{number}: met3 to its pad", CELL_AMPS, "met3", drain[2] - drain[0], HEIGHT - PAD - drain[3] + 1.0)
         zone = tile_pins["vss"][0][1]
-        strip.table.wire(f"cell {number} vss: two met4 straps past the buses", CELL_AMPS, "met4",
+        strip.table.wire(f"cell {number} vss: two met4 straps past the buses", vss_amps, "met4",
                          2 * (zone[2] - zone[0]), STRAP_NARROW + zone[1])
-        strip.table.wire(f"cell {number} vss: two met4 straps", CELL_AMPS, "met4", 2 * STRAP, tile_y - STRAP_NARROW)
-        strip.table.cuts(f"cell {number} vss: via2 at the zones", CELL_AMPS, "via2", zone_cuts["via2"])
-        strip.table.cuts(f"cell {number} vss: via3 at the zones", CELL_AMPS, "via3", zone_cuts["via3"])
+        strip.table.wire(f"cell {number} vss: two met4 straps", vss_amps, "met4", 2 * STRAP, tile_y - STRAP_NARROW)
+        strip.table.cuts(f"cell {number} vss: via2 at the zones", vss_amps, "via2", zone_cuts["via2"])
+        strip.table.cuts(f"cell {number} vss: via3 at the zones", vss_amps, "via3", zone_cuts["via3"])
+        upper, drop, lower = drops["repmid"]
+        strip.table.cuts(f"cell {number} repmid: via3 below the tile", replica_amps, "via3", upper)
+        strip.table.wire(f"cell {number} repmid: met4 down to its bus", replica_amps, "met4", drop[2] - drop[0], drop[3] - drop[1])
+        strip.table.cuts(f"cell {number} repmid: via3 at the bus", replica_amps, "via3", lower)
 
     # buses along the strip to the bias generator
     for net, (depth, width) in BUS.items():
@@ -245,31 +259,28 @@ def draw_gt_end(strip, buses, terminations):
     def port(net):
         return moved(generator_pins[net][0][1], (BIAS_X, BIAS_Y))
 
-    # bank past the bias generator, with the room for the larger bank after it
+    # bank past the bias generator, up to the strip's end
     bank_x = BIAS_X + lay.bbox(generator)[2] + BANK_GAP
     lay.place(strip.top, bank, bank_x, BANK_Y)
-    bank_vgb = moved(bank_pins["vgb"][0][1], (bank_x, BANK_Y))
-    end = float(math.ceil(bank_x + lay.bbox(bank)[2] * BANK_RESERVED_PF / BANK_DRAWN_PF))
+    spine = moved(bank_pins["vgb"][0][1], (bank_x, BANK_Y))
+    end = float(math.ceil(bank_x + lay.bbox(bank)[2]))
+    if not spine[1] <= VGB_BAR[0] < VGB_BAR[1] <= spine[3]:
+        raise ValueError("the vgb bar must land on the bank's spine")
 
-    # vgb bar from the termination's head to the bank's resistor
-    strip.box("met3", vgb_head[0], VGB_BAR[0], bank_vgb[0] - 6.0, VGB_BAR[1])
-    strip.box("met3", vgb_head[0], vgb_head[1], vgb_head[2], VGB_BAR[1])
-    riser = (bank_vgb[0] - 6.0, bank_vgb[0] + 0.5)
-    strip.stack("met3", "met4", riser[0], VGB_BAR[0], riser[1] - 0.5, VGB_BAR[1])
-    strip.box("met4", riser[0], VGB_BAR[0], riser[1], max(bank_vgb[3], VGB_BAR[1]))
-    strip.stack("met3", "met4", riser[0], bank_vgb[1], riser[1], bank_vgb[3])
-    strip.box("met3", riser[0], bank_vgb[1], bank_vgb[2], bank_vgb[3])
+    # vgb bar on met3 and met4 from the termination's head into the spine
+    bar = (vgb_head[0], VGB_BAR[0], spine[0] + VGB_JOIN, VGB_BAR[1])
+    strip.box("met3", *bar)
+    strip.box("met4", *bar)
+    strip.stack("met3", "met4", bar[0], bar[1], bar[0] + VGB_JOIN, bar[3])
+    strip.stack("met3", "met4", spine[0], bar[1], bar[2], bar[3])
 
-    # vgb from the bias generator's output down to the bar, and the vgb pin
+    # vgb from the bias generator's output down through the bar to its pin
     output = port("vgb")
     tap_x = output[0] + 1.5
     landing(lay, strip.top, "met3", "met4", tap_x, centre(output)[1], 0.8, output[3] - output[1])
     strip.box("met4", tap_x - 0.4, VGB_BAR[0], tap_x + 0.4, centre(output)[1])
-    strip.stack("met3", "met4", tap_x - 0.4, VGB_BAR[0], tap_x + 0.4, VGB_BAR[1])
-    vgb_pin_x = riser[0] - 4.0
-    strip.stack("met3", "met4", vgb_pin_x - 1.0, VGB_BAR[0], vgb_pin_x + 1.0, VGB_BAR[1])
-    strip.box("met4", vgb_pin_x - 1.0, 0.0, vgb_pin_x + 1.0, VGB_BAR[1])
-    strip.pin("vgb", "met4", (vgb_pin_x - 1.0, 0.0, vgb_pin_x + 1.0, 1.0))
+    strip.box("met4", tap_x - 1.0, 0.0, tap_x + 1.0, VGB_BAR[1])
+    strip.pin("vgb", "met4", (tap_x - 1.0, 0.0, tap_x + 1.0, 1.0))
 
     # cell buses down to their ports
     for net in BUS:
@@ -291,8 +302,8 @@ def draw_gt_end(strip, buses, terminations):
         strip.box("met4", x - PIN_WIDTH / 2, centre(source)[1], x + PIN_WIDTH / 2, HEIGHT)
         strip.pin(net, "met4", (x - PIN_WIDTH / 2, HEIGHT - 1.0, x + PIN_WIDTH / 2, HEIGHT))
 
-    # vss on met5 from the strip's bus over to the bias generator and the bank
-    tie = (GT_X - 30.0, VSS_BUS[0], bank_x + 40.0, VSS_BUS[1])
+    # vss on met5 from the strip's bus over the bias generator and along the bank
+    tie = (GT_X - 30.0, VSS_BUS[0], end - 1.0, VSS_BUS[1])
     strip.stack("met3", "met5", tie[0], tie[1], tie[0] + 10.0, tie[3])
     strip.box("met5", *tie)
     rail = moved(generator_pins["vss"][0][1], (BIAS_X, BIAS_Y))
@@ -305,9 +316,8 @@ def draw_gt_end(strip, buses, terminations):
         strip.stack("met2", "met4", *box)
         strip.box("met4", box[0], 0.0, box[2], box[3])
         strip.pin("vss", "met4", (box[0], 0.0, box[2], 1.0))
-        if box[2] <= tie[2]:
-            strip.stack("met4", "met5", *box)
-            strip.box("met5", box[0], box[1], box[2], tie[3])
+        strip.stack("met4", "met5", *box)
+        strip.box("met5", box[0], box[1], box[2], tie[3])
 
     # vdd from the bias generator's rail up to its pin and down to the tie
     # The strap lands on the MIM's top plate, which the block already stacks onto its vdd rail.
@@ -328,7 +338,8 @@ def draw_gt_end(strip, buses, terminations):
     strip.table.wire("bias vss: met4 strap", BIAS_AMPS, "met4", vss_strap[1] - vss_strap[0], BIAS_Y - VSS_BUS[0])
     strip.table.cuts("bias vss: via1 to the rail", BIAS_AMPS, "via1", rail_cuts["via1"])
     strip.table.wire("bias vdd: met4 strap", BIAS_AMPS, "met4", vdd_strap[1] - vdd_strap[0], HEIGHT - rail[1])
-    strip.table.route("vgb bar, termination to bank", "met3", VGB_BAR[1] - VGB_BAR[0], bank_vgb[0] - vgb_head[0])
+    strip.table.route("vgb bar, termination to bank", "met3+met4", VGB_BAR[1] - VGB_BAR[0], spine[0] - vgb_head[0])
+    strip.table.route("vgb spine along the bank", "met3+met4", spine[3] - spine[1], spine[2] - spine[0])
     return end
 
 
@@ -354,7 +365,7 @@ def draw(limits=None):
     draw_dt_end(strip, terminations)
     end = draw_gt_end(strip, buses, terminations)
 
-    # mark the outline, which holds the room reserved beside the bank
+    # mark the outline
     strip.box("boundary", 0.0, 0.0, end, HEIGHT)
     return strip, end
 
@@ -377,6 +388,9 @@ def main():
     if own > SHARED_RETURN_LIMIT:
         print(f"da_core: error: a cell's source return of {own:.3f} ohm is over {SHARED_RETURN_LIMIT} ohm", file=sys.stderr)
         return 1
+    print(f"The vgb bank holds {passives.BANK_UNITS} units of {passives.UNIT_W:g} x {passives.UNIT_L:g} um "
+          f"({passives.BANK_UNITS * passives.UNIT_W * passives.UNIT_L:,.0f} um2 of gate), "
+          f"about {BANK_DRAWN_PF:.0f} pF at its lowest bias.")
     try:
         strip.table.check()
     except PathError as problem:

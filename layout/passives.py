@@ -1,5 +1,5 @@
 # distamp decoupling and line terminations
-from primitives import SD, cut_array, cuts_inside, mos, poly_across, poly_resistor, snap, tap, via_stack
+from primitives import IMPLANT, SD, cut_array, cuts_inside, mos, poly_resistor, snap, tap, via_stack
 
 # The kit's technology LEF gives no figure for licon, so 0.1 mA a licon is assumed as a
 # conservative bound and handed to the path table with the head's licon count.
@@ -11,88 +11,135 @@ DRAIN_AMPS = 5.4e-3
 # The drain head is 1.2 um long to fit three licon rows, 87 licons for 6.75 mA.
 GATE_HEAD = 1.0
 DRAIN_HEAD = 1.2
-
-# vgb bank and its series resistor
-BANK_UNITS = 310
-BANK_ROWS = 4
-BANK_COLUMNS = 78
-BANK_BASE = 1.6
-RESR_W = 30.0
-RESR_L = 1.8
-RESR_HEAD = 1.0
-VGB_PAD = 2.8
-STRAP_GAP = 1.5
-VSS_LANDING = (20.0, 4.5)
-VSS_LANDINGS = 6
-UNIT_W = 20.0
-UNIT_L = 8.0
-ROW_PITCH = 22.5
-STRAP = 2.0
+RG_LENGTH = 4.74
 RD_LENGTH = 20.63
 
+# vgb bank: two rows of long units facing a shared gate band
+BANK_UNITS = 280
+UNIT_W = 45.0
+UNIT_L = 8.0
+BANK_BASE = 1.6
+GATE_BAND = 2.5
+ISLAND_CLEAR = 0.3
+BRIDGE = 2.0
+SPINE_CLEAR = 1.5
+VSS_LANDING = (20.0, 4.5)
+VSS_LANDINGS = 11
 
-def bank(lay, cell, x, y, rows, columns):
-    """BANK_UNITS long MOS-capacitor units in rows of columns, the remainder in the top row.
+# A 45 um unit is too tall for the row taps alone to keep its middle within 15 um of a tap
+# (Magic's LU.2), so a p tap column is butted in after every SEGMENT units.
+SEGMENT = 3
+TAP_COLUMN = 0.41
+# The strips beside a tap column are widened so that the tap stays 0.3 um from the gates (Magic poly.6).
+BUTT_EXTRA = 0.02
 
-    x is the left edge of the gate strap, which joins every row's gate rail on
-    met1 to met3, and y the first row's diffusion edge. Sources, drains and
-    taps share one met2 sheet, which reaches down to y = 0. Returns the sheet
-    as a box.
+
+def segments():
+    """Units in each segment of a row, left to right."""
+    per_row = BANK_UNITS // 2
+    counts = [SEGMENT] * (per_row // SEGMENT)
+    if per_row % SEGMENT:
+        counts.append(per_row % SEGMENT)
+    return counts
+
+
+def tap_column(lay, cell, x, y, gate, left_strip=True, right_strip=True):
+    """A p tap butted to the end strips beside it, tied to their li and met1 and to the row's rail."""
+    lay.box(cell, "tap", x, y, x + TAP_COLUMN, y + UNIT_W)
+    lay.box(cell, "psdm", x - (0.0 if left_strip else IMPLANT), y - IMPLANT,
+            x + TAP_COLUMN + (0.0 if right_strip else IMPLANT), y + UNIT_W + IMPLANT)
+    cut_array(lay, cell, "licon", x + 0.12, y + 0.12, x + TAP_COLUMN - 0.12, y + UNIT_W - 0.12)
+
+    # The strips' mcon columns sit too close for one in the tap, so the tap reaches met1 through their li.
+    x1 = x - BUTT_EXTRA if left_strip else x
+    x2 = x + TAP_COLUMN + BUTT_EXTRA if right_strip else x + TAP_COLUMN
+    li_x1 = x1 - SD + 0.06 if left_strip else x1
+    li_x2 = x2 + SD - 0.06 if right_strip else x2
+    lay.box(cell, "li", li_x1, y - 0.03, li_x2, y + UNIT_W + 0.03)
+    if gate == "top":
+        lay.box(cell, "met1", x1, y - 1.3, x2, y + UNIT_W)
+    else:
+        lay.box(cell, "met1", x1, y, x2, y + UNIT_W + 1.3)
+
+
+def row(lay, cell, x, y, gate):
+    """One row of segments between tap columns, with a substrate tap along its rail side.
+
+    Returns the segments' devices and the left edges of the tap columns.
     """
-    counts = [min(columns, BANK_UNITS - row * columns) for row in range(rows)]
-    if counts[-1] <= 0 or sum(counts) != BANK_UNITS:
-        raise ValueError(f"bank: {rows} rows of {columns} do not hold {BANK_UNITS} units")
-    strap_x2 = x + STRAP
-    left = strap_x2 + STRAP_GAP
-    right = left + columns * (UNIT_L + SD) + SD
-
-    # draw the rows, each with a substrate tap under its source rail
-    # Every tap runs the bank's full width, so that the long row under the short one stays within 15 um of a tap (LU.2).
+    counts = segments()
+    columns = [x]
     devices = []
-    for row, count in enumerate(counts):
-        row_y = y + row * ROW_PITCH
-        device = mos(lay, cell, left, row_y, UNIT_W, UNIT_L, count, "n")
+    tap_column(lay, cell, x, y, gate, left_strip=False)
+    for index, count in enumerate(counts):
+        left = columns[-1] + TAP_COLUMN + BUTT_EXTRA
+        device = mos(lay, cell, left, y, UNIT_W, UNIT_L, count, "n", gate=gate, implant=False)
+        right = device["outline"][2]
+        lay.box(cell, "diff", left - BUTT_EXTRA, y, right + BUTT_EXTRA, y + UNIT_W)
+        lay.box(cell, "nsdm", left - BUTT_EXTRA, y - IMPLANT, right + BUTT_EXTRA, y + UNIT_W + IMPLANT)
         devices.append(device)
-        tap(lay, cell, left, row_y - 1.3, right, row_y - 0.8, "p")
-        lay.box(cell, "met1", left, row_y - 1.3, right, row_y - 0.3)
-        cut_array(lay, cell, "via1", left + 0.1, row_y - 1.25, right - 0.1, row_y - 0.35)
+        tap_column(lay, cell, right + BUTT_EXTRA, y, gate, right_strip=index < len(counts) - 1)
+        columns.append(right + BUTT_EXTRA)
 
-        # run the gate rail out to the strap
-        gate = device["G"]
-        lay.box(cell, "met1", x, gate[1], gate[0] + 0.3, gate[3])
+    # tap the rail side along the whole row
+    end = columns[-1] + TAP_COLUMN
+    if gate == "top":
+        rail = (y - 1.3, y - 0.3)
+        tap(lay, cell, x, rail[0], end, rail[0] + 0.5, "p")
+    else:
+        rail = (y + UNIT_W + 0.3, y + UNIT_W + 1.3)
+        tap(lay, cell, x, rail[1] - 0.5, end, rail[1], "p")
+    lay.box(cell, "met1", x, rail[0], end, rail[1])
+    cut_array(lay, cell, "via1", x + 0.1, rail[0] + 0.05, end - 0.1, rail[1] - 0.05)
+    return devices, columns
 
-    # close the top row with a tap above its gate bar
-    top_y = y + (rows - 1) * ROW_PITCH + UNIT_W
-    top_right = devices[-1]["outline"][2]
-    cap_tap = tap(lay, cell, left, top_y + 1.2, top_right, top_y + 1.7, "p")
-    cut_array(lay, cell, "via1", left + 0.1, cap_tap[1] + 0.1, top_right - 0.1, cap_tap[3] - 0.1)
 
-    # stack the gate strap from the lowest rail to the highest
-    via_stack(lay, cell, "met1", "met3", x, devices[0]["G"][1], strap_x2, devices[-1]["G"][3])
+def bank(lay, cell, x):
+    """BANK_UNITS units in two rows, gates on a shared band between them and the rest on vss.
 
-    # cover the bank with the vss sheet, which the drains' rails already are
-    return lay.box(cell, "met2", left - 0.3, 0.0, right + 0.3, cap_tap[3] + 0.1)
+    The lower row has its gates on top and the upper row is mirrored, so one met2
+    island over the band per segment takes both rows' gates up to the met3 and met4
+    spine that covers the bank. vss met2 covers each row and crosses the band on a
+    bridge over every tap column. Returns the vss sheet and the spine as boxes.
+    """
+    low_y = BANK_BASE
+    high_y = low_y + UNIT_W + GATE_BAND
+    low, columns = row(lay, cell, x, low_y, "top")
+    high, _ = row(lay, cell, x, high_y, "bottom")
+    left, right = x - 0.3, columns[-1] + TAP_COLUMN + 0.3
+    band = (low_y + UNIT_W, high_y)
+
+    # join both rows' gate rails on one met1 band
+    lay.box(cell, "met1", low[0]["G"][0], low[0]["G"][1], low[-1]["G"][2], high[0]["G"][3])
+
+    # cover each row with vss and bridge the band over every tap column
+    top = high_y + UNIT_W + 1.4
+    lay.box(cell, "met2", left, 0.0, right, band[0])
+    lay.box(cell, "met2", left, band[1], right, top)
+    bridges = []
+    for column in columns:
+        middle = column + TAP_COLUMN / 2
+        bridges.append(lay.box(cell, "met2", max(left, middle - BRIDGE / 2), band[0], min(right, middle + BRIDGE / 2), band[1]))
+
+    # take the gates up to the spine through an island between each pair of bridges
+    spine = (left, VSS_LANDING[1] + SPINE_CLEAR, right, top)
+    for before, after in zip(bridges, bridges[1:]):
+        island = (before[2] + ISLAND_CLEAR, band[0] + ISLAND_CLEAR, after[0] - ISLAND_CLEAR, band[1] - ISLAND_CLEAR)
+        via_stack(lay, cell, "met1", "met4", *island)
+    lay.box(cell, "met3", *spine)
+    lay.box(cell, "met4", *spine)
+    return (left, 0.0, right, top), spine
 
 
 def draw(lay):
-    """The vgb bank, its series resistor on the left and vss landings along the bottom."""
+    """The vgb bank, with its spine as the vgb pin and vss landings along the bottom."""
     cell = lay.cell("decoupling")
-    pins = {}
-
-    # stand the series resistor at the left edge, halfway up the bank
-    height = BANK_BASE + (BANK_ROWS - 1) * ROW_PITCH + UNIT_W
-    vgb_end, vgbc_end = poly_across(lay, cell, VGB_PAD + 0.1, snap((height - RESR_W) / 2), RESR_W, RESR_L, RESR_HEAD)
-    vgb = (0.0, vgb_end[1], vgb_end[2], vgb_end[3])
-    via_stack(lay, cell, "met1", "met3", *vgb)
-    pins["vgb"] = [("met3", vgb)]
-
-    # put the bank's gate strap over the resistor's far head
-    sheet = bank(lay, cell, vgbc_end[0], BANK_BASE, BANK_ROWS, BANK_COLUMNS)
+    sheet, spine = bank(lay, cell, 0.3)
+    pins = {"vgb": [("met4", spine)], "vss": []}
 
     # spread the vss landings along the bottom edge
     width, tall = VSS_LANDING
     step = (sheet[2] - sheet[0] - width) / (VSS_LANDINGS - 1)
-    pins["vss"] = []
     for index in range(VSS_LANDINGS):
         x1 = snap(sheet[0] + index * step)
         pins["vss"].append(("met2", (x1, 0.0, x1 + width, tall)))
@@ -134,6 +181,6 @@ def termination(lay, name, title, w, l, head, low_net, high_net, amps):
 
 def draw_terminations(lay):
     """The gate-line termination (vgb to gt) and the reverse drain termination (vdd to dt)."""
-    gate = termination(lay, "gate_termination", "gate termination", 4.0, 4.5, GATE_HEAD, "vgb", "gt", GATE_AMPS)
+    gate = termination(lay, "gate_termination", "gate termination", 4.0, RG_LENGTH, GATE_HEAD, "vgb", "gt", GATE_AMPS)
     drain = termination(lay, "drain_termination", "drain termination", 10.0, RD_LENGTH, DRAIN_HEAD, "vdd", "dt", DRAIN_AMPS)
     return gate, drain

@@ -260,10 +260,13 @@ class PathTable:
     def route(self, name, layer, width, length):
         # resistance and thickness from the kit's technology LEF for sky130_fd_sc_hd, the layer's
         # RESISTANCE RPERSQ and THICKNESS
+        # Layers joined by "+" (met3+met4) are strapped along the route, so their sheets add in
+        # parallel and the bar is as thick as the metals together, without the oxide between them.
         if width <= 0:
             raise ValueError(f"{name}: a route needs a positive width, not {width} um")
-        resistance = self.limits.rpersq(layer) * length / width
-        inductance = bar_inductance(length, width, self.limits.thickness(layer))
+        layers = layer.split("+")
+        resistance = length / width / sum(1 / self.limits.rpersq(each) for each in layers)
+        inductance = bar_inductance(length, width, sum(self.limits.thickness(each) for each in layers))
         route = Route(name, layer, width, length, resistance, inductance)
         self.routes.append(route)
         return route

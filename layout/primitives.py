@@ -143,18 +143,20 @@ def cuts_inside(lay, cell, cut, box):
     return shapes.merged().inside(db.Region(db.Box(*(um(value) for value in box)))).count()
 
 
-def mos(lay, cell, x, y, w, l, nf, kind="n", gate="top", well=True):
+def mos(lay, cell, x, y, w, l, nf, kind="n", gate="top", well=True, implant=True):
     """Draw a multi-finger MOS with its lower-left diffusion corner at (x, y).
 
     Strips alternate source, drain, source from the left. Sources join on a
-    met1 rail below the diffusion, drains on a met2 rail over it, and the gates
-    on a poly bar with an li and met1 rail on the side named by gate.
+    met1 rail on the side away from the gates, drains on a met2 rail over the
+    diffusion, and the gates on a poly bar with an li and met1 rail on the side
+    named by gate. With implant=False the caller draws the nsdm or psdm, as it
+    must where a tap butts the end strips.
     Returns the rails as boxes: S (met1), D (met2), G (met1), and the outline.
     """
     pitch = l + SD
     width = nf * pitch + SD
     lay.box(cell, "diff", x, y, x + width, y + w)
-    implant = "nsdm" if kind == "n" else "psdm"
+    implant_layer = "nsdm" if kind == "n" else "psdm"
 
     # source and drain strips
     strips = []
@@ -203,7 +205,8 @@ def mos(lay, cell, x, y, w, l, nf, kind="n", gate="top", well=True):
     drain_rail = lay.box(cell, "met2", x, y, x + width, y + w)
 
     # implant and well
-    lay.box(cell, implant, x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
+    if implant:
+        lay.box(cell, implant_layer, x - IMPLANT, y - IMPLANT, x + width + IMPLANT, y + w + IMPLANT)
     outline = (x, min(poly_y1, source_y1), x + width, max(poly_y2, source_y2))
     if kind == "p" and well:
         lay.box(cell, "nwell", x - NWELL_ENCLOSE, y - NWELL_ENCLOSE, x + width + NWELL_ENCLOSE, y + w + NWELL_ENCLOSE)

@@ -16,7 +16,7 @@ PINS = {
     "g2": ("gate tap, cell 2", "0 (gate)", "gate line, between full sections"),
     "g3": ("gate tap, cell 3", "0 (gate)", "gate line, between full sections"),
     "g4": ("gate tap, cell 4", "0 (gate)", "gate line, before its last half section"),
-    "gt": ("gate line's far end, 55 ohm to vgb", "0.8 mA (the driving stage's offset)", "gate line's last half section"),
+    "gt": ("gate line's far end, 58 ohm to vgb", "0.8 mA (the driving stage's offset)", "gate line's last half section"),
     "d1": ("drain tap, cell 1", "2.7 mA", "drain line, after its first half section"),
     "d2": ("drain tap, cell 2", "2.7 mA", "drain line, between full sections"),
     "d3": ("drain tap, cell 3", "2.7 mA", "drain line, between full sections"),

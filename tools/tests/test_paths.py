@@ -58,6 +58,15 @@ def test_bar_inductance(table):
     assert route.resistance == pytest.approx(1.425)
 
 
+def test_strapped_route(table):
+    print("paths: met3 strapped to met4, 10 um wide and 500 um long")
+    # 0.047 ohm/sq on each layer in parallel; 2e-7 H/m x 500 um x [ln(1000/11.6) + 0.5 + 0.2235 x 11.6/500]
+    route = table.route("spine", "met3+met4", 10.0, 500.0)
+    assert route.resistance == pytest.approx(1.175)
+    assert route.inductance * 1e12 == pytest.approx(496.194, abs=0.05)
+    assert "| spine | met3+met4 | 10 | 500 |" in table.report()
+
+
 def check_verdict(table, name, refused):
     """The table refuses exactly when the named path is over its limit."""
     assert bool(table.violations()) == refused

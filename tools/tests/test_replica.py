@@ -33,10 +33,10 @@ def test_no_core_fails(cases):
 
 
 def test_figures():
-    values = {"sense": 0.05, "loadsense": 0.24}
+    values = {"sense": 0.05}
     for name, replica_amps, cells_amps in (("high", 500e-6, 10e-3), ("low", 125e-6, 2.5e-3)):
         values |= {f"{name}_cells": cells_amps, f"{name}_replica": replica_amps, f"{name}_gates": 0.85,
-                   f"{name}_vgb": 0.845, f"{name}_rg": 0.9, f"{name}_load": -0.048}
+                   f"{name}_vgb": 0.845, f"{name}_rg": 0.9}
     result, plausibility, _ = replica.figures(values)
 
     # 500 ohm: shifts of 50 and 31.25 mV
@@ -44,4 +44,4 @@ def test_figures():
     assert result["low_over_replica"] == pytest.approx(20)
     assert result["accuracy_high_mv"] == pytest.approx(0)
     assert result["accuracy_low_mv"] == pytest.approx(-18.75)
-    assert plausibility["high"] == pytest.approx((500e-6, 502e-6))
+    assert plausibility["high"] == pytest.approx((500e-6, 2000e-6))

@@ -6,12 +6,12 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 
 Two choices depart from a plain 50 ohm termination and a plain mirror, both for the noise figure at the fast, hot corner (ff, 1.7 V, 85 C, low poly), where the poly terminations read about 4 % low:
 
-- The gate termination is 55 ohm at typical, so it stays at or above 50 ohm at that corner. A low termination raises its own noise and lowers the share of the source that reaches the gates. It costs S11 about 3 dB at ss_hot, where the termination reads 64 ohm and S11 is still -13.2 dB.
+- The gate termination is 58 ohm at typical: 10 % above the line, so it stays at or above 50 ohm at that corner, and 2.9 ohm more, which a series resistor on the vgb bank used to add. A low termination raises its own noise and lowers the share of the source that reaches the gates. It costs S11 about 3 dB at ss_hot, where the termination reads 67 ohm and S11 was -13.2 dB with the resistor.
 - The replica's gate sits about 45 mV above vgb, from 100 uA (62 uA in the low range) through 450 ohm of the same poly. The cells therefore carry less current where the poly is high (2.1 mA a cell at ss_hot, whose output headroom binds) and more where it is low (2.6 mA at ff_hot), against 2.3 mA at typical. The reference current still sets the bias, and the shift comes from mirrors of it.
 
 ```
             Lg/2      Lg        Lg        Lg       Lg/2
-  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[55 Ω]── vgb
+  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[58 Ω]── vgb
                   g1        g2        g3        g4                        ▲
                  cell      cell      cell      cell    ◄── vcas ──┐       │
                   d1        d2        d3        d4           bias generator ◄── iref, en
@@ -93,11 +93,11 @@ With the driving-stage model on the eye bench, vgb wanders 31.4 (ss_cold) to 37.
 
 ![The drawn core and the lines' footprint](doc/da_core.png)
 
-`layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it, with the line sections' footprint outlined beside the core (in the picture only, not in the GDS). The core is a strip of 2161 x 110 um between the two lines. The gate taps g1 to g4 are met5 pads on its bottom edge and the drain taps d1 to d4 on its top edge, 180 um apart, which is the drain section's met5 spiral (159.6 um across for 890 pH in three 20 um turns, by the modified Wheeler expression) plus a 20 um gap. `layout/floorplan.py` computes the spacing, and the datasheet tables it for every section. dt is at the left end on the top edge and gt 120 um past g4 on the bottom edge.
+`layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it, with the line sections' footprint outlined beside the core (in the picture only, not in the GDS). The core is a strip of 2164 x 110 um between the two lines. The gate taps g1 to g4 are met5 pads on its bottom edge and the drain taps d1 to d4 on its top edge, 180 um apart, which is the drain section's met5 spiral (159.6 um across for 890 pH in three 20 um turns, by the modified Wheeler expression) plus a 20 um gap. `layout/floorplan.py` computes the spacing, and the datasheet tables it for every section. dt is at the left end on the top edge and gt 120 um past g4 on the bottom edge.
 
-Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, one 4 um replica finger between the M1 halves with its own dummies, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits past gt, and the replica's cascode and high-impedance node rep stay inside the bias generator (60 fF of wiring, as in the first drawing). The 415 pF vgb bank is next to the gate termination, past the bias generator, in four rows of 20 x 8 um units, and the outline includes the room after it for a bank of about 750 pF in the same rows. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, vgbs and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
+Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, the replica's four 4 um fingers between the M1 halves with a dummy finger at each end, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits past gt, and the replica's cascode and high-impedance node rep stay inside the bias generator (60 fF of wiring, as in the first drawing). The vgb bank fills the strip past the bias generator: 280 units of 45 x 8 um in two rows of 140, about 710 pF at the bank's lowest bias. The rows face each other across one gate band, and a met3 and met4 spine over the whole bank takes every unit's gate to a 12 um met3 and met4 bar from the gate termination's vgb head. A p tap column is butted in after every three units, because a 45 um unit is too tall for row taps alone to meet the 15 um latch-up rule. The met5 vss tie runs along the bank and lands on each of its eleven vss landings. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, vgbs and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
 
-`make gds` prints every DC path with its current at the top of the core-current window (2.7 mA a cell, 5.4 mA in dt), the layer and width or cut count, the limit from the kit's technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE at Tj = 90 C, 25 % margin) and its resistance from the LEF's sheet resistance, and each long route with its partial inductance as a straight bar. It refuses to write a GDS with a path over its limit. The worst path is the reverse termination's licon array at 78 % of the 0.1 mA a licon that is assumed for it, because the LEF gives licon no figure. Each drain pad holds 25 via4 cuts. Each cell's source return, from its M1 sources to its own two vss pins, is 0.17 ohm, which costs 20·log10(1 + gm·R) = 0.04 dB of S21 at 25 mS a cell. The four cells share no part of it inside the core, so the shared return is 0 ohm against the 0.5 ohm budget, provided that every vss pin lands on the chip's ground. Wire resistance and inductance are not extracted (capacitance only), so this table is the only account of them: vcas and rg run 712 um of 1 um met3 (33 ohm and about 1.0 nH), repmid 712 um of 3 um met3, and each gate stub is 56.6 um of 2 um met5 (0.8 ohm and 46 pH).
+`make gds` prints every DC path with its current at the top of the core-current window (2.7 mA a cell, 5.4 mA in dt), the layer and width or cut count, the limit from the kit's technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE at Tj = 90 C, 25 % margin) and its resistance from the LEF's sheet resistance, and each long route with its partial inductance as a straight bar. It refuses to write a GDS with a path over its limit. The worst path is the reverse termination's licon array at 78 % of the 0.1 mA a licon that is assumed for it, because the LEF gives licon no figure. Each drain pad holds 25 via4 cuts. Each cell's source return, from its M1 sources to its own two vss pins, is 0.17 ohm, which costs 20·log10(1 + gm·R) = 0.04 dB of S21 at 25 mS a cell. The four cells share no part of it inside the core, so the shared return is 0 ohm against the 0.5 ohm budget, provided that every vss pin lands on the chip's ground. Wire resistance and inductance are not extracted (capacitance only), so this table is the only account of them: vcas and rg run 712 um of 1 um met3 (33 ohm and about 1.0 nH), repmid 712 um of 3 um met3, and each gate stub is 56.6 um of 2 um met5 (0.8 ohm and 46 pH). The vgb bar from the gate termination to the bank is 129 um of 12 um met3 and met4 (0.25 ohm and 90 pH), and the bank's spine is 1196 um long and 89.5 um wide (0.31 ohm and 0.91 nH from end to end).
 
 Each port's extracted wiring capacitance in fF, in the first drawing and on the strip (`tools/wiring.py` on the two runs' extracted netlists; rep, rg and repmid are inner nets of the bias generator):
 

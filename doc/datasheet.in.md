@@ -2,13 +2,13 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It sits behind the TIA of an optical-link receiver and gives at least 7 dB of flat gain from 0.1 to 3 GHz from a 50 ohm input into the next on-chip stage, which is 100 ohm returned to vdd. A range pin lowers the gain by about 8 dB, and an enable pin powers the amplifier down. It runs from 1.7 to 1.9 V over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 55 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell and drives vgb from it through a loop. The amplifier inverts, so a rising input lowers the output.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 58 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell and drives vgb from it through a loop. The amplifier inverts, so a rising input lowers the output.
 
 {{origin}}
 
 ```
             Lg/2      Lg        Lg        Lg       Lg/2
-  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[55 Ω]── vgb
+  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[58 Ω]── vgb
                   g1        g2        g3        g4                        ▲
                  cell      cell      cell      cell    ◄── vcas ──┐       │
                   d1        d2        d3        d4           bias generator ◄── iref, en
@@ -116,7 +116,7 @@ Apply vdd first, then the 100 uA reference into iref, then set range and raise e
 
 ## The drawn core
 
-The core, da_core, is a strip that sits between the two lines. The gate taps g1 to g4 lie along its bottom edge and the drain taps d1 to d4 along its top edge at the sections' pitch, each cell beside its own taps. gt is at the gate line's far end on the bottom edge and dt at the drain line's near end on the top edge. The line sections are drawn by the integrator outside the core, and the picture outlines their footprint beside it. The bias generator sits past gt, next to the gate termination, and the 415 pF vgb bank beside it. The room after the bank is reserved for a bank of about 750 pF. Each cell has its own replica finger, its own vcas decoupling and its own two vss pins.
+The core, da_core, is a strip that sits between the two lines. The gate taps g1 to g4 lie along its bottom edge and the drain taps d1 to d4 along its top edge at the sections' pitch, each cell beside its own taps. gt is at the gate line's far end on the bottom edge and dt at the drain line's near end on the top edge. The line sections are drawn by the integrator outside the core, and the picture outlines their footprint beside it. The bias generator sits past gt, next to the gate termination, and the vgb bank of about 710 pF fills the strip after it. Each cell has its own four replica fingers, its own vcas decoupling and its own two vss pins.
 
 ![The drawn core and the lines' footprint](da_core.png)
 

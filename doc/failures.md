@@ -146,7 +146,7 @@ Figures in the entries below come from `signoff sim signoff/distamp.toml sp_high
 
 ## Ripple of 1.53 dB at ss_hot in a strip 200 um tall
 
-The first strip was 200 um tall, so that today's 415 pF bank fitted beside the gate termination in eight rows. The cells sat at the drain edge, and each gate tap reached its cell through a met5 stub of about 146 um. The stub, its pad and its landing added about 10 fF to each gate tap (34 fF of wiring against 17 to 24 fF in the first drawing), and S21's ripple at ss_hot rose from 1.34 dB to 1.53 dB against 1.5 dB. Moving the cells toward the gate edge traded the gate's wiring for the drain's and changed nothing: at a tile top of 150 um the gate fell to 30.7 fF and the drain rose to 35.5 fF for 1.529 dB, and at 110 um 27.1 and 39.2 fF gave 1.546 dB, so a femtofarad on a drain tap costs about 0.011 dB and one on a gate tap about 0.007 dB. The bank now has four rows of 78 units, the strip is 110 um tall, and the gate stub is about 56 um of 2 um met5 with a met5-only pad. Gate taps carry 26.1 fF of wiring, drain taps 33.2 fF, and the ripple at ss_hot is 1.476 dB, with gt and dt landing on met5-only pads through stacks on their own heads. The cost is length: the strip is 2161 um long, because the room for a 750 pF bank in four rows takes about 520 um after today's bank.
+The first strip was 200 um tall, so that today's 415 pF bank fitted beside the gate termination in eight rows. The cells sat at the drain edge, and each gate tap reached its cell through a met5 stub of about 146 um. The stub, its pad and its landing added about 10 fF to each gate tap (34 fF of wiring against 17 to 24 fF in the first drawing), and S21's ripple at ss_hot rose from 1.34 dB to 1.53 dB against 1.5 dB. Moving the cells toward the gate edge traded the gate's wiring for the drain's and changed nothing: at a tile top of 150 um the gate fell to 30.7 fF and the drain rose to 35.5 fF for 1.529 dB, and at 110 um 27.1 and 39.2 fF gave 1.546 dB, so a femtofarad on a drain tap costs about 0.011 dB and one on a gate tap about 0.007 dB. The bank now has four rows of 78 units, the strip is 110 um tall, and the gate stub is about 56 um of 2 um met5 with a met5-only pad. Gate taps carry 26.1 fF of wiring, drain taps 33.2 fF, and the ripple at ss_hot is 1.476 dB, with gt and dt landing on met5-only pads through stacks on their own heads. The cost is length: the strip is 2161 um long, because the room for a 750 pF bank in four rows takes about 520 um after today's bank. That room now holds a bank of about 710 pF in two rows of 45 x 8 um units, and the strip is 2164 um long.
 
 ## Replica fingers of 3.75 um
 
