@@ -48,7 +48,7 @@ xmpsf rg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
 xmpsr rg irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
-xrb rg vr sky130_fd_pr__res_generic_po w=1 l=8.8
+xrb rg vr sky130_fd_pr__res_generic_po w=4 l=36.8
 xmssf vr nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
 xmpsc srd irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
@@ -62,11 +62,11 @@ xcgs vss gs vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=2 ad=5.8 pd=40.58 as=5.8 
 
 * error amplifier: gates against the replica's gate less the shift
 * A long pair keeps its offset near 0.5 mV and its gm low, so the integrator below stays small.
-xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 pd=8.58 as=1.16 ps=8.58
-xmia la gs tail vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 pd=32.58 as=4.64 ps=32.58
-xmib x vr tail vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 pd=32.58 as=4.64 ps=32.58
-xmla la la vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 pd=34.32 as=5.8 ps=42.9
-xmlb x la vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 pd=34.32 as=5.8 ps=42.9
+xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
+xmia la gs tail vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=4 ad=9.28 pd=68.58 as=9.28 ps=68.58
+xmib x vr tail vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=4 ad=9.28 pd=68.58 as=9.28 ps=68.58
+xmla la la vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=1 nf=32 ad=37.12 pd=274.56 as=38.28 ps=283.14
+xmlb x la vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=1 nf=32 ad=37.12 pd=274.56 as=38.28 ps=283.14
 
 * integrator with its zero, and the pole that filters the loop's noise off the driver
 * The caps return to vss: the drain termination already puts vdd on the output, so a
