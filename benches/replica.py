@@ -96,7 +96,7 @@ def deck(gate, fingers):
         "vd4 drains d4 dc 0",
         "xrload drains vdd sky130_fd_pr__res_generic_po w=10 l=20.63",
         f"isense 0 sense dc {SENSE_AMPS:g}",
-        "xrsense sense 0 sky130_fd_pr__res_generic_po w=4 l=36.8",
+        "xrsense sense 0 sky130_fd_pr__res_generic_po w=4 l=32.7",
     ]
     replica = " + ".join(f"@m.xcore.{path}.m{NFET}[id]" for path in fingers)
     saved = ["v(gates)", "v(vgb)", f"v({prefix}rg)", "v(sense)"]

@@ -38,8 +38,8 @@ xm2r rg vcas repmid vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20
 + ad=11.6 pd=85.8 as=12.18 ps=90.09
 xreppd rg enb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 pd=1.58 as=0.145 ps=1.58
 
-* gate shift: 100 uA (high range) or 62.5 uA (low range) from rg through 450 ohm of poly
-* The cells sit about 45 mV below the replica's gate, so their current falls where the
+* gate shift: 100 uA (high range) or 62.5 uA (low range) from rg through 400 ohm of poly
+* The cells sit about 40 mV below the replica's gate, so their current falls where the
 * poly is high (ss_hot, whose headroom binds) and rises where it is low (ff_hot, whose
 * noise binds). Half the shift follows the range so that the step stays near 8 dB.
 * The pmos pair puts back into rg what the sinks draw through the resistor, so the
@@ -48,7 +48,7 @@ xmpsf rg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
 xmpsr rg irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
-xrb rg vr sky130_fd_pr__res_generic_po w=4 l=36.8
+xrb rg vr sky130_fd_pr__res_generic_po w=4 l=32.7
 xmssf vr nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 pd=8.58 as=1.16 ps=8.58
 xmpsc srd irep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2
 + ad=1.16 pd=8.58 as=2.32 ps=17.16
@@ -113,9 +113,10 @@ xvcpd vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.2
 
 * vcas noise filter: 70 pF against the chain puts its corner near 1.5 MHz
 * The switch opens in power-down, so the filter keeps its charge while vcas is pulled down.
-* It is a pmos because an nmos gate at vdd barely turns on with vcas near 1.1 V.
-xsvf vcas enb vcf vdd sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=20
-+ ad=11.6 pd=85.8 as=12.18 ps=90.09
+* It is a wide pmos because an nmos gate at vdd barely turns on with vcas near 1.1 V, and
+* its resistance in series with the filter passes the chain's noise at ff_cold.
+xsvf vcas enb vcf vdd sky130_fd_pr__pfet_01v8 w=160 l=0.15 nf=40
++ ad=23.2 pd=171.6 as=24.36 ps=180.18
 xcvf vss vcf vss vss sky130_fd_pr__nfet_01v8 w=45 l=8 m=26 ad=13.05 pd=90.58 as=13.05 ps=90.58
 
 .ends bias_gen

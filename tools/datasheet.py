@@ -227,14 +227,35 @@ def offset_table(run, worst_corner):
 
 def noise_table(run):
     lines = ["| Corner | NF at 1 GHz | highest NF, 0.1 to 3 GHz | NF at 16 MHz | highest frequency above 6.5 dB | "
-             "the gate bias's share |", "|---|---|---|---|---|---|"]
+             "the gate bias's share | floor at 16 MHz | floor at 100 MHz |", "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         figures = printed(run, "noise", corner)
         edge = figures["nf_edge_mhz"]
         lines.append(f"| {corner} | {figures['nf_db']:.2f} dB | {figures['nf_band_db']:.2f} dB | "
                      f"{figures['nf_16m_db']:.2f} dB | {'none' if edge == 0 else f'{edge:.0f} MHz'} | "
-                     f"{figures['nf_bias_share_db']:.2f} dB |")
-    return "\n".join(lines)
+                     f"{figures['nf_bias_share_db']:.2f} dB | {figures['nf_held_16m_db']:.2f} dB | "
+                     f"{figures['nf_held_100m_db']:.2f} dB |")
+    return ("\n".join(lines) + "\n\nThe floor is the noise figure with vgb and vcas each held by an external 1 uF, "
+            "which leaves the cells' own flicker and channel noise and the terminations.")
+
+
+def bias_table(run):
+    lines = ["| Corner | phase margin, high | phase margin, low | crossover, high | |Z(vgb)| from 16 MHz | "
+             "|Z(vgb)| from 100 MHz | |Z(vcas)|, 1 to 20 GHz | vgb wander in the eye |", "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        text = (run / "spec" / "bias_loop" / corner / "run.log").read_text()
+        margins = [float(value) for value in re.findall(r"^pm_deg = (\S+)$", text, re.M)]
+        crossings = [float(value) for value in re.findall(r"^ugf_hz\s+=\s+(\S+)", text, re.M)]
+        impedances = {name: max(float(value) for value in re.findall(rf"^{name}\s+=\s+(\S+)", text, re.M))
+                      for name in ("zvgb_16m_ohm", "zvgb_ohm", "zvcas_ohm")}
+        if len(margins) != 2 or len(crossings) != 2:
+            raise DatasheetError(f"bias_loop at {corner}: expected a phase margin and a crossover for each range")
+        wander = printed(run, "eye", corner)["vgb_wander_mv"]
+        lines.append(f"| {corner} | {margins[0]:.1f} deg | {margins[1]:.1f} deg | {crossings[0] / 1e3:.0f} kHz | "
+                     f"{impedances['zvgb_16m_ohm']:.1f} ohm | {impedances['zvgb_ohm']:.2f} ohm | "
+                     f"{impedances['zvcas_ohm']:.1f} ohm | {wander:.1f} mV |")
+    return ("\n".join(lines) + "\n\nThe loop is broken at the sense joint (gts and gt) with the driving-stage model in "
+            "place, and the impedances are those of the closed loop (bias_loop and eye benches, extracted core).")
 
 
 def figure_table(values, rows, pending):
@@ -416,6 +437,7 @@ def main(argv=None):
             "vgb": vgb_table(run),
             "offset": offset_table(run, worst_corner),
             "noise": noise_table(run),
+            "bias": bias_table(run),
             "power": power_table(values),
             "modes": modes_table(values, rows, pending),
             "model": model_table(run),

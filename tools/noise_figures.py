@@ -86,6 +86,8 @@ def figures(built, held):
         "nf_16m_db": at_frequency(frequency, nf, SWEEP[0]),
         "nf_edge_mhz": edge(*sweep) / 1e6,
         "nf_bias_share_db": float(np.max(share[1])),
+        "nf_held_16m_db": at_frequency(frequency, held[1], SWEEP[0]),
+        "nf_held_100m_db": at_frequency(frequency, held[1], BAND[0]),
     }
 
 

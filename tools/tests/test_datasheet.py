@@ -94,8 +94,9 @@ def test_noise_table_needs_every_figure(tmp_path):
         folder.mkdir(parents=True)
         (folder / "run.log").write_text("nf_db = 6.1\n")
         (folder / "post.log").write_text("nf_band_db = 11.0\nnf_16m_db = 20.5\nnf_edge_mhz = 420\n"
-                                         "nf_bias_share_db = 5.2\n")
-    assert "| ff_hot | 6.10 dB | 11.00 dB | 20.50 dB | 420 MHz | 5.20 dB |" in datasheet.noise_table(tmp_path)
+                                         "nf_bias_share_db = 5.2\nnf_held_16m_db = 10.4\nnf_held_100m_db = 7.5\n")
+    assert ("| ff_hot | 6.10 dB | 11.00 dB | 20.50 dB | 420 MHz | 5.20 dB | 10.40 dB | 7.50 dB |"
+            in datasheet.noise_table(tmp_path))
     (tmp_path / "spec" / "noise" / "ss_cold" / "post.log").write_text("nf_band_db = 11.0\n")
     with pytest.raises(KeyError):
         datasheet.noise_table(tmp_path)

@@ -9,7 +9,7 @@ import noise_figures
 # the bench's sweep: 20 points a decade from 16 MHz, stopped at 3.2 GHz
 GRID = 16e6 * 10 ** (np.arange(47) / 20)
 DECADES = np.log10(GRID / 16e6)
-NAMES = ["nf_band_db", "nf_16m_db", "nf_edge_mhz", "nf_bias_share_db"]
+NAMES = ["nf_band_db", "nf_16m_db", "nf_edge_mhz", "nf_bias_share_db", "nf_held_16m_db", "nf_held_100m_db"]
 
 
 def write_spectrum(path, frequency, nf, header=" frequency         nf_db"):
@@ -160,3 +160,11 @@ def test_no_folder_fails(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert noise_figures.main([]) != 0
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_held_floor(tmp_path, capsys):
+    held = 10 - 3 * DECADES
+    write_run(tmp_path, held + 0.2, held)
+    values = run_figures(tmp_path, capsys)
+    assert values["nf_held_16m_db"] == pytest.approx(10, abs=1e-4)
+    assert values["nf_held_100m_db"] == pytest.approx(10 - 3 * np.log10(100 / 16), abs=1e-4)

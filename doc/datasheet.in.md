@@ -2,7 +2,7 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It sits behind the TIA of an optical-link receiver and gives at least 7 dB of flat gain from 0.1 to 3 GHz from a 50 ohm input into the next on-chip stage, which is 100 ohm returned to vdd. A range pin lowers the gain by about 8 dB, and an enable pin powers the amplifier down. It runs from 1.7 to 1.9 V over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 58 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell and drives vgb from it through a loop. The amplifier inverts, so a rising input lowers the output.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 58 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's own DC level at gt, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The amplifier inverts, so a rising input lowers the output.
 
 {{origin}}
 
@@ -21,7 +21,7 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 
 | Pin | Direction | Function |
 |---|---|---|
-| in | input | RF input, 50 ohm, DC-coupled. The driving stage holds its output common mode at vgb. |
+| in | input | RF input, 50 ohm, DC-coupled. The driving stage holds its output common mode at vgb and freezes it while en is low. |
 | out | output | RF output into the next stage (100 ohm to vdd), DC-coupled |
 | vgb | output | gate-line bias, sense only |
 | iref | input | 100 uA reference current, sourced into the pin from vdd |
@@ -58,11 +58,15 @@ S-parameters at the five corners, high range solid and low range dashed. The spe
 
 ![S21, S11 and S22](plots/sparams.png)
 
-The noise figure is flat from about 1 GHz to 3 GHz and climbs below, because the gate-bias loop copies the replica branch's noise onto vgb and vcas within its bandwidth, and the gate termination passes about half of vgb's noise to the gates. The dashed curves hold vgb and vcas each with an external 1 uF. What remains there is the cells' own flicker noise, which no gate bias moves. The bias's share is the solid curve minus the dashed one, and a project row holds it to 0.4 dB from 16 MHz to 3 GHz. Today's gate bias misses that row at every corner, and the row is open in signoff/pending until the gate bias is redesigned. A 2 Gb/s PRBS7 has spectral lines from 16 MHz, so this noise reaches the eye.
+The noise figure is flat from about 1 GHz to 3 GHz and climbs below, because the cells' own flicker noise rises as 1/f and no gate bias moves it. The dashed curves hold vgb and vcas each with an external 1 uF, so they show that floor. The bias's share is the solid curve minus the dashed one, and a project row holds it to 0.4 dB from 16 MHz to 3 GHz at every corner. The gate termination's return is held in the band by its 710 pF bank alone, the bias loop crosses over near 0.3 MHz and its driver's gates are filtered, and vcas has a 70 pF filter that puts the cascode bias's noise corner near 0.5 MHz. A 2 Gb/s PRBS7 has spectral lines from 16 MHz, so the floor below about 130 MHz at typical reaches the eye.
 
 {{noise}}
 
 ![Noise figure](plots/noise.png)
+
+The gate bias's loop, its return's impedance and vgb's wander in the eye:
+
+{{bias}}
 
 The eye of a 2 Gb/s PRBS7 at 200 mV peak-to-peak incident, on transistors, into the next stage's load, at typical and at the corner with the least eye ratio.
 
@@ -80,19 +84,19 @@ The input is DC-coupled, and the driving stage must hold its output common mode 
 
 {{vgb}}
 
-A driving stage whose level sits an offset away from vgb moves the cells' gates by about half of it through the termination divider, and today's bias loop does not correct that, because it senses vgb and not the gates. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). The gain and the range step then move as below. Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window, and the range step at +30 mV meets its row at ff_hot with almost no margin (the table below), because the loop does not hold the cells' current against the offset. The eye, supply power, interface and mode-change figures come from this driving-stage model. The S-parameter, noise, range-step, start-up and first power-down figures hold the source exactly at vgb, because they define the amplifier's own figures against a plain 50 ohm source.
+The bias loop senses the gate line's DC level through its own pin, gts, which you must join to gt, and moves vgb until the gates sit where the replica asks. A driving stage whose level sits an offset away from vgb therefore moves vgb, not the gates, and the driver carries the offset's DC through the termination: about 0.3 mA for 30 mV against vgb, and it is rated for 0.6 mA either way. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window (the table below). The eye, supply power, interface and mode-change figures come from this driving-stage model. The S-parameter, noise, range-step, start-up and first power-down figures hold the source exactly at vgb, because they define the amplifier's own figures against a plain 50 ohm source.
 
 {{offset}}
 
 ## Power-down and start-up
 
-With en low, every current in the core stops, vcas is pulled to vss and vgb is left high-impedance, so the driving stage can hold its output where it was. The reference current still flows into its diode, because iref must never float. The currents below are measured with the driving stage held at the enabled vgb, the reference excluded.
+With en low, every current in the core stops, vcas is pulled to vss and vgb is left high-impedance. The vgb driver's two outputs open at their sources, and the integrator, the sink's filter and the vcas filter keep their charge, so the loop restarts where it stopped. The reference current still flows into its diode, because iref must never float. The currents below are measured with the driving stage held at the enabled vgb, the reference excluded.
 
 {{power}}
 
 The reference current sets every bias: the cells' current, the vgb driver's idle current and the cascode bias are all mirrored from it, and the range pin switches mirror legs into the replica. The reference must be present before en rises. The start-up time is counted from en rising with the reference present.
 
-A driving stage with a real common-mode loop does not hold still while vgb floats. It follows vgb with its own offset, so it walks vgb toward a rail during a long power-down, and the bias loop must pull vgb back when en rises. The figures below come from the driving-stage model above: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state. The power-down currents are averaged over its last 10 us, when vgb and the input have reached vdd. While vgb climbs, at about 51 mV/us, the stage feeds it about 19 uA, and when en rises with the gates at vdd the cells draw about three times their normal current until the vgb sink pulls vgb back (waveforms of the powerdown_long bench at the five corners, on the circuits of commit 5ce1443).
+While en is low, the driving stage must hold its output common mode where it was (a sample-and-hold of its common-mode loop, gated by en). vgb is high-impedance then, so a stage that kept following it would walk it toward a rail with its own offset, and the cells would draw a surge when en rises. With the stage frozen, vgb settles at the stage's level through the termination and draws no current. The benches' driving-stage model does exactly this. The figures below come from that model: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state. The power-down currents are averaged over its last 10 us.
 
 {{modes}}
 
@@ -122,7 +126,7 @@ The core, da_core, is a strip that sits between the two lines. The gate taps g1 
 
 {{strip}}
 
-Every pin is on the core's boundary. The ten taps are met5 pads of 8 x 8 um, and the drain pads and dt stack down to met3 through 25 via4 cuts. Positions are measured from the core's lower-left corner along the edge that the pin sits on. `make lef` writes the core's abstract under `build/lef/`. The DC currents are those at the top of the core-current window, which the layout's path table holds every path to with 25 % margin by the kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj = 90 C). Join vgbs to vgb, and land every vdd and vss pin on the chip's supply and ground, because each cell's source current returns through its own two vss pins.
+Every pin is on the core's boundary. The ten taps are met5 pads of 8 x 8 um, and the drain pads and dt stack down to met3 through 25 via4 cuts. Positions are measured from the core's lower-left corner along the edge that the pin sits on. `make lef` writes the core's abstract under `build/lef/`. The DC currents are those at the top of the core-current window, which the layout's path table holds every path to with 25 % margin by the kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj = 90 C). Join gts to gt, and land every vdd and vss pin on the chip's supply and ground, because each cell's source current returns through its own two vss pins.
 
 {{pins}}
 
