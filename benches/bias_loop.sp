@@ -19,7 +19,7 @@ rsrc cm in 50
 * The line's end is gend here, because gt is an operator in ngspice's control language.
 xgate in g1 g2 g3 g4 gend 0 gate_line
 xdrain dt d1 d2 d3 d4 out 0 drain_line
-xcore g1 g2 g3 g4 d1 d2 d3 d4 gend dt vgb gsense vcas iref range en vdd 0 da_core
+xcore g1 g2 g3 g4 d1 d2 d3 d4 gend dt vgb gsense vcm vcas iref range en vdd 0 da_core
 
 * next stage: 100 ohm of poly to vdd and its input gate
 xrload out vdd sky130_fd_pr__res_generic_po w=10 l=20.63
@@ -33,7 +33,7 @@ iz 0 vgb dc 0 ac 0
 izcas 0 vcas dc 0 ac 0
 
 .control
-save v(vdd) v(in) v(vgb) v(gend) v(gsense) v(vcas)
+save v(vdd) v(in) v(vgb) v(vcm) v(gend) v(gsense) v(vcas)
 alter vdrvoffset dc = 0
 op
 let vsupply = v(vdd)
@@ -42,7 +42,7 @@ foreach r 1 0
   let vrangeset = $r*$supply
   alter vrange dc = $&vrangeset
   op
-  let offset = 1000*abs(v(in) - v(vgb))
+  let offset = 1000*abs(v(in) - v(vcm))
   echo "in_offset_mv = $&offset"
 
   * loop gain

@@ -6,7 +6,7 @@ edrven drven 0 en 0 1
 
 * source at the driving stage's common mode, next stage on the output
 rsrc cm in 50
-xdut in out vgb iref range en vpin 0 distamp
+xdut in out vgb vcm iref range en vpin 0 distamp
 
 * meter the amplifier's own supply pin and the next stage apart from iref
 vpin vdd vpin dc 0

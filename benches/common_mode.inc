@@ -3,6 +3,6 @@
 * so the port sits at v(vgb) by construction and no analysis here sees the
 * follower move. Only benches that need this ideal case include it; the others
 * include driver.inc, a stage with a real common-mode loop.
-ecmsense cmsense 0 vgb 0 1
+ecmsense cmsense 0 vcm 0 1
 rcm cmsense cm 1meg noisy=0
 ccm cm 0 1u

@@ -9,7 +9,7 @@
 
 * common-mode loop, held while drven is low
 * The hold keeps 1 nS so the node is never left floating; it droops by 1 % in 1.6 ms.
-edrvsense drvsense 0 vgb 0 1
+edrvsense drvsense 0 vcm 0 1
 vdrvoffset drvtarget drvsense dc 10m
 bdrvloop drvtarget drvloop i = (v(drvtarget) - v(drvloop))*(v(drven) > 0.5*v(vdd) ? 1m : 1n)
 cdrvloop drvloop 0 159.155p

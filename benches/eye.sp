@@ -8,7 +8,7 @@ edrven drven 0 en 0 1
 * 50 ohm source on the driving stage's common mode: 400 mVpp open circuit, 200 mVpp into a match
 vac nsrc cm dc 0 ac 1
 rsrc nprbs in 50
-xdut in out vgb iref range en vdd 0 distamp
+xdut in out vgb vcm iref range en vdd 0 distamp
 
 * next stage: 100 ohm of poly to vdd and its input gate
 xrload out vdd sky130_fd_pr__res_generic_po w=10 l=20.63

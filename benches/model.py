@@ -55,7 +55,7 @@ def swing(folder, name, levels, level):
     """
     gate = levels["g1"]
     body = [
-        "xcore g g g g d d d d g d vgb g vcas iref range en vdd 0 da_core",
+        "xcore g g g g d d d d g d vgb g vcm vcas iref range en vdd 0 da_core",
         f"vgate g 0 dc {gate:.9g}",
         "rload d vdd 100",
     ]
@@ -83,7 +83,7 @@ def noise(folder, name, level):
         ".options sparse",
         "vsrc src cm dc 0 ac 1",
         "rsrc src in 50 noisy=0",
-        "xdut in out vgb iref range en vdd 0 distamp",
+        "xdut in out vgb vcm iref range en vdd 0 distamp",
         "rload out vdd 100 noisy=0",
     ]
     control = [

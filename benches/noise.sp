@@ -14,7 +14,7 @@ vsrc src cm dc 0 ac 1
 rsrc src in 50 noisy=0
 
 * output into a noiseless 100 ohm, so only the two-port's noise counts
-xdut in out vgb iref range en vdd 0 distamp
+xdut in out vgb vcm iref range en vdd 0 distamp
 rload out vdd 100 noisy=0
 
 * held copy: vgb and vcas each on 1 uF to ground
@@ -23,7 +23,7 @@ rload out vdd 100 noisy=0
 * follower, source and load. The product above stays exactly as built, and the
 * two circuits share only ideal sources, so neither adds noise to the other.
 irefheld vdd irefheld dc 100u
-ecmsenseheld cmsenseheld 0 vgbheld 0 1
+ecmsenseheld cmsenseheld 0 vcmheld 0 1
 rcmheld cmsenseheld cmheld 1meg noisy=0
 ccmheld cmheld 0 1u
 vsrcheld srcheld cmheld dc 0 ac 1
@@ -31,7 +31,7 @@ rsrcheld srcheld inheld 50 noisy=0
 xgateheld inheld g1held g2held g3held g4held gtheld 0 gate_line
 xdrainheld dtheld d1held d2held d3held d4held outheld 0 drain_line
 xcoreheld g1held g2held g3held g4held d1held d2held d3held d4held gtheld dtheld
-+ vgbheld gtheld vcasheld irefheld range en vdd 0 da_core
++ vgbheld gtheld vcmheld vcasheld irefheld range en vdd 0 da_core
 rloadheld outheld vdd 100 noisy=0
 cvgbheld vgbheld 0 1u
 cvcasheld vcasheld 0 1u

@@ -6,7 +6,7 @@ edrven drven 0 en 0 1
 
 * source at the driving stage's common mode, next stage on the output
 rsrc cm in 50
-xdut in out vgb iref range en vdd 0 distamp
+xdut in out vgb vcm iref range en vdd 0 distamp
 xrload out vdd sky130_fd_pr__res_generic_po w=10 l=20.63
 xcload 0 out 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=2.32 pd=13.16 as=3.48 ps=19.74
 

@@ -11,7 +11,7 @@ ven2 enstep 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0)
 * driving stage: its common mode holds the enabled vgb
 rsrc cm src 50
 vin src in dc 0
-xdut in out vgb iref range enstep vpin 0 distamp
+xdut in out vgb vcm iref range enstep vpin 0 distamp
 
 * meter the amplifier's own supply pin and the next stage apart from iref
 vpin vdd vpin dc 0

@@ -10,7 +10,7 @@ ven2 enstep 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0 50.01u 0 50.0101u {vdd})
 * driving stage, metered
 rsrc cm src 50
 vin src in dc 0
-xdut in out vgb iref range enstep vpin 0 distamp
+xdut in out vgb vcm iref range enstep vpin 0 distamp
 
 * meter the amplifier's own supply pin and the next stage apart from iref
 vpin vdd vpin dc 0

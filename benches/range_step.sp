@@ -8,7 +8,7 @@ distamp range_step: S21 at 1 GHz in both ranges
 v1 port 0 dc 0 ac 1 portnum 1 z0 50
 ecm in port cm 0 1
 v2 out 0 dc {vdd} ac 1 portnum 2 z0 100
-xdut in out vgb iref range en vdd 0 distamp
+xdut in out vgb vcm iref range en vdd 0 distamp
 
 .control
 op
@@ -21,7 +21,7 @@ foreach high 1 0
 
   * check that the port follows this range's vgb
   op
-  let offset = 1000*abs(v(in) - v(vgb))
+  let offset = 1000*abs(v(in) - v(vcm))
   echo "in_offset_mv = $&offset"
 
   sp lin 1 1e9 1e9

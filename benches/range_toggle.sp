@@ -10,7 +10,7 @@ vrange2 rangestep 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.0001u 0 20u 0 20.0001u {vd
 * driving stage, metered
 rsrc cm src 50
 vin src in dc 0
-xdut in out vgb iref rangestep en vpin 0 distamp
+xdut in out vgb vcm iref rangestep en vpin 0 distamp
 
 * meter the amplifier's own supply pin and the next stage apart from iref
 vpin vdd vpin dc 0

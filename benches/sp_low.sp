@@ -9,7 +9,7 @@ distamp sp_low: S-parameters, low range
 v1 port 0 dc 0 ac 1 portnum 1 z0 50
 ecm in port cm 0 1
 v2 out 0 dc {vdd} ac 1 portnum 2 z0 100
-xdut in out vgb iref range en vdd 0 distamp
+xdut in out vgb vcm iref range en vdd 0 distamp
 
 .control
 sp lin 2000 10e6 20e9

@@ -8,7 +8,7 @@ distamp startup: supply current settling after en rises
 * en: high for the operating point, low from 10 ns to 1 us, then high
 ven2 enstep 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0 1u 0 1.0001u {vdd})
 rsrc cm in 50
-xdut in out vgb iref range enstep vdd 0 distamp
+xdut in out vgb vcm iref range enstep vdd 0 distamp
 xrload out vdd sky130_fd_pr__res_generic_po w=10 l=20.63
 xcload 0 out 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=2.32 pd=13.16 as=3.48 ps=19.74
 

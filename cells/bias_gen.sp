@@ -1,7 +1,7 @@
 * distamp bias generator
 * Junction areas follow 0.29 um source and drain strips on every finger.
 
-.subckt bias_gen iref nbias irep vgb gts vcas en vdd vss
+.subckt bias_gen iref nbias irep vgb gts vcm vcas en vdd vss
 
 * enable inverter, minimum size: it drives only switch gates
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
@@ -68,25 +68,31 @@ xmib x vr tail vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=4 ad=9.28 pd=68.58 as=9.2
 xmla la la vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=1 nf=32 ad=37.12 pd=274.56 as=38.28 ps=283.14
 xmlb x la vdd vdd sky130_fd_pr__pfet_01v8 w=256 l=1 nf=32 ad=37.12 pd=274.56 as=38.28 ps=283.14
 
-* integrator with its zero, and the pole that filters the loop's noise off the driver
-* The caps return to vss: the drain termination already puts vdd on the output, so a
-* cap to vdd here would buy no supply rejection.
-xrz x xz sky130_fd_pr__res_generic_po w=0.5 l=341
-xszi xz en xzc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16 ps=8.58
-xci vss xzc vss vss sky130_fd_pr__nfet_01v8 w=45 l=8 m=18 ad=13.05 pd=90.58 as=13.05 ps=90.58
-xcp vss x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=1 ad=5.8 pd=40.58 as=5.8 ps=40.58
+* integrator: the loop's one slow pole, below the bank's corner with the termination
+* The driving stage follows vcm, not vgb, so the plant has no integrator of its own and
+* the loop settles in one time constant. The cap returns to vss, because the drain
+* termination already puts vdd on the output, so a cap to vdd would buy no supply rejection.
+xci vss x vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=3 ad=5.8 pd=40.58 as=5.8 ps=40.58
+
+* reference for the driving stage: a filtered copy of the gates' target, held in power-down
+* The stage's common mode follows this pin, so no DC flows through the termination and a
+* range change moves the input with the target.
+xrcm vr vcmf sky130_fd_pr__res_generic_po w=0.5 l=92.1
+xscmn vcmf en vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xscmp vcmf enb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58
+xccm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=4 ad=5.8 pd=40.58 as=5.8 ps=40.58
 
 * vgb driver: pmos source against a fixed 0.7 mA sink, so it sources or sinks 0.6 mA of offset
 * The sink's gate is filtered far below 16 MHz. In power-down both sources open and every
 * filter holds its charge, so the driver restarts at its last current.
-xmpo vgb x pos vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=6
-+ ad=3.48 pd=25.74 as=4.06 ps=30.03
+xmpo vgb x pos vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32
++ ad=18.56 pd=137.28 as=19.72 ps=145.86
 xspo pos enb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=10
 + ad=5.8 pd=42.9 as=6.96 ps=51.48
 xsnf nbias en nbh vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xrnf nbh nbf sky130_fd_pr__res_generic_po w=0.5 l=184.2
 xcnf vss nbf vss vss sky130_fd_pr__nfet_01v8 w=45 l=8 m=4 ad=13.05 pd=90.58 as=13.05 ps=90.58
-xmso vgb nbf nso vss sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=18
+xmso vgb nbf nso vss sky130_fd_pr__nfet_01v8 w=104 l=0.5 nf=26
 + ad=10.44 pd=77.22 as=11.6 ps=85.8
 xsso nso en vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=2.9 pd=21.45 as=3.48 ps=25.74
 

@@ -76,7 +76,7 @@ def whole(folder, name, sweep, range_level="{vdd}"):
         "v1 port 0 dc 0 ac 1 portnum 1 z0 50",
         "ecm in port cm 0 1",
         "v2 out 0 dc {vdd} ac 1 portnum 2 z0 100",
-        "xdut in out vgb iref range en vdd 0 distamp",
+        "xdut in out vgb vcm iref range en vdd 0 distamp",
     ]
     ports = CORE_PORTS + ["vgb", "out"]
     control = [
@@ -100,7 +100,7 @@ def core_admittance(folder, name, levels, sweep, range_level="{vdd}", extra=None
     along in the same deck.
     """
     body = [
-        "xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb vgb vcas iref range en vdd 0 da_core",
+        "xcore g1 g2 g3 g4 d1 d2 d3 d4 gt dt vgb gt vcm vcas iref range en vdd 0 da_core",
         *[f"vport_{port} {port} 0 dc {levels[port]:.9g} ac 0" for port in CORE_PORTS],
     ]
     currents = " ".join(f"i(vport_{port})" for port in CORE_PORTS)
