@@ -12,7 +12,6 @@ ven en 0 {vdd}
 * driving stage with its common-mode loop, which follows vgb below 1 MHz
 * Its offset is set to zero below, so the port's DC level can be checked against vgb.
 .include benches/driver.inc
-edrven drven 0 en 0 1
 rsrc cm in 50
 
 * amplifier with the loop opened at the sense joint

@@ -2,7 +2,6 @@ distamp bringup: DC level at each pin and the supply current in each range
 .param range_level = {vdd}
 .include benches/amplifier.inc
 .include benches/driver.inc
-edrven drven 0 en 0 1
 
 * source at the driving stage's common mode, next stage on the output
 rsrc cm in 50

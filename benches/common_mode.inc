@@ -1,6 +1,6 @@
 * distamp ideal driving stage
-* The source's common mode follows vgb through a 1 s low-pass with no offset,
-* so the port sits at v(vgb) by construction and no analysis here sees the
+* The source's common mode follows vcm through a 1 s low-pass with no offset,
+* so the port sits at v(vcm) by construction and no analysis here sees the
 * follower move. Only benches that need this ideal case include it; the others
 * include driver.inc, a stage with a real common-mode loop.
 ecmsense cmsense 0 vcm 0 1

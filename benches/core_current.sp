@@ -9,7 +9,7 @@ ven en 0 {vdd}
 * gate line at DC: every tap and the termination on one node, fed from a 50 ohm source on vgb
 xcore gates gates gates gates d1 d2 d3 d4 gates drains vgb gates vcm vcas iref range en vdd 0 da_core
 
-* driving stage held at vgb: the window rows judge the mirrors with the gates exactly at vgb
+* driving stage held at vcm: the window rows judge the mirrors with the gates at their target
 .include benches/common_mode.inc
 rsrc cm gates 50
 

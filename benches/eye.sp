@@ -2,7 +2,6 @@ distamp eye: 2 Gb/s PRBS7 into the next stage
 .param range_level = {vdd}
 .include benches/amplifier.inc
 .include benches/driver.inc
-edrven drven 0 en 0 1
 .include benches/prbs7.inc
 
 * 50 ohm source on the driving stage's common mode: 400 mVpp open circuit, 200 mVpp into a match

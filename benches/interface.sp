@@ -1,10 +1,9 @@
-distamp interface: vgb in each range, and S21 at 1 GHz against the driving stage's offset from vgb
+distamp interface: vcm in each range, and S21 at 1 GHz against the driving stage's offset from vcm
 .param range_level = {vdd}
 .include benches/amplifier.inc
 .include benches/driver.inc
-edrven drven 0 en 0 1
 
-* 50 ohm port on the driving stage's output level, whose offset from vgb is stepped below
+* 50 ohm port on the driving stage's output level, whose offset from vcm is stepped below
 v1 port 0 dc 0 ac 1 portnum 1 z0 50
 ecm in port cm 0 1
 v2 out 0 dc {vdd} ac 1 portnum 2 z0 100
@@ -19,14 +18,14 @@ foreach high 1 0
   let level = $high*$supply
   alter vrange dc = $&level
 
-  * vgb with the stage exactly at its level
+  * vcm with the stage exactly at its level
   alter vdrvoffset dc = 0
   op
-  let bias = v(vgb)
+  let bias = v(vcm)
   if $high = 1
-    echo "vgb_high_v = $&bias"
+    echo "vcm_high_v = $&bias"
   else
-    echo "vgb_low_v = $&bias"
+    echo "vcm_low_v = $&bias"
   end
 
   * offsets in mV; the lines read "offset HIGH MV S21_DB" for the datasheet

@@ -2,7 +2,7 @@ distamp noise: noise figure at 1 GHz and over the band, high range
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
-* driving stage held at vgb: the noise figure is defined for a bare 50 ohm source
+* driving stage held at vcm: the noise figure is defined for a bare 50 ohm source
 .include benches/common_mode.inc
 
 * KLU gives wrong .noise results

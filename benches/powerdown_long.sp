@@ -2,7 +2,6 @@ distamp powerdown_long: 50 us with en low, then settling after en rises
 .param range_level = {vdd}
 .include benches/amplifier.inc
 .include benches/driver.inc
-edrven drven 0 enstep 0 1
 
 * en: high for the operating point, low from 10 ns to 50.01 us, then high
 ven2 enstep 0 dc {vdd} pwl(0 {vdd} 10n {vdd} 10.1n 0 50.01u 0 50.0101u {vdd})

@@ -2,7 +2,7 @@ distamp range_step: S21 at 1 GHz in both ranges
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
-* driving stage held at vgb: the step at the asked level; interface judges the ends of its window
+* driving stage held at vcm: the step at the asked level; interface judges the ends of its window
 .include benches/common_mode.inc
 
 v1 port 0 dc 0 ac 1 portnum 1 z0 50

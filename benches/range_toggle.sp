@@ -2,7 +2,6 @@ distamp range_toggle: settling after the range pin falls and rises again
 .param range_level = {vdd}
 .include benches/amplifier.inc
 .include benches/driver.inc
-edrven drven 0 en 0 1
 
 * range: high for the operating point, low from 10 us to 20 us, then high to 30 us
 vrange2 rangestep 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.0001u 0 20u 0 20.0001u {vdd})

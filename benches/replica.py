@@ -87,7 +87,6 @@ def deck(gate, fingers):
     prefix = "xcore." + gate[:-len("rg")]
     body = [
         f".include {ROOT / 'benches' / 'driver.inc'}",
-        "edrven drven 0 en 0 1",
         "xcore gates gates gates gates d1 d2 d3 d4 gates drains vgb gates vcm vcas iref range en vdd 0 da_core",
         "rsrc cm gates 50",
         "vd1 drains d1 dc 0",

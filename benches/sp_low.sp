@@ -2,7 +2,7 @@ distamp sp_low: S-parameters, low range
 .param range_level = 0
 .include benches/amplifier.inc
 
-* driving stage held at vgb: S-parameters need a plain 50 ohm port at the asked level
+* driving stage held at vcm: S-parameters need a plain 50 ohm port at the asked level
 .include benches/common_mode.inc
 
 * ports: 50 ohm at the input on the driving stage's common mode, the next stage's 100 ohm to vdd at the output

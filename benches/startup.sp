@@ -2,7 +2,7 @@ distamp startup: supply current settling after en rises
 .param range_level = {vdd}
 .include benches/amplifier.inc
 
-* driving stage held at vgb: start-up of the IP alone; powerdown_long runs the real stage
+* driving stage held at vcm: start-up of the IP alone; powerdown_long runs the real stage
 .include benches/common_mode.inc
 
 * en: high for the operating point, low from 10 ns to 1 us, then high

@@ -190,11 +190,11 @@ def rows_table(rows, values, pending=frozenset()):
 
 
 def vgb_table(run):
-    lines = ["| Corner | vgb, high range | vgb, low range |", "|---|---|---|"]
+    lines = ["| Corner | vcm, high range | vcm, low range |", "|---|---|---|"]
     for corner in CORNERS:
         figures = printed(run, "interface", corner)
-        lines.append(f"| {corner} | {figures['vgb_high_v']:.3f} V | {figures['vgb_low_v']:.3f} V |")
-    return "\n".join(lines) + "\n\nvgb is measured at the operating point with the driving stage on it (interface bench, extracted core)."
+        lines.append(f"| {corner} | {figures['vcm_high_v']:.3f} V | {figures['vcm_low_v']:.3f} V |")
+    return "\n".join(lines) + "\n\nvcm is measured at the operating point with the driving stage on it (interface bench, extracted core)."
 
 
 def offsets(run, corner):
@@ -211,7 +211,7 @@ def offsets(run, corner):
 def offset_table(run, worst_corner):
     corners = ["tt"] + ([worst_corner] if worst_corner != "tt" else [])
     data = {corner: offsets(run, corner) for corner in corners}
-    header = "| Driving stage's offset from vgb | " + " | ".join(
+    header = "| Driving stage's offset from vcm | " + " | ".join(
         f"{corner}, {name}" for corner in corners for name in ("S21 high", "S21 low", "step")) + " |"
     lines = [header, "|---|" + "---|" * (3 * len(corners))]
     for offset in OFFSETS_MV:
@@ -220,7 +220,7 @@ def offset_table(run, worst_corner):
             high, low = data[corner][(1, offset)], data[corner][(0, offset)]
             cells += [f"{high:.2f} dB", f"{low:.2f} dB", f"{high - low:.2f} dB"]
         lines.append(f"| {offset:+d} mV | " + " | ".join(cells) + " |")
-    return (f"S21 at 1 GHz and the range step against the driving stage's DC offset from vgb, at tt and at "
+    return (f"S21 at 1 GHz and the range step against the driving stage's DC offset from vcm, at tt and at "
             f"{worst_corner}, the corner with the least S21 at 1 GHz (interface bench, extracted core):\n\n"
             + "\n".join(lines))
 

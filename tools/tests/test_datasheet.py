@@ -13,7 +13,7 @@ def write_interface(run, corner, lines):
 
 
 def offset_lines(skip=None):
-    lines = ["vgb_high_v = 0.85", "vgb_low_v = 0.74"]
+    lines = ["vcm_high_v = 0.85", "vcm_low_v = 0.74"]
     for high in (1, 0):
         for offset in datasheet.OFFSETS_MV:
             if (high, offset) != skip:
@@ -59,7 +59,7 @@ def test_offset_table_gives_the_step(tmp_path):
 
 
 def test_offset_table_step_is_high_minus_low(tmp_path):
-    lines = ["vgb_high_v = 0.85", "vgb_low_v = 0.74"]
+    lines = ["vcm_high_v = 0.85", "vcm_low_v = 0.74"]
     lines += [f"offset 1 {offset} 10.5" for offset in datasheet.OFFSETS_MV]
     lines += [f"offset 0 {offset} 3.0" for offset in datasheet.OFFSETS_MV]
     write_interface(tmp_path, "tt", lines)

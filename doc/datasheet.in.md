@@ -2,7 +2,7 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It sits behind the TIA of an optical-link receiver and gives at least 7 dB of flat gain from 0.1 to 3 GHz from a 50 ohm input into the next on-chip stage, which is 100 ohm returned to vdd. A range pin lowers the gain by about 8 dB, and an enable pin powers the amplifier down. It runs from 1.7 to 1.9 V over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 58 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's own DC level at gt, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The amplifier inverts, so a rising input lowers the output.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 58 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's own DC level at gt, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The amplifier inverts, so a rising input lowers the output.
 
 {{origin}}
 
@@ -21,9 +21,10 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 
 | Pin | Direction | Function |
 |---|---|---|
-| in | input | RF input, 50 ohm, DC-coupled. The driving stage holds its output common mode at vgb and freezes it while en is low. |
+| in | input | RF input, 50 ohm, DC-coupled. The driving stage holds its output common mode at vcm. |
 | out | output | RF output into the next stage (100 ohm to vdd), DC-coupled |
-| vgb | output | gate-line bias, sense only |
+| vgb | output | the gate termination's return, for measurement only; connect nothing that loads it |
+| vcm | output | reference for the driving stage's common mode, 10 kohm source, held while en is low |
 | iref | input | 100 uA reference current, sourced into the pin from vdd |
 | range | input | CMOS level, 1 selects the high range and 0 the low range |
 | en | input | CMOS level, 1 turns the amplifier on and 0 powers it down |
@@ -36,7 +37,7 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
 | Supply vdd | 1.7 to 1.9 V |
 | Temperature | -40 to 85 C |
 | Reference current iref | 100 uA into the pin |
-| Source | 50 ohm, its common-mode loop holding its DC level at vgb |
+| Source | 50 ohm, its common-mode loop holding its DC level at vcm |
 | Load | 100 ohm to vdd with the next stage's input gate |
 | Signal | 200 mV peak-to-peak into a matched 50 ohm at 2 Gb/s |
 
@@ -58,7 +59,7 @@ S-parameters at the five corners, high range solid and low range dashed. The spe
 
 ![S21, S11 and S22](plots/sparams.png)
 
-The noise figure is flat from about 1 GHz to 3 GHz and climbs below, because the cells' own flicker noise rises as 1/f and no gate bias moves it. The dashed curves hold vgb and vcas each with an external 1 uF, so they show that floor. The bias's share is the solid curve minus the dashed one, and a project row holds it to 0.4 dB from 16 MHz to 3 GHz at every corner. The gate termination's return is held in the band by its 710 pF bank alone, the bias loop crosses over near 0.3 MHz and its driver's gates are filtered, and vcas has a 70 pF filter that puts the cascode bias's noise corner near 0.5 MHz. A 2 Gb/s PRBS7 has spectral lines from 16 MHz, so the floor below about 130 MHz at typical reaches the eye.
+The noise figure is flat from about 1 GHz to 3 GHz and climbs below, because the cells' own flicker noise rises as 1/f and no gate bias moves it. The dashed curves hold vgb and vcas each with an external 1 uF, so they show that floor. The bias's share is the solid curve minus the dashed one, and a project row holds it to 0.4 dB from 16 MHz to 3 GHz at every corner. The gate termination's return is held in the band by its 710 pF bank alone, the bias loop crosses over near 0.5 MHz and its driver's sink is filtered, and vcas has a 70 pF filter that puts the cascode bias's noise corner near 0.5 MHz. A 2 Gb/s PRBS7 has spectral lines from 16 MHz, so the floor below about 130 MHz at typical reaches the eye.
 
 {{noise}}
 
@@ -80,23 +81,23 @@ The range step over the 20-run fixed-seed mismatch at typical.
 
 ## Driving stage
 
-The input is DC-coupled, and the driving stage must hold its output common mode at vgb. vgb steps down when the range pin falls, and it stays between 0.6 and 1.0 V in both ranges at every corner (project rows vgb_high_v and vgb_low_v), which is the window that the driving stage's output common mode must reach.
+The input is DC-coupled, and the driving stage must hold its output common mode at vcm, a pin that carries a filtered copy of the level at which the bias loop holds the gates. The stage's sense input must draw no DC current, because vcm comes through 10 kohm. vcm steps down when the range pin falls, and it stays between 0.6 and 1.0 V in both ranges at every corner (project rows vcm_high_v and vcm_low_v), which is the window that the driving stage's output common mode must reach.
 
 {{vgb}}
 
-The bias loop senses the gate line's DC level through its own pin, gts, which you must join to gt, and moves vgb until the gates sit where the replica asks. A driving stage whose level sits an offset away from vgb therefore moves vgb, not the gates, and the driver carries the offset's DC through the termination: about 0.3 mA for 30 mV against vgb, and it is rated for 0.6 mA either way. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window (the table below). The eye, supply power, interface and mode-change figures come from this driving-stage model. The S-parameter, noise, range-step, start-up and first power-down figures hold the source exactly at vgb, because they define the amplifier's own figures against a plain 50 ohm source.
+The bias loop senses the gate line's DC level through its own pin, gts, which you must join to gt, and moves vgb until the gates sit where the replica asks. A driving stage whose level sits an offset away from vcm therefore moves vgb, not the gates, and the vgb driver carries the offset's DC through the source's 50 ohm: 0.2 mA for 10 mV, and it is rated for 0.6 mA (30 mV) either way. The benches model the driving stage as a 50 ohm output whose common-mode loop follows vcm with a 1 MHz bandwidth and an offset of its own (10 mV unless stated). Project rows hold S21 at 1 GHz to at least 7 dB and the range step to 6 to 10 dB at both ends of a +-30 mV window (the table below). The eye, supply power, interface and mode-change figures come from this driving-stage model. The S-parameter, noise, range-step, start-up and first power-down figures hold the source exactly at vcm, because they define the amplifier's own figures against a plain 50 ohm source.
 
 {{offset}}
 
 ## Power-down and start-up
 
-With en low, every current in the core stops, vcas is pulled to vss and vgb is left high-impedance. The vgb driver's two outputs open at their sources, and the integrator, the sink's filter and the vcas filter keep their charge, so the loop restarts where it stopped. The reference current still flows into its diode, because iref must never float. The currents below are measured with the driving stage held at the enabled vgb, the reference excluded.
+With en low, every current in the core stops, vcas is pulled to vss and vgb is left high-impedance. The vgb driver's two outputs open at their sources, and the integrator, the sink's filter, the vcas filter and vcm keep their charge, so the loop restarts where it stopped. The reference current still flows into its diode, because iref must never float. The currents below are measured with the driving stage held at the enabled vgb, the reference excluded.
 
 {{power}}
 
 The reference current sets every bias: the cells' current, the vgb driver's idle current and the cascode bias are all mirrored from it, and the range pin switches mirror legs into the replica. The reference must be present before en rises. The start-up time is counted from en rising with the reference present.
 
-While en is low, the driving stage must hold its output common mode where it was (a sample-and-hold of its common-mode loop, gated by en). vgb is high-impedance then, so a stage that kept following it would walk it toward a rail with its own offset, and the cells would draw a surge when en rises. With the stage frozen, vgb settles at the stage's level through the termination and draws no current. The benches' driving-stage model does exactly this. The figures below come from that model: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state. The power-down currents are averaged over its last 10 us.
+While en is low, vcm is held on its 4.8 pF by a switch that opens with en, so the driving stage can keep following it and no current flows into the input. vgb is high-impedance then and settles at the stage's level through the termination, so the cells draw no surge when en rises. The hold droops with the switch's leakage, which the 50 us power-down below includes. The figures come from the driving-stage model: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state. The power-down currents are averaged over its last 10 us.
 
 {{modes}}
 

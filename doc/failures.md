@@ -171,3 +171,39 @@ The gate-bias loop's phase margin fell from 58 degrees (ss_cold) to 50.5 degrees
 ## Eye budgets on the strip
 
 On the strip (`make signoff` at commit 43ac77a) the trough at ss_hot is 0.492 V against the 0.50 V budget and vgb wanders 31.4 (ss_cold) to 37.0 mV (ff_hot) against 30 mV, with the eye ratio at 0.842 (ff_hot). The cells carry about 1 % more current at ss_hot than in the first drawing, because the replica of four single fingers tracks the poly a little less. Both budgets wait for the second gate bias, which holds the cells' current and gives vgb its larger bank.
+
+# The second gate bias
+
+The entries below were met while the second gate bias was designed. Unless an entry names another run, its figures come from `signoff sim` and `signoff run` on the schematic of da_core (a scratch copy of signoff/distamp.toml without the core's layout key, not kept in the project), on the working tree between commits 5301a52 and the commit that lands this design.
+
+## An error amplifier squeezed at ss_cold
+
+The first error amplifier had an nmos pair of 8 x 16 um and pmos loads of 4 x 4 um. At ss_cold in the high range the gates sat 98 mV above their target. The loads' threshold at -40 C and 4 um length is near 1.2 V, so the load node fell to 0.14 V and the pair's drain went into triode, where both halves carried the same current whatever their gates. The loads became 32 um wide at 1 um length, and later 256 um, and the error fell under 1 mV at every corner.
+
+## The vcas filter's switch
+
+The 70 pF vcas filter sits behind a switch that opens in power-down, so that the filter keeps its charge while vcas is pulled down. An nmos switch with its gate at vdd barely conducted with vcas near 1.1 V, so the filter did nothing and the bias's share of the noise stayed at 2.4 dB at ff_hot at 16 MHz. A pmos switch of 80 um brought it to 0.10 dB at ff_hot, but ff_cold read 0.41 dB at 25 MHz against 0.4 dB, because the switch's resistance in series with the filter still passed the cascode chain's noise. The switch is 160 um wide.
+
+## Settling after range changes with a loop that followed vgb
+
+With the driving stage following vgb and the loop's integrator on 48 pF behind 37 kohm, range changes settled in 2.4 to 5.1 us against 2 us, worst at ff_hot. A stage that follows vgb turns vgb into an integrator below its 1 MHz, so the loop with its own integrator is of second type. Its zero at about 90 kHz leaves a slow tail, and the integrator winds up while the driver slews vgb by 130 mV. Three attempts were made with the stage still following vgb:
+
+1. The tail current four times larger and the integrator's capacitor halved, which moves the crossover to 0.8 to 1.7 MHz: 2.6 and 1.6 us at ff_hot, but 44 to 47 degrees of phase margin at ss_hot and ss_cold.
+2. The tail current doubled with the integrator at 33 pF and its filter capacitor doubled: 2.7 and 2.1 us, and 44 degrees.
+3. The same with a 1.2 mA sink: 2.8 and 2.3 us at ff_hot, and at ss_cold the driver left its range in one range.
+
+The fix was the first of the architecture's two options for the driving stage. The stage now follows a pin of its own, vcm, a held copy of the level at which the loop holds the gates. vgb then sees only the termination and the bank, the loop is of first type with its integrator on 3.6 pF, and a range change moves the input with the target. The driver grew to a 128 um pmos against a 1 mA sink, so that the integrator's node sits near the load's and the loop's static error stays under 1 mV.
+
+## The replica's matching
+
+Four 4 um fingers a cell (64 um at 2 mA) keep the cells' length and current density, and cost 1.5 mA. With the first error amplifier the quotient's sigma was 3.4 %, and the gates' level against its target varied with sigma 3.4 mV. That part came from the error amplifier's pmos loads, whose mismatch enters in proportion to their gm over the pair's, and from the shift resistor. A pair of 64 x 4 um in weak inversion against loads of 256 x 1 um, and a shift resistor 4 um wide, brought the gates' spread to 1.0 mV and the quotient's sigma to about 2 %. Larger shift sinks at 2 um length changed the shift by 36 % and did not narrow the spread.
+
+## The stretch noise figure
+
+The specification's stretch noise figure is 5 dB at 1 GHz at tt. A matched resistive termination sets a floor for a distributed amplifier. At low frequency the gates see half of the source's noise and half of the termination's, so F = 2 before the cells add anything, and the cells' channel noise adds about 0.08 gamma over N gm in siemens (architecture: Operating point and budgets). With N gm near 90 mS at tt and the drain termination's 0.1, F is about 3.0, a floor of about 4.8 dB. The built amplifier reads about 5.4 dB at tt, and its 58 ohm termination (55 ohm and the return's resistance) already takes part of the termination's share. The levers that leave the termination as it is were tried or estimated:
+
+1. Holding vgb and vcas with 1 uF: the noise figure at 1 GHz at tt moves by less than 0.02 dB, so the gate bias costs nothing there.
+2. More cell current: the first cut's 3.0 mA a cell took tt power to 24.2 mW and the trough at ss_hot to 0.42 V, for about 0.2 dB.
+3. A longer M1 channel at the same gate area leaves the flicker density as it is and loses gm.
+
+None reaches 5 dB without breaking a budget, so nf_typ_db stays a missed stretch row.
