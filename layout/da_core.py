@@ -20,8 +20,11 @@ from primitives import Layout, via_stack  # noqa: E402
 # termination carries half of it
 CELL_AMPS = 2.7e-3
 DT_AMPS = 2 * CELL_AMPS
-BIAS_AMPS = 2.5e-3
 GATE_AMPS = 0.8e-3
+REPLICA_AMPS = bias.REPLICA_AMPS
+VDD_AMPS = bias.VDD_AMPS
+VSS_AMPS = bias.VSS_AMPS
+DRIVER_AMPS = bias.DRIVER_AMPS
 GM_CELL = 0.025
 SHARED_RETURN_LIMIT = 0.5
 
@@ -31,6 +34,15 @@ DT_VDD_Y = 75.0
 BUS = {"vcas": (8.0, 1.0), "rg": (11.0, 1.0), "repmid": (15.0, 3.0)}
 # height of each bus drop's via3 landings; repmid's carry the replica's current
 DROP_LANDING = {"vcas": 0.6, "rg": 0.6, "repmid": 1.4}
+# filter capacitors of the bias generator in the gaps between the tiles, as (bank, gap after
+# cell, units, bus height), each gate bus above vcas and below the gate stubs' landings
+FILTERS = {"vcf": ("xcvf", 2, 26, 57.8), "nbf": ("xcnf", 3, 4, 59.8)}
+FILTER_BUS = 0.6
+FILTER_SPACE = 3.0
+# the bias generator's ports on its left edge, each with its own drop
+DROPS = ["repmid", "rg", "vcas", "vcf", "nbf"]
+DROP_WIDTH = {"repmid": 1.2}
+DROP_PITCH = 1.6
 VDD_BUS = (39.0, 43.0)
 VSS_BUS = (25.0, 35.0)
 BUS_START = CELL_X[0] - 40.0
@@ -39,21 +51,19 @@ STUB_LANDING = 3.0
 STRAP = 15.0
 STRAP_NARROW = 20.0
 
-# the gt end: gate termination, bias generator and the vgb bank up to the strip's end
-BIAS_X = GT_X + 12.0
-BIAS_Y = 45.0
+# the gt end: bias generator over the gate termination, then the vgb bank up to the strip's end
+BIAS_X = CELL_X[-1] + 38.0
+BIAS_Y = 44.5
 BANK_GAP = 3.0
-BIAS_VSS_STRAP = (80.0, 86.0)
-BIAS_VDD_STRAP = (102.0, 110.0)
+# top pins stay clear of the drain line's last half section
+PIN_MIN_X = 882.0
 BANK_Y = 3.0
 # 1.13 pF measured on a 20 x 8 um unit at the bank's lowest bias (about 0.69 V), scaled by gate area
 BANK_DRAWN_PF = 1.13 * passives.BANK_UNITS * passives.UNIT_W / 20.0
 VGB_BAR = (12.0, 24.0)
 # met3 and met4 of the bar join over this length at each end
 VGB_JOIN = 8.0
-TOP_PINS = ["iref", "en", "range", "vgbs", "vcas"]
-PIN_WIDTH = 1.0
-PIN_PITCH = 8.0
+TOP_PINS = bias.TOP_PORTS
 
 
 def moved(box, offset, mirror_x=False):
@@ -65,19 +75,12 @@ def moved(box, offset, mirror_x=False):
 
 
 def bus_drop_x(net):
-    """Where a cell bus turns down to its port on the bias generator's left edge."""
-    return BIAS_X - 6.0 + 1.5 * list(BUS).index(net)
+    """Where a bus turns up to its port on the bias generator's left edge."""
+    return BIAS_X - 1.5 - DROP_PITCH * (len(DROPS) - 1 - DROPS.index(net))
 
 
 def centre(box):
     return ((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-
-def landing(lay, cell, bottom, top, x, y, width=0.6, height=0.6):
-    """A via stack centred at (x, y)."""
-    box = (x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    via_stack(lay, cell, bottom, top, *box)
-    return box
 
 
 def pad(lay, cell, net, x, edge, stacked=True):
@@ -119,6 +122,7 @@ def draw_cells(strip):
     tile, tile_pins, tile_paths = cell_tile.draw(lay)
     height = lay.bbox(tile)[3]
     tile_y = TILE_TOP - height
+    strip.tile_half = lay.bbox(tile)[2] / 2
     axis = tile_pins["centre"][0][1][0]
     buses = {net: tile_y - depth for net, (depth, _) in BUS.items()}
 
@@ -196,11 +200,12 @@ def draw_cells(strip):
     # buses along the strip to the bias generator
     for net, (depth, width) in BUS.items():
         y = buses[net]
-        strip.box("met3", BUS_START, y - width / 2, bus_drop_x(net) + 0.3, y + width / 2)
+        strip.box("met3", BUS_START, y - width / 2, bus_drop_x(net) + DROP_WIDTH.get(net, 0.6) / 2, y + width / 2)
     strip.box("met3", BUS_START, VSS_BUS[0], GT_X - 20.0, VSS_BUS[1])
     length = BIAS_X - BUS_START
     for net, (depth, width) in BUS.items():
         strip.table.route(f"{net} along the strip", "met3", width, length)
+    strip.table.wire("repmid bus, met3 at the bias generator", REPLICA_AMPS, "met3", BUS["repmid"][1], length)
     strip.table.route("vss bus along the strip", "met3", VSS_BUS[1] - VSS_BUS[0], GT_X - 20.0 - BUS_START)
     strip.table.route("gate stub, each tap", "met5", STUB, tile_y - PAD)
     return buses
@@ -236,11 +241,40 @@ def draw_dt_end(strip, terminations):
     strip.table.cuts("vdd: left edge via3", DT_AMPS, "via3", edge_cuts["via3"])
 
 
+def draw_filters(strip, buses):
+    """The bias generator's filter capacitors in the gaps between the tiles, each gate on its own bus."""
+    lay = strip.lay
+    placed = {}
+    for gap in sorted({entry[1] for entry in FILTERS.values()}):
+        members = [(net, entry) for net, entry in FILTERS.items() if entry[1] == gap]
+        banks = []
+        for net, (name, _, units, bus_y) in members:
+            cell, pins = passives.filter_bank(lay, name, units, bus_y - BANK_Y + FILTER_BUS / 2)
+            banks.append((net, cell, pins, bus_y))
+        widths = [lay.bbox(cell)[2] for _, cell, _, _ in banks]
+        x = (CELL_X[gap - 1] + CELL_X[gap]) / 2 - (sum(widths) + FILTER_SPACE * (len(banks) - 1)) / 2
+        for (net, cell, pins, bus_y), width in zip(banks, widths):
+            if x < CELL_X[gap - 1] + strip.tile_half + 1.0 or x + width > CELL_X[gap] - strip.tile_half - 1.0:
+                raise ValueError(f"{net}: the filter bank does not fit between the tiles")
+            lay.place(strip.top, cell, x, BANK_Y)
+
+            # land vss on the strip's vss bus and the gate on its own bus
+            sheet = moved(pins["vss"][0][1], (x, BANK_Y))
+            strip.stack("met2", "met3", sheet[0], VSS_BUS[0], sheet[2], VSS_BUS[1])
+            gate = moved(pins["gate"][0][1], (x, BANK_Y))
+            strip.stack("met2", "met3", gate[0], bus_y - FILTER_BUS / 2, gate[2], bus_y + FILTER_BUS / 2)
+            strip.box("met3", gate[0], bus_y - FILTER_BUS / 2, bus_drop_x(net) + 0.3, bus_y + FILTER_BUS / 2)
+            buses[net] = bus_y
+            placed[net] = (gate[0], bus_drop_x(net))
+            x += width + FILTER_SPACE
+    for net, (x1, x2) in placed.items():
+        strip.table.route(f"{net} bus to its filter bank", "met3", FILTER_BUS, x2 - x1)
+
+
 def draw_gt_end(strip, buses, terminations):
     """The gate termination, the bias generator, the vgb bank and the pins past gt."""
     lay = strip.lay
     gate_end, gate_pins, gate_paths = terminations[0]
-    generator, generator_pins, generator_paths = bias.draw(lay)
     bank, bank_pins, bank_paths = passives.draw(lay)
 
     # gate termination upside down: gt on its pad, vgb on the bar
@@ -253,14 +287,20 @@ def draw_gt_end(strip, buses, terminations):
     pad(lay, strip.top, "gt", GT_X, "bottom", stacked=False)
     strip.table.cuts("gt: via4 on the termination's head", GATE_AMPS, "via4", gt_cuts["via4"])
 
-    # bias generator past gt, its ports on its left edge
+    # place the bias generator over the termination, its vss strap over the met5 tie and its vgb column over the bar clear of gt's pad
+    tie_start = GT_X - 30.0
+    generator, generator_pins, generator_paths = bias.draw(
+        lay, pin_min_x=PIN_MIN_X - BIAS_X, vss_x=tie_start + 16.0 - BIAS_X, vgb_min_x=GT_X + PAD / 2 + 6.0 - BIAS_X)
     lay.place(strip.top, generator, BIAS_X, BIAS_Y)
+    outline = moved(generator_pins["outline"], (BIAS_X, BIAS_Y))
+    if outline[3] > HEIGHT - 0.5:
+        raise ValueError(f"the bias generator reaches {outline[3]:.1f} um, past the strip's top")
 
-    def port(net):
-        return moved(generator_pins[net][0][1], (BIAS_X, BIAS_Y))
+    def port(kind, net):
+        return moved(generator_pins[kind][net], (BIAS_X, BIAS_Y))
 
     # bank past the bias generator, up to the strip's end
-    bank_x = BIAS_X + lay.bbox(generator)[2] + BANK_GAP
+    bank_x = outline[2] + BANK_GAP
     lay.place(strip.top, bank, bank_x, BANK_Y)
     spine = moved(bank_pins["vgb"][0][1], (bank_x, BANK_Y))
     end = float(math.ceil(bank_x + lay.bbox(bank)[2]))
@@ -274,43 +314,38 @@ def draw_gt_end(strip, buses, terminations):
     strip.stack("met3", "met4", bar[0], bar[1], bar[0] + VGB_JOIN, bar[3])
     strip.stack("met3", "met4", spine[0], bar[1], bar[2], bar[3])
 
-    # vgb from the bias generator's output down through the bar to its pin
-    output = port("vgb")
-    tap_x = output[0] + 1.5
-    landing(lay, strip.top, "met3", "met4", tap_x, centre(output)[1], 0.8, output[3] - output[1])
-    strip.box("met4", tap_x - 0.4, VGB_BAR[0], tap_x + 0.4, centre(output)[1])
-    strip.box("met4", tap_x - 1.0, 0.0, tap_x + 1.0, VGB_BAR[1])
-    strip.pin("vgb", "met4", (tap_x - 1.0, 0.0, tap_x + 1.0, 1.0))
+    # carry vgb from the bias generator's column down through the bar to its pin
+    output = port("bottom", "vgb")
+    strip.box("met4", output[0], 0.0, output[2], output[3])
+    strip.pin("vgb", "met4", (output[0], 0.0, output[2], 1.0))
 
-    # cell buses down to their ports
-    for net in BUS:
-        target = port(net)
+    # raise each bus to its port on the bias generator's left edge
+    drop_cuts = {}
+    for net in DROPS:
+        target = port("left", net)
         x = bus_drop_x(net)
+        half = DROP_WIDTH.get(net, 0.6) / 2
         y = centre(target)[1]
-        landing(lay, strip.top, "met3", "met4", x, buses[net])
-        strip.box("met4", x - 0.3, min(y, buses[net]) - 0.3, x + 0.3, max(y, buses[net]) + 0.3)
-        landing(lay, strip.top, "met3", "met4", x, y, 0.6, target[3] - target[1])
-        strip.box("met3", x, target[1], target[0] + 0.5, target[3])
+        height = DROP_WIDTH.get(net, 0.6)
+        lower = strip.stack("met3", "met4", x - half, buses[net] - height / 2, x + half, buses[net] + height / 2)
+        strip.box("met4", x - half, min(y, buses[net]) - half, x + half, max(y, buses[net]) + half)
+        upper = strip.stack("met3", "met4", x - half, target[1], x + half, target[3])
+        strip.box("met3", x - half, target[1], target[0] + 0.5, target[3])
+        drop_cuts[net] = (lower["via3"], upper["via3"], abs(y - buses[net]), target[3] - target[1], target[0] - x)
 
-    # bias pins up to the top edge, past the drain line's end
-    # Each port's track is its net's alone across the block, so it is extended to the tap.
-    for index, net in enumerate(TOP_PINS):
-        source = port(net)
-        x = BIAS_X + 30.0 + PIN_PITCH * index
-        strip.box("met3", source[0], source[1], x + 0.4, source[3])
-        landing(lay, strip.top, "met3", "met4", x, centre(source)[1], 0.6, source[3] - source[1])
-        strip.box("met4", x - PIN_WIDTH / 2, centre(source)[1], x + PIN_WIDTH / 2, HEIGHT)
-        strip.pin(net, "met4", (x - PIN_WIDTH / 2, HEIGHT - 1.0, x + PIN_WIDTH / 2, HEIGHT))
+    # run the pins up to the top edge, past the drain line's end
+    for net in TOP_PINS:
+        source = port("top", net)
+        strip.box("met4", source[0], source[1], source[2], HEIGHT)
+        strip.pin(net, "met4", (source[0], HEIGHT - 1.0, source[2], HEIGHT))
 
-    # vss on met5 from the strip's bus over the bias generator and along the bank
-    tie = (GT_X - 30.0, VSS_BUS[0], end - 1.0, VSS_BUS[1])
+    # vss on met5 from the strip's bus under the bias generator and along the bank
+    tie = (tie_start, VSS_BUS[0], end - 1.0, VSS_BUS[1])
     strip.stack("met3", "met5", tie[0], tie[1], tie[0] + 10.0, tie[3])
     strip.box("met5", *tie)
-    rail = moved(generator_pins["vss"][0][1], (BIAS_X, BIAS_Y))
-    vss_strap = (BIAS_X + BIAS_VSS_STRAP[0], BIAS_X + BIAS_VSS_STRAP[1])
-    rail_cuts = strip.stack("met1", "met4", vss_strap[0], rail[1], vss_strap[1], rail[3])
-    strip.box("met4", vss_strap[0], VSS_BUS[0], vss_strap[1], rail[3])
-    strip.stack("met4", "met5", vss_strap[0], VSS_BUS[0], vss_strap[1], VSS_BUS[1])
+    vss_strap = moved(generator_pins["vss"], (BIAS_X, BIAS_Y))
+    strip.box("met4", vss_strap[0], VSS_BUS[0], vss_strap[2], vss_strap[3])
+    vss_cuts = strip.stack("met4", "met5", vss_strap[0], VSS_BUS[0], vss_strap[2], VSS_BUS[1])
     for zone in bank_pins["vss"]:
         box = moved(zone[1], (bank_x, BANK_Y))
         strip.stack("met2", "met4", *box)
@@ -319,25 +354,32 @@ def draw_gt_end(strip, buses, terminations):
         strip.stack("met4", "met5", *box)
         strip.box("met5", box[0], box[1], box[2], tie[3])
 
-    # vdd from the bias generator's rail up to its pin and down to the tie
-    # The strap lands on the MIM's top plate, which the block already stacks onto its vdd rail.
-    rail = moved(generator_pins["vdd"][0][1], (BIAS_X, BIAS_Y))
-    vdd_strap = (BIAS_X + BIAS_VDD_STRAP[0], BIAS_X + BIAS_VDD_STRAP[1])
-    strip.box("met4", vdd_strap[0], VDD_BUS[0], vdd_strap[1], HEIGHT)
-    strip.pin("vdd", "met4", (vdd_strap[0], HEIGHT - 1.0, vdd_strap[1], HEIGHT))
+    # take vdd from the bias generator's straps up to its pin and down to the tie
+    vdd_strap = moved(generator_pins["vdd"], (BIAS_X, BIAS_Y))
+    strip.box("met4", vdd_strap[0], VDD_BUS[0], vdd_strap[2], HEIGHT)
+    strip.pin("vdd", "met4", (vdd_strap[0], HEIGHT - 1.0, vdd_strap[2], HEIGHT))
     if VDD_BUS[1] > BIAS_Y or VDD_BUS[0] < VSS_BUS[1]:
         raise ValueError("the vdd tie must pass between the vss bus and the bias generator")
-    strip.box("met3", 0.0, VDD_BUS[0], vdd_strap[1], VDD_BUS[1])
-    strip.stack("met3", "met4", vdd_strap[0], VDD_BUS[0], vdd_strap[1], VDD_BUS[1])
-    strip.table.route("vdd tie along the strip", "met3", VDD_BUS[1] - VDD_BUS[0], vdd_strap[1])
+    strip.box("met3", 0.0, VDD_BUS[0], vdd_strap[2], VDD_BUS[1])
+    strip.stack("met3", "met4", vdd_strap[0], VDD_BUS[0], vdd_strap[2], VDD_BUS[1])
+    mirror_strap = moved(generator_pins["vdd below"], (BIAS_X, BIAS_Y))
+    strip.box("met4", mirror_strap[0], VDD_BUS[0], mirror_strap[2], mirror_strap[3])
+    strip.stack("met3", "met4", mirror_strap[0], VDD_BUS[0], mirror_strap[2], VDD_BUS[1])
+    strip.table.route("vdd tie along the strip", "met3", VDD_BUS[1] - VDD_BUS[0], vdd_strap[2])
 
     # paths of the end
     strip.table.add(gate_paths)
     strip.table.add(generator_paths)
     strip.table.add(bank_paths)
-    strip.table.wire("bias vss: met4 strap", BIAS_AMPS, "met4", vss_strap[1] - vss_strap[0], BIAS_Y - VSS_BUS[0])
-    strip.table.cuts("bias vss: via1 to the rail", BIAS_AMPS, "via1", rail_cuts["via1"])
-    strip.table.wire("bias vdd: met4 strap", BIAS_AMPS, "met4", vdd_strap[1] - vdd_strap[0], HEIGHT - rail[1])
+    lower, upper, length, height, stub = drop_cuts["repmid"]
+    strip.table.cuts("repmid drop: via3 on the bus", REPLICA_AMPS, "via3", lower)
+    strip.table.wire("repmid drop: met4", REPLICA_AMPS, "met4", DROP_WIDTH["repmid"], length)
+    strip.table.cuts("repmid drop: via3 on the port", REPLICA_AMPS, "via3", upper)
+    strip.table.wire("repmid drop: met3 into the port", REPLICA_AMPS, "met3", height, stub)
+    strip.table.wire("vgb: met4 from the bias generator to the bar", DRIVER_AMPS, "met4", output[2] - output[0], BIAS_Y - VGB_BAR[1])
+    strip.table.wire("bias vss: met4 strap", VSS_AMPS, "met4", vss_strap[2] - vss_strap[0], BIAS_Y - VSS_BUS[0])
+    strip.table.cuts("bias vss: via4 onto the tie", VSS_AMPS, "via4", vss_cuts["via4"])
+    strip.table.wire("bias vdd: met4 strap", VDD_AMPS, "met4", vdd_strap[2] - vdd_strap[0], HEIGHT - BIAS_Y)
     strip.table.route("vgb bar, termination to bank", "met3+met4", VGB_BAR[1] - VGB_BAR[0], spine[0] - vgb_head[0])
     strip.table.route("vgb spine along the bank", "met3+met4", spine[3] - spine[1], spine[2] - spine[0])
     return end
@@ -363,6 +405,7 @@ def draw(limits=None):
     buses = draw_cells(strip)
     terminations = passives.draw_terminations(strip.lay)
     draw_dt_end(strip, terminations)
+    draw_filters(strip, buses)
     end = draw_gt_end(strip, buses, terminations)
 
     # mark the outline

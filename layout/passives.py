@@ -34,40 +34,39 @@ TAP_COLUMN = 0.41
 BUTT_EXTRA = 0.02
 
 
-def segments():
+def segments(per_row=BANK_UNITS // 2):
     """Units in each segment of a row, left to right."""
-    per_row = BANK_UNITS // 2
     counts = [SEGMENT] * (per_row // SEGMENT)
     if per_row % SEGMENT:
         counts.append(per_row % SEGMENT)
     return counts
 
 
-def tap_column(lay, cell, x, y, gate, left_strip=True, right_strip=True):
+def tap_column(lay, cell, x, y, gate, left_strip=True, right_strip=True, height=UNIT_W):
     """A p tap butted to the end strips beside it, tied to their li and met1 and to the row's rail."""
-    lay.box(cell, "tap", x, y, x + TAP_COLUMN, y + UNIT_W)
+    lay.box(cell, "tap", x, y, x + TAP_COLUMN, y + height)
     lay.box(cell, "psdm", x - (0.0 if left_strip else IMPLANT), y - IMPLANT,
-            x + TAP_COLUMN + (0.0 if right_strip else IMPLANT), y + UNIT_W + IMPLANT)
-    cut_array(lay, cell, "licon", x + 0.12, y + 0.12, x + TAP_COLUMN - 0.12, y + UNIT_W - 0.12)
+            x + TAP_COLUMN + (0.0 if right_strip else IMPLANT), y + height + IMPLANT)
+    cut_array(lay, cell, "licon", x + 0.12, y + 0.12, x + TAP_COLUMN - 0.12, y + height - 0.12)
 
     # The strips' mcon columns sit too close for one in the tap, so the tap reaches met1 through their li.
     x1 = x - BUTT_EXTRA if left_strip else x
     x2 = x + TAP_COLUMN + BUTT_EXTRA if right_strip else x + TAP_COLUMN
     li_x1 = x1 - SD + 0.06 if left_strip else x1
     li_x2 = x2 + SD - 0.06 if right_strip else x2
-    lay.box(cell, "li", li_x1, y - 0.03, li_x2, y + UNIT_W + 0.03)
+    lay.box(cell, "li", li_x1, y - 0.03, li_x2, y + height + 0.03)
     if gate == "top":
-        lay.box(cell, "met1", x1, y - 1.3, x2, y + UNIT_W)
+        lay.box(cell, "met1", x1, y - 1.3, x2, y + height)
     else:
-        lay.box(cell, "met1", x1, y, x2, y + UNIT_W + 1.3)
+        lay.box(cell, "met1", x1, y, x2, y + height + 1.3)
 
 
-def row(lay, cell, x, y, gate):
+def row(lay, cell, x, y, gate, per_row=BANK_UNITS // 2):
     """One row of segments between tap columns, with a substrate tap along its rail side.
 
     Returns the segments' devices and the left edges of the tap columns.
     """
-    counts = segments()
+    counts = segments(per_row)
     columns = [x]
     devices = []
     tap_column(lay, cell, x, y, gate, left_strip=False)
@@ -94,18 +93,19 @@ def row(lay, cell, x, y, gate):
     return devices, columns
 
 
-def bank(lay, cell, x):
-    """BANK_UNITS units in two rows, gates on a shared band between them and the rest on vss.
+def bank(lay, cell, x, units=BANK_UNITS, spine=True):
+    """Units in two rows, gates on a shared band between them and the rest on vss.
 
     The lower row has its gates on top and the upper row is mirrored, so one met2
     island over the band per segment takes both rows' gates up to the met3 and met4
     spine that covers the bank. vss met2 covers each row and crosses the band on a
-    bridge over every tap column. Returns the vss sheet and the spine as boxes.
+    bridge over every tap column. Without the spine the gates meet only on the
+    band's met1. Returns the vss sheet, the spine (None without it) and the band.
     """
     low_y = BANK_BASE
     high_y = low_y + UNIT_W + GATE_BAND
-    low, columns = row(lay, cell, x, low_y, "top")
-    high, _ = row(lay, cell, x, high_y, "bottom")
+    low, columns = row(lay, cell, x, low_y, "top", units // 2)
+    high, _ = row(lay, cell, x, high_y, "bottom", units // 2)
     left, right = x - 0.3, columns[-1] + TAP_COLUMN + 0.3
     band = (low_y + UNIT_W, high_y)
 
@@ -121,6 +121,11 @@ def bank(lay, cell, x):
         middle = column + TAP_COLUMN / 2
         bridges.append(lay.box(cell, "met2", max(left, middle - BRIDGE / 2), band[0], min(right, middle + BRIDGE / 2), band[1]))
 
+    sheet = (left, 0.0, right, top)
+    gates = (low[0]["G"][0], low[0]["G"][1], low[-1]["G"][2], high[0]["G"][3])
+    if not spine:
+        return sheet, None, gates
+
     # take the gates up to the spine through an island between each pair of bridges
     spine = (left, VSS_LANDING[1] + SPINE_CLEAR, right, top)
     for before, after in zip(bridges, bridges[1:]):
@@ -128,13 +133,13 @@ def bank(lay, cell, x):
         via_stack(lay, cell, "met1", "met4", *island)
     lay.box(cell, "met3", *spine)
     lay.box(cell, "met4", *spine)
-    return (left, 0.0, right, top), spine
+    return sheet, spine, gates
 
 
 def draw(lay):
     """The vgb bank, with its spine as the vgb pin and vss landings along the bottom."""
     cell = lay.cell("decoupling")
-    sheet, spine = bank(lay, cell, 0.3)
+    sheet, spine, _ = bank(lay, cell, 0.3)
     pins = {"vgb": [("met4", spine)], "vss": []}
 
     # spread the vss landings along the bottom edge
@@ -146,6 +151,25 @@ def draw(lay):
 
     # The bank carries no DC, so it lists no paths.
     return cell, pins, []
+
+
+def filter_bank(lay, name, units, exit_height):
+    """A smaller bank without a spine, for a filter capacitor of the bias generator.
+
+    Its gate leaves on met2 past the right end of the band and rises to exit_height.
+    Returns the cell and its pins: the gate's met2 end and the vss met2 sheet.
+    """
+    if units % 2:
+        raise ValueError(f"{name}: a bank of two rows needs an even number of units, not {units}")
+    cell = lay.cell(name)
+    sheet, _, band = bank(lay, cell, 0.3, units, spine=False)
+
+    # carry the band's met1 past the sheet and up on met2
+    exit_x = sheet[2] + 0.6
+    lay.box(cell, "met1", band[2] - 0.3, band[1], exit_x + 1.0, band[3])
+    via_stack(lay, cell, "met1", "met2", exit_x, band[1], exit_x + 1.0, band[3])
+    gate = lay.box(cell, "met2", exit_x, band[1], exit_x + 1.0, exit_height)
+    return cell, {"gate": [("met2", gate)], "vss": [("met2", sheet)]}
 
 
 def head_paths(lay, cell, title, net, amps, head, pad):

@@ -22,14 +22,15 @@ PINS = {
     "d3": ("drain tap, cell 3", "2.7 mA", "drain line, between full sections"),
     "d4": ("drain tap, cell 4", "2.7 mA", "drain line, before its last half section to the next stage"),
     "dt": ("drain line's near end, 100 ohm to vdd", "5.4 mA", "drain line's first half section"),
-    "vgb": ("gate bias, sense for the driving stage", "0.8 mA", "vgbs, and the driving stage's common-mode sense"),
-    "vgbs": ("the bias loop's sense", "0.1 mA (the replica shift)", "vgb"),
+    "vgb": ("gate bias, sense for the driving stage", "0.8 mA", "the driving stage's common-mode sense"),
+    "gts": ("the bias loop's sense of the gate line's DC level", "0", "gt"),
+    "vcm": ("reference for the driving stage's common mode, 10 kohm, held in power-down", "0", "the driving stage's common-mode sense"),
     "vcas": ("cascode bias, for probing only", "0", "none"),
     "iref": ("100 uA reference, into the pin", "0.1 mA", "the reference current source from vdd"),
     "range": ("1 selects the high range", "0", "CMOS level"),
     "en": ("1 turns the amplifier on", "0", "CMOS level"),
-    "vdd": ("supply", "5.4 mA (left edge), 2.5 mA (bias generator)", "the chip's supply, at every vdd pin"),
-    "vss": ("ground and substrate", "2.7 mA a cell, 2.5 mA (bias generator)", "the chip's ground, at every vss pin"),
+    "vdd": ("supply", "5.4 mA (left edge), 3.5 mA (bias generator)", "the chip's supply, at every vdd pin"),
+    "vss": ("ground and substrate", "2.7 mA a cell, 3.5 mA (bias generator)", "the chip's ground, at every vss pin"),
 }
 
 

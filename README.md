@@ -95,9 +95,11 @@ With the driving-stage model on the eye bench, vgb wanders 31.4 (ss_cold) to 37.
 
 `layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it, with the line sections' footprint outlined beside the core (in the picture only, not in the GDS). The core is a strip of 2164 x 110 um between the two lines. The gate taps g1 to g4 are met5 pads on its bottom edge and the drain taps d1 to d4 on its top edge, 180 um apart, which is the drain section's met5 spiral (159.6 um across for 890 pH in three 20 um turns, by the modified Wheeler expression) plus a 20 um gap. `layout/floorplan.py` computes the spacing, and the datasheet tables it for every section. dt is at the left end on the top edge and gt 120 um past g4 on the bottom edge.
 
-Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, the replica's four 4 um fingers between the M1 halves with a dummy finger at each end, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits past gt, and the replica's cascode and high-impedance node rep stay inside the bias generator (60 fF of wiring, as in the first drawing). The vgb bank fills the strip past the bias generator: 280 units of 45 x 8 um in two rows of 140, about 710 pF at the bank's lowest bias. The rows face each other across one gate band, and a met3 and met4 spine over the whole bank takes every unit's gate to a 12 um met3 and met4 bar from the gate termination's vgb head. A p tap column is butted in after every three units, because a 45 um unit is too tall for row taps alone to meet the 15 um latch-up rule. The met5 vss tie runs along the bank and lands on each of its eleven vss landings. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, vgbs and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
+Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, the replica's four 4 um fingers between the M1 halves with a dummy finger at each end, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits over the gate termination. The vgb bank fills the strip past the bias generator: 280 units of 45 x 8 um in two rows of 140, about 710 pF at the bank's lowest bias. The rows face each other across one gate band, and a met3 and met4 spine over the whole bank takes every unit's gate to a 12 um met3 and met4 bar from the gate termination's vgb head. A p tap column is butted in after every three units, because a 45 um unit is too tall for row taps alone to meet the 15 um latch-up rule. The met5 vss tie runs along the bank and lands on each of its eleven vss landings. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, gts and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
 
-`make gds` prints every DC path with its current at the top of the core-current window (2.7 mA a cell, 5.4 mA in dt), the layer and width or cut count, the limit from the kit's technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE at Tj = 90 C, 25 % margin) and its resistance from the LEF's sheet resistance, and each long route with its partial inductance as a straight bar. It refuses to write a GDS with a path over its limit. The worst path is the reverse termination's licon array at 78 % of the 0.1 mA a licon that is assumed for it, because the LEF gives licon no figure. Each drain pad holds 25 via4 cuts. Each cell's source return, from its M1 sources to its own two vss pins, is 0.17 ohm, which costs 20·log10(1 + gm·R) = 0.04 dB of S21 at 25 mS a cell. The four cells share no part of it inside the core, so the shared return is 0 ohm against the 0.5 ohm budget, provided that every vss pin lands on the chip's ground. Wire resistance and inductance are not extracted (capacitance only), so this table is the only account of them: vcas and rg run 712 um of 1 um met3 (33 ohm and about 1.0 nH), repmid 712 um of 3 um met3, and each gate stub is 56.6 um of 2 um met5 (0.8 ohm and 46 pH). The vgb bar from the gate termination to the bank is 129 um of 12 um met3 and met4 (0.25 ohm and 90 pH), and the bank's spine is 1196 um long and 89.5 um wide (0.31 ohm and 0.91 nH from end to end).
+The bias generator (`layout/bias.py`) is a block of 206 x 61 um that starts 38 um past g4. An nmos row on a vss rail and a pmos row on a vdd rail each face a met3 channel above them. Every terminal rises on met2 to its net's track, tracks that do not overlap share a level, and a met4 column joins a net's tracks in the two channels. The replica's mirror (xmprep against xmpd, 5:1, interleaved) fills the left of the pmos row above the replica's cascode xm2r, so rg drops from the mirror's drains straight onto the cascode and repmid leaves on the left edge toward the cells. The error amplifier's pair is drawn as two ABBA halves with a tap column between them and a dummy at each end, and its load mirror is interleaved ABBA in pairs of fingers. Each poly resistor is a meander of equal segments whose lengths add up to exactly its schematic length, because netgen merges series resistors. A second vdd strap feeds the replica's mirror from the vdd tie below it, so its sources see little of the rail's drop. The filter capacitors sit between the tiles in the bank's two-row arrangement without its spine: xcvf (26 units of 45 x 8 um) between cells 2 and 3, and xci (18 units) and xcnf (4 units) between cells 3 and 4. Each gate leaves on the band's met1 and rises to its own met3 bus just above vcas, and each bank's vss sheet lands on the vss bus.
+
+`make gds` prints every DC path with its current at the top of the core-current window (2.7 mA a cell, 5.4 mA in dt), the layer and width or cut count, the limit from the kit's technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE at Tj = 90 C, 25 % margin) and its resistance from the LEF's sheet resistance, and each long route with its partial inductance as a straight bar. It refuses to write a GDS with a path over its limit. The worst path is the reverse termination's licon array at 78 % of the 0.1 mA a licon that is assumed for it, because the LEF gives licon no figure. Each drain pad holds 25 via4 cuts. Each cell's source return, from its M1 sources to its own two vss pins, is 0.17 ohm, which costs 20·log10(1 + gm·R) = 0.04 dB of S21 at 25 mS a cell. The four cells share no part of it inside the core, so the shared return is 0 ohm against the 0.5 ohm budget, provided that every vss pin lands on the chip's ground. Wire resistance and inductance are not extracted (capacitance only), so this table is the only account of them: vcas and rg run 618 um of 1 um met3 (29 ohm and about 0.87 nH), repmid 618 um of 3 um met3, the filter buses 76 to 247 um of 0.6 um met3, and each gate stub is 56.6 um of 2 um met5 (0.8 ohm and 46 pH). The vgb bar from the gate termination to the bank is 129 um of 12 um met3 and met4 (0.25 ohm and 90 pH), and the bank's spine is 1196 um long and 89.5 um wide (0.31 ohm and 0.91 nH from end to end).
 
 Each port's extracted wiring capacitance in fF, in the first drawing and on the strip (`tools/wiring.py` on the two runs' extracted netlists; rep, rg and repmid are inner nets of the bias generator):
 

@@ -121,7 +121,7 @@ Apply vdd first, then the 100 uA reference into iref, then set range and raise e
 
 ## The drawn core
 
-The core, da_core, is a strip that sits between the two lines. The gate taps g1 to g4 lie along its bottom edge and the drain taps d1 to d4 along its top edge at the sections' pitch, each cell beside its own taps. gt is at the gate line's far end on the bottom edge and dt at the drain line's near end on the top edge. The line sections are drawn by the integrator outside the core, and the picture outlines their footprint beside it. The bias generator sits past gt, next to the gate termination, and the vgb bank of about 710 pF fills the strip after it. Each cell has its own four replica fingers, its own vcas decoupling and its own two vss pins.
+The core, da_core, is a strip that sits between the two lines. The gate taps g1 to g4 lie along its bottom edge and the drain taps d1 to d4 along its top edge at the sections' pitch, each cell beside its own taps. gt is at the gate line's far end on the bottom edge and dt at the drain line's near end on the top edge. The line sections are drawn by the integrator outside the core, and the picture outlines their footprint beside it. The bias generator sits over the gate termination, its three filter capacitors sit between the cells, and the vgb bank of about 710 pF fills the strip after it. Each cell has its own four replica fingers, its own vcas decoupling and its own two vss pins.
 
 ![The drawn core and the lines' footprint](da_core.png)
 
