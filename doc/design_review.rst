@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, and P1 to P5 from the review of the plan for the second gate bias and the strip. Where the strip settles a case, the last column names the table or run that shows it. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, P1 to P5 from the review of the plan for the second gate bias and the strip, Y1 to Y5 from the review of the band's benches and the driving-stage model, and Q1 to Q5 from the review of the gate bias's facts and budgets. Where the strip settles a case, the last column names the table or run that shows it. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
 
 .. list-table::
    :header-rows: 1
@@ -115,18 +115,18 @@ The plan was reviewed before design work by working concrete cases through it at
    * - X1
      - The noise figure is 5.37 dB at 1 GHz at tt but 13.5 dB at 100 MHz and 22 dB at 16 MHz, because the gate-bias loop copies the replica branch's noise onto vgb and the termination passes about half of it to the gates. At ff_hot it stays above 6.5 dB up to about 500 MHz.
      - high
-     - The gate bias keeps the loop's noise out of the termination's return within the band (second gate bias, the next design step). The noise bench prints the band and its 6.5 dB edge.
-     - The noise bench at every corner prints nf_band_db, nf_16m_db and nf_edge_mhz, and the project row nf_bias_share_db holds the bias's share to 0.4 dB from 16 MHz to 3 GHz. Missed today (9.9 to 12.0 dB), open in signoff/pending.
+     - The second gate bias keeps the loop's noise out of the termination's return within the band: a 710 pF bank alone holds vgb, the loop crosses over at 0.4 to 0.8 MHz, its sink's gate is filtered far below 16 MHz, and vcas has a 70 pF filter. The noise bench prints the band and its 6.5 dB edge.
+     - nf_bias_share_db at every corner: 0.007 to 0.168 dB against 0.4 dB (`make signoff` at commit 9591383, extracted core). The noise bench prints nf_band_db, nf_16m_db, nf_edge_mhz and the floor with vgb and vcas held, which the datasheet tables.
    * - X2
      - The loop regulates vgb, while the gates sit on the divider between the input's DC level and vgb, so a driving stage 30 mV above vgb gives a range step of 5.84 dB at ff_hot.
      - high
-     - The loop holds the cells' current, not vgb (second gate bias).
-     - The interface bench with the driving-stage model at -30 and +30 mV, four project rows (S21 at 1 GHz and the range step at each end) at every corner. The rows missed today are open in signoff/pending.
+     - The loop senses the gate line's DC level through its own port gts, which distamp joins to gt, and holds the gates a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level.
+     - The interface bench with the driving-stage model at -30 and +30 mV: S21 at least 8.74 dB and the range step 7.21 to 8.26 dB at every corner (`make signoff` at commit 9591383, extracted core).
    * - X3
      - No bench toggles the range pin, power-down lasts under 1 us, and with en low vgb floats, so a driving stage that follows vgb walks it away.
      - medium
-     - Benches with a driving stage whose common-mode loop has 1 MHz bandwidth and a 10 mV offset. The gate bias's second design gives that stage a reference or a rule for power-down.
-     - powerdown_long (en low for 50 us) and range_toggle (high, low, high, 10 us each) with the driving-stage model, and their project rows at every corner. The rows missed today are open in signoff/pending.
+     - Benches with a driving stage whose common-mode loop has 1 MHz bandwidth and a 10 mV offset. The stage follows vcm, which is held while en is low, and vgb settles at the stage's level, so there is no surge when en rises.
+     - powerdown_long (0.65 to 1.41 us, 81 nA and 57 nA) and range_toggle (1.09 to 1.89 us and 0.76 to 1.70 us) at every corner (`make signoff` at commit 9591383, extracted core).
    * - X4
      - Each drain tap's 2.3 to 2.6 mA crosses one via4 cut, which the kit's technology LEF allows 2.49 mA, and dt's 5 mA crosses two.
      - high
@@ -156,24 +156,74 @@ The plan was reviewed before design work by working concrete cases through it at
      - No gate bias can meet a noise row over 0.1 to 3 GHz, because the cells' own flicker noise sets a floor (about 7.4 dB at 100 MHz at ff_hot).
      - high
      - The row judges the bias's share, the noise figure as built minus the same with vgb and vcas each held by 1 uF, and the flicker floor is recorded.
-     - nf_bias_share_db at every corner, and the noise plot's held curves. Missed today, open in signoff/pending.
+     - nf_bias_share_db at every corner (0.17 dB at worst, `make signoff` at commit 9591383, extracted core), and the noise plot's held curves and the floor in the datasheet's noise table.
    * - P2
      - A passive return of 415 pF is 24 ohm at 16 MHz and moves about 32 to 36 mV over PRBS7's running disparity, while a quiet active return needs about 0.2 S of gm.
      - high
-     - The passive path: at least 500 pF where the bank's overdrive is least, a slow loop, and a wander budget of 30 mV with the eye row as the judge.
-     - Open: the second gate bias. The strip has moved today's 415 pF bank next to the gate termination and reserved the room beside it for about 750 pF (the outline includes it). The eye bench prints vgb_wander_mv and bias_loop prints zvgb_ohm at every corner.
+     - The passive path: 710 pF where the bank's overdrive is least, with no series resistor (its 2.9 ohm moved into the termination), a slow loop, and a wander budget of 30 mV with the eye row as the judge.
+     - bias_loop prints |Z(vgb)| (at most 2.2 ohm from 100 MHz and 13.0 ohm from 16 MHz) and the eye bench vgb's wander (16.3 to 19.5 mV) at every corner (`make signoff` at commit 9591383, extracted core).
    * - P3
      - A loop that senses the gate line closes through a driving stage that follows vgb, which doubles its gain below the stage's 1 MHz.
      - high
-     - The sense gets a port of its own, and bias_loop breaks the loop there with the driving-stage model in place.
-     - Open: the second gate bias. The strip brings vgb and vgbs out as separate pins on the boundary, so a sense port joined outside the core has its place. Today bias_loop breaks the loop at vgbs with the ideal driving stage.
+     - The sense has its own port, gts, which distamp joins to gt. With the stage following vcm instead of vgb, the loop no longer closes through the stage.
+     - bias_loop breaks the loop at the gts joint with the driving-stage model in place: 53.0 to 73.9 degrees in both ranges at every corner against the locked 45 (`make signoff` at commit 9591383, extracted core). ss_cold and ff_cold sit under the 60 degree aim.
    * - P4
      - A stage following vgb with 10 mV of offset drives about 95 uA through the termination while vgb is held and walks it to a rail while it floats, and a 2 us segment cannot show slow settling.
      - medium
-     - Both power-down rows with the driving-stage model, and segments of at least 10 us whose final values come from an operating point in each state.
-     - powerdown_long and range_toggle rows at every corner. The power-down reference or rule for the driving stage comes with the second gate bias.
+     - A reference pin for the driving stage, vcm, held on 4.8 pF by a switch that opens with en. Both power-down rows run with the stage model, and segments of at least 10 us take their final values from an operating point in each state.
+     - powerdown_long, range_toggle, powerdown_supply_na and powerdown_input_na at every corner, all met (`make signoff` at commit 9591383, extracted core).
    * - P5
      - A window of +-5 % on the cells' current over the replica's fails by design at both hot corners, because the poly shift moves it on purpose.
      - medium
      - The 20-seed spread of that quotient about its nominal within +-5 %, and the gates' DC against the replica's gate less the designed shift within +-3 mV at every corner in both ranges.
-     - cells_over_replica_high (20 mismatch samples), gates_from_replica_high and gates_from_replica_low in da_core.toml. Missed today, open in signoff/pending.
+     - cells_over_replica_high (4.728 to 5.104 over 20 samples against 4.654 to 5.144), gates_from_replica_high and _low (at most 1.59 mV) in da_core.toml, all met (`make signoff` at commit 9591383, extracted core).
+   * - Y1
+     - The driving stage's 10 mV offset took the eye's trough at ss_hot to 0.497 V against 0.50 V and vgb's wander to 30.5 to 37 mV.
+     - medium
+     - The loop holds the gates, not vgb, and the bank grew to 710 pF.
+     - The eye bench prints trough_v and vgb_wander_mv at every corner: 0.519 V at ss_hot and 16.3 to 19.5 mV (`make signoff` at commit 9591383, extracted core).
+   * - Y2
+     - The designed shift fell 2.2 to 6.3 mV short, so the accuracy row could not be met.
+     - medium
+     - The shift's current is set by nmos sinks at the low end of the shift resistor, and the pmos pair that feeds rg puts back what they draw, so the sinks alone set the shift.
+     - gates_from_replica_high and _low in da_core.toml, at most 1.59 mV (`make signoff` at commit 9591383, extracted core).
+   * - Y3
+     - Power-down ended with a surge of about three times the running current.
+     - medium
+     - The driving stage follows vcm, which is held in power-down, so vgb and the gates stay at their level.
+     - powerdown_long_settle_us, 0.65 to 1.41 us (`make signoff` at commit 9591383, extracted core).
+   * - Y4
+     - The crossings paragraph gave the ideal source's figures.
+     - low
+     - Rerun the crossings with the driving-stage model when the gate bias changes.
+     - The README's crossings paragraph says which run made its figures and what was not rerun.
+   * - Y5
+     - CI's time grows toward its budget.
+     - low
+     - Keep saves to the measured nodes, aim the faults at short benches, and give the run's time in each issue's note.
+     - The CI time in the issue's closing note.
+   * - Q1
+     - The noise allowance spent the whole share on one path.
+     - high
+     - The share is designed as 0.25 dB for vgb and 0.15 dB for vcas, the sink's gate is filtered, and the loop's integrator node sets its own pole.
+     - nf_bias_share_db at every corner, 0.17 dB at worst (`make signoff` at commit 9591383, extracted core), and the `.noise` contributions in the README.
+   * - Q2
+     - The bias generator's current budget was already broken.
+     - medium
+     - A budget of 3 mA and tt power of 24 mW.
+     - power_mw at tt, 22.8 mW (`make signoff` at commit 9591383, extracted core).
+   * - Q3
+     - A vcas impedance from 10 MHz asked for a bank that no floorplan holds.
+     - medium
+     - |Z(vcas)| at or under 20 ohm from 1 to 20 GHz and the chain's noise filtered below 1.5 MHz.
+     - bias_loop prints |Z(vcas)|, 13.9 to 14.7 ohm (`make signoff` at commit 9591383, extracted core), and nf_bias_share_db.
+   * - Q4
+     - A 500 pF bank sat on the edge of three budgets.
+     - low
+     - At least 600 pF where the bank's overdrive is least.
+     - The bank is 280 units of 45 x 8 um, about 712 pF at its lowest bias, and bias_loop and eye print |Z(vgb)| and the wander (`make signoff` at commit 9591383, extracted core).
+   * - Q5
+     - The power-down walk rate ignored the driving stage's lag.
+     - low
+     - A reference that keeps the stage and vgb at their level in power-down.
+     - powerdown_long_settle_us (`make signoff` at commit 9591383, extracted core).

@@ -240,8 +240,8 @@ def noise_table(run):
 
 
 def bias_table(run):
-    lines = ["| Corner | phase margin, high | phase margin, low | crossover, high | |Z(vgb)| from 16 MHz | "
-             "|Z(vgb)| from 100 MHz | |Z(vcas)|, 1 to 20 GHz | vgb wander in the eye |", "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | phase margin, high | phase margin, low | crossover, high | Z(vgb) from 16 MHz | "
+             "Z(vgb) from 100 MHz | Z(vcas), 1 to 20 GHz | vgb wander in the eye |", "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         text = (run / "spec" / "bias_loop" / corner / "run.log").read_text()
         margins = [float(value) for value in re.findall(r"^pm_deg = (\S+)$", text, re.M)]
@@ -255,7 +255,7 @@ def bias_table(run):
                      f"{impedances['zvgb_16m_ohm']:.1f} ohm | {impedances['zvgb_ohm']:.2f} ohm | "
                      f"{impedances['zvcas_ohm']:.1f} ohm | {wander:.1f} mV |")
     return ("\n".join(lines) + "\n\nThe loop is broken at the sense joint (gts and gt) with the driving-stage model in "
-            "place, and the impedances are those of the closed loop (bias_loop and eye benches, extracted core).")
+            "place. Each impedance is the largest magnitude of the closed loop's over the range named (bias_loop and eye benches, extracted core).")
 
 
 def figure_table(values, rows, pending):

@@ -2,12 +2,12 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It is the post-amplifier behind the TIA of an optical-link receiver and gives flat gain from 0.1 to 3 GHz into the next on-chip stage, with a gain-range pin and a power-down pin, from a 1.7 to 1.9 V supply over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line. Each drain-line section has twice the inductance of a gate-line section, and each cell loads the gate line with about twice the capacitance that it puts on the drain line, so both lines have the same delay and neither needs a padding capacitor. The gate line ends in res_generic_po returned to the gate bias vgb. The drain line's reverse end has 100 ohm of res_generic_po to vdd and its forward end drives the next stage, whose 100 ohm also returns to vdd, so the two terminations carry the cells' current. A bias generator mirrors the 100 uA reference into a replica cell and sets vgb from it through a loop, and the range pin switches mirror legs into the replica. The line sections are lumped top-metal models outside the drawn core.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line. Each drain-line section has twice the inductance of a gate-line section, and each cell loads the gate line with about twice the capacitance that it puts on the drain line, so both lines have the same delay and neither needs a padding capacitor. The gate line ends in res_generic_po returned to the gate bias vgb. The drain line's reverse end has 100 ohm of res_generic_po to vdd and its forward end drives the next stage, whose 100 ohm also returns to vdd, so the two terminations carry the cells' current. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's DC level at its far end, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The range pin switches mirror legs into the replica. The line sections are lumped top-metal models outside the drawn core.
 
 Two choices depart from a plain 50 ohm termination and a plain mirror, both for the noise figure at the fast, hot corner (ff, 1.7 V, 85 C, low poly), where the poly terminations read about 4 % low:
 
 - The gate termination is 58 ohm at typical: 10 % above the line, so it stays at or above 50 ohm at that corner, and 2.9 ohm more, which a series resistor on the vgb bank used to add. A low termination raises its own noise and lowers the share of the source that reaches the gates. It costs S11 about 3 dB at ss_hot, where the termination reads 67 ohm and S11 was -13.2 dB with the resistor.
-- The replica's gate sits about 45 mV above vgb, from 100 uA (62 uA in the low range) through 450 ohm of the same poly. The cells therefore carry less current where the poly is high (2.1 mA a cell at ss_hot, whose output headroom binds) and more where it is low (2.6 mA at ff_hot), against 2.3 mA at typical. The reference current still sets the bias, and the shift comes from mirrors of it.
+- The replica's gate sits about 40 mV above the gates, from 100 uA (62.5 uA in the low range) through 400 ohm of the same poly. The cells therefore carry less current where the poly is high (2.1 mA a cell at ss_hot, whose output headroom binds) and more where it is low (2.5 mA at ff_hot), against 2.3 mA at typical. The reference current still sets the bias, and the shift comes from mirrors of it.
 
 ```
             Lg/2      Lg        Lg        Lg       Lg/2
@@ -24,70 +24,79 @@ Two choices depart from a plain 50 ohm termination and a plain mirror, both for 
 
 | Pin | Direction | Function |
 |---|---|---|
-| in | input | RF input, 50 ohm, DC-coupled at the level of vgb |
+| in | input | RF input, 50 ohm, DC-coupled at the level of vcm |
 | out | output | RF output into the next stage (100 ohm to vdd), DC-coupled |
-| vgb | output | gate-line bias, sense only: the driving stage holds its output common mode here |
+| vgb | output | the gate termination's return, for measurement only |
+| vcm | output | reference for the driving stage: its output common mode follows this pin, a 10 kohm source that is held while en is low |
 | iref | input | 100 uA reference, sourced into the pin from vdd |
 | range | input | 1 selects the high range, 0 the low range |
-| en | input | 1 turns the amplifier on. With 0, every current stops, vcas is pulled to vss and vgb is left high-impedance, so the driving stage can keep its output where it was |
+| en | input | 1 turns the amplifier on. With 0, every current stops, vcas is pulled to vss, vgb is left high-impedance and vcm holds its level |
 | vdd, vss | supply | 1.7 to 1.9 V, ground and substrate |
 
 ## Results
 
-Every row of the specification below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn as a strip between its lines and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `make signoff` (`signoff run` on both configurations) at commit 43ac77a, the run that the datasheet is generated from. The worst corner is given for each row, and the last column gives the typical figure of the first drawing (the same command at commit 303838a) for comparison. [The datasheet](doc/datasheet.md) holds every row with the source of its figure, the curves, the facts that the driving stage's designer needs, power-down, mode changes and start-up, bring-up, the core's pins, and the model.
+Every row of the specification below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn as a strip between its lines and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `make signoff` (`signoff run` on both configurations) at commit 9591383, the run that the datasheet is generated from. The worst corner is given for each row, and the last column gives the typical figure of the strip with the first gate bias (the same command at commit 43ac77a) for comparison. [The datasheet](doc/datasheet.md) holds every row with the source of its figure, the curves, the facts that the driving stage's designer needs, power-down, mode changes and start-up, bring-up, the core's pins, and the model.
 
-The benches drive the input from a model of the driving stage: a 50 ohm output whose common-mode loop follows vgb with a 1 MHz bandwidth and a 10 mV offset. The S-parameter, noise, range-step, start-up and short power-down benches hold the source exactly at vgb instead, because they define the amplifier's own figures against a plain 50 ohm source.
+The benches drive the input from a model of the driving stage: a 50 ohm output whose common-mode loop follows vcm with a 1 MHz bandwidth and a 10 mV offset. The S-parameter, noise, range-step, start-up and short power-down benches hold the source exactly at vcm instead, because they define the amplifier's own figures against a plain 50 ohm source.
 
-| Figure | Limit | Worst | Corner | tt | Status | tt, first drawing |
+| Figure | Limit | Worst | Corner | tt | Status | tt, first gate bias |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 dB | 8.93 dB | ff_hot | 10.41 dB | met | 10.43 dB |
-| least S21, 0.1 to 3 GHz | at least 7 dB | 8.39 dB | ff_hot | 9.69 dB | met | 9.77 dB |
-| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.476 dB | ss_hot | 1.04 dB | met | 0.91 dB |
-| range step at 1 GHz | 6 to 10 dB | 7.30 dB | ff_cold | 7.79 dB | met | 7.83 dB |
-| range step, 20-seed mismatch | 6 to 10 dB | 7.42 to 8.35 dB | tt | | met | 7.43 to 8.42 dB |
-| noise figure at 1 GHz | at most 6.5 dB | 6.34 dB | ff_hot | 5.37 dB | met | 5.37 dB |
-| greatest S11, high range | at most -8 dB | -12.9 dB | ss_hot | -16.4 dB | met | -17.0 dB |
-| greatest S11, low range | at most -8 dB | -13.8 dB | ss_hot | -18.0 dB | met | -18.8 dB |
-| least Rollett K, high and low range | above 1 | 7.3 and 15.3 | ff_cold | 9.0 and 24.2 | met | 8.9 and 24.3 |
-| least B1, high and low range | above 0 | 0.98 and 0.96 | ss_hot | 1.00 and 0.99 | met | 0.99 and 0.98 |
-| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.842 | ff_hot | 0.883 | met | 0.880 |
-| supply power | at most 28 mW | | | 20.5 mW | met | 20.3 mW |
-| gate-bias loop phase margin, both ranges | at least 45 degrees | 50.5 degrees | ss_cold | 65 and 59 degrees | met | 70 and 66 degrees |
-| start-up from en | at most 2 us | 0.27 us | ss_cold | 0.17 us | met | 0.17 us |
-| composed against whole-circuit S21 | at most 0.3 dB | | | 1e-5 dB | met | 2e-5 dB |
-| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.105 dB | ss_cold | 0.065 dB | met | 0.024 dB |
-| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.37 dB | missed, gates nothing | 5.37 dB |
-| 3 dB bandwidth (stretch) | at least 4.5 GHz | 4.99 GHz | ss_hot | 7.1 GHz | met | 7.8 GHz |
-| greatest S22 (project row) | at most -8 dB | | | -23.5 dB | met | -25.5 dB |
-| power-down supply current (project row) | at most 10 uA | 148 nA | ff_hot | 1.7 nA | met | 1.6 nA |
-| input DC from vgb (project rows) | at most 1 mV | below 1e-10 mV | | | met | |
-| the model's own range step (project row) | 6 to 10 dB | 7.35 dB | ff_cold | 7.88 dB | met | 7.90 dB |
-| vgb, high and low range (project rows) | 0.6 to 1.0 V | 0.89 and 0.69 V | ss_cold and ff_hot | 0.85 and 0.74 V | met | 0.85 and 0.74 V |
-| output DC, high range (project row) | at least 1.05 V | 1.154 V | ss_hot | 1.312 V | met | |
-| the gate bias's share of the noise figure, 16 MHz to 3 GHz (project row) | at most 0.4 dB | 11.9 dB | tt | 11.9 dB | missed, open | 12.0 dB |
-| S21 at 1 GHz, driving stage 30 mV below and above vgb (project rows) | at least 7 dB | 8.36 and 9.41 dB | ff_hot | 9.67 and 11.06 dB | met | 9.68 and 11.09 dB |
-| range step, driving stage 30 mV below vgb (project row) | 6 to 10 dB | 9.40 dB | ss_hot | 8.98 dB | met | 9.05 dB |
-| range step, driving stage 30 mV above vgb (project row) | 6 to 10 dB | 6.006 dB | ff_hot | 6.47 dB | met | 6.45 dB (5.84 dB at ff_hot) |
-| supply and input current, last 10 us of a 50 us power-down (project rows) | at most 10 uA and 1 uA | 29 nA and 0.15 nA | ff_hot | 0.68 nA and 0.02 nA | met | 0.67 nA and 0.02 nA |
-| settling after en rises from a 50 us power-down (project row) | at most 2 us | 9.36 us | ff_cold | 7.64 us | missed, open | 7.61 us |
-| settling after range falls and rises (project rows) | at most 2 us | 1.13 and 0.54 us | ff_hot | 0.93 and 0.52 us | met | 0.95 and 0.53 us |
-| the cells' current over iref, high and low range (da_core rows) | 76 to 108 and 18 to 30 | 78.8 to 103.2 and 20.0 to 28.1 | ss_cold to ff_hot | 92.3 and 24.0 | met | 92.3 and 23.9 |
-| the cells' current over the replica's, 20-seed mismatch (da_core row) | within 5 % of 20.284 | 18.70 to 21.28 | tt | | missed, open | 23.17 to 27.02 of 25.365 |
-| the gates from the replica's gate less the designed shift, high and low range (da_core rows) | within 3 mV | 10.8 and 8.3 mV | ss_cold | 7.7 and 6.4 mV | missed, open | 8.2 and 6.6 mV |
+| S21 at 1 GHz | at least 7 dB | 8.78 dB | ff_hot | 10.39 dB | met | 10.41 dB |
+| least S21, 0.1 to 3 GHz | at least 7 dB | 8.21 dB | ff_hot | 9.63 dB | met | 9.69 dB |
+| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.355 dB | ss_hot | 0.89 dB | met | 1.04 dB |
+| range step at 1 GHz | 6 to 10 dB | 7.30 dB | ff_cold | 7.75 dB | met | 7.79 dB |
+| range step, 20-seed mismatch | 6 to 10 dB | 7.35 to 8.12 dB | tt | | met | 7.42 to 8.35 dB |
+| noise figure at 1 GHz | at most 6.5 dB | 6.40 dB | ff_hot | 5.39 dB | met | 5.37 dB |
+| greatest S11, high range | at most -8 dB | -12.9 dB | ss_hot | -16.3 dB | met | -16.4 dB |
+| greatest S11, low range | at most -8 dB | -14.0 dB | ss_hot | -17.9 dB | met | -18.0 dB |
+| least Rollett K, high and low range | above 1 | 7.5 and 15.6 | ff_cold | 9.1 and 24.5 | met | 9.0 and 24.2 |
+| least B1, high and low range | above 0 | 0.99 and 0.97 | ss_hot | 1.00 and 0.99 | met | 1.00 and 0.99 |
+| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.869 | ff_hot | 0.889 | met | 0.883 |
+| supply power | at most 28 mW | | | 22.8 mW | met | 20.5 mW |
+| gate-bias loop phase margin, both ranges | at least 45 degrees | 53.0 degrees | ss_cold | 64.5 and 67.3 degrees | met | 65 and 59 degrees |
+| start-up from en | at most 2 us | 0.80 us | ff_hot | 0.78 us | met | 0.17 us |
+| composed against whole-circuit S21 | at most 0.3 dB | | | 3e-6 dB | met | 1e-5 dB |
+| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.188 dB | ff_cold | 0.088 dB | met | 0.065 dB |
+| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.39 dB | missed, gates nothing | 5.37 dB |
+| 3 dB bandwidth (stretch) | at least 4.5 GHz | 4.91 GHz | ss_hot | 6.9 GHz | met | 7.1 GHz |
+| greatest S22 (project row) | at most -8 dB | | | -23.5 dB | met | -23.5 dB |
+| power-down supply and input current (project rows) | at most 10 uA and 1 uA | 150 nA and 69 nA | ff_hot | 55 nA and 7 nA | met | |
+| input DC from vcm, the loop's static error (project rows) | at most 1 mV | 0.92 mV | ss_hot | 0.40 mV | met | |
+| the model's own range step (project row) | 6 to 10 dB | 7.33 dB | ff_cold | 7.78 dB | met | 7.88 dB |
+| vcm, high and low range (project rows) | 0.6 to 1.0 V | 0.89 and 0.69 V | ss_cold and ff_hot | 0.85 and 0.74 V | met | (vgb) 0.85 and 0.74 V |
+| output DC, high range (project row) | at least 1.05 V | 1.177 V | ss_hot | 1.338 V | met | 1.312 V |
+| the gate bias's share of the noise figure, 16 MHz to 3 GHz (project row) | at most 0.4 dB | 0.168 dB | ff_cold | 0.019 dB | met | 11.9 dB |
+| S21 at 1 GHz, driving stage 30 mV below and above vcm (project rows) | at least 7 dB | 8.74 and 8.84 dB | ff_hot | 10.34 and 10.45 dB | met | 9.67 and 11.06 dB |
+| range step, driving stage 30 mV below and above vcm (project rows) | 6 to 10 dB | 7.38 and 7.21 dB | ff_cold | 7.84 and 7.64 dB | met | 8.98 and 6.47 dB (6.006 dB at ff_hot) |
+| supply and input current, last 10 us of a 50 us power-down (project rows) | at most 10 uA and 1 uA | 81 nA and 57 nA | ff_hot | 2.7 nA and 0.12 nA | met | 0.68 nA and 0.02 nA |
+| settling after en rises from a 50 us power-down (project row) | at most 2 us | 1.41 us | ss_cold | 0.89 us | met | 7.64 us |
+| settling after range falls and rises (project rows) | at most 2 us | 1.89 and 1.70 us | ss_hot and ss_cold | 1.43 and 0.96 us | met | 0.93 and 0.52 us |
+| the cells' current over iref, high and low range (da_core rows) | 76 to 108 and 18 to 30 | 79.2 to 99.4 and 20.0 to 27.4 | ss_cold to ff_hot | 92.0 and 24.1 | met | 92.3 and 24.0 |
+| the cells' current over the replica's, 20-seed mismatch (da_core row) | within 5 % of 4.899 | 4.728 to 5.104 | tt | | met | 18.70 to 21.28 of 20.284 |
+| the gates from the replica's gate less the designed shift, high and low range (da_core rows) | within 3 mV | 1.59 and 0.75 mV | ss_cold and ff_cold | 0.88 and 0.16 mV | met | 7.7 and 6.4 mV |
 
-"Missed, open" rows stand in `signoff/pending` with today's figure, so both configurations end SIGNOFF OPEN. Each waits for the gate bias's second design. The stretch noise figure is missed at typical, and stretch rows gate nothing. `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match, the lef check on its abstract, the cells' DC current over the reference in both ranges, and the replica rows above.
+Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The stretch noise figure is missed at typical, and stretch rows gate nothing (doc/failures.md gives the analysis). `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match, the lef check on its abstract, the cells' DC current over the reference in both ranges, and the replica rows above.
 
-The strip moved some figures. The ripple at ss_hot rose from 1.34 dB to 1.476 dB, 0.024 dB inside the specification, because each gate tap now reaches its cell through about 56 um of met5 and carries 26 fF of wiring against 17 to 24 fF (doc/failures.md). The gate-bias loop lost about 7 degrees, because the replica of four fingers beside the cells carries 500 uA instead of 385 uA. The range step with the driving stage 30 mV above vgb now meets its row at ff_hot, by 6 mdB. The replica of four single fingers changed the nominal quotient of the cells' current over the replica's from 25.365 to 20.284, and its spread over the 20 samples stays near 4 % (sigma 3.9 % against 4.2 %).
+### The gate bias
 
-The noise figure is flat above about 1 GHz and climbs below, where the gate-bias loop copies the replica branch's noise onto vgb and vcas. With vgb and vcas each held by an external 1 uF, what remains is the cells' own flicker noise, which no gate bias moves. The gate bias's share, the difference, is 9.4 to 11.9 dB at its worst point over the corners. The datasheet's noise table gives the band at every corner.
+The gate termination's return, vgb, is held in the band by its bank alone: 280 MOS units of 45 x 8 um, about 712 pF at the bank's lowest bias, with no series resistor (its 2.9 ohm moved into the termination, which is now 58 ohm at typical). |Z(vgb)| is at most 2.2 ohm from 100 MHz to 3 GHz and 13.0 ohm from 16 MHz, and vgb wanders 16.3 to 19.5 mV in the eye bench (budgets 5 ohm, 20 ohm and 30 mV). |Z(vcas)| is 13.9 to 14.7 ohm from 1 to 20 GHz.
 
-With en low vgb floats, so a driving stage that follows it walks it to vdd during a long power-down, and after en rises the 400 uA vgb sink takes 6 to 9.4 us to pull it back against the stage.
+The replica is a cascoded diode of four 16 um fingers, one group beside each cell, at 2 mA (0.5 mA in the low range). Its gate, less 100 uA (62.5 uA) through 400 ohm of poly, is the target for the gates. An error amplifier compares that target with the gate line's own DC level, sensed at gt through its own pin gts, and integrates on 3.6 pF into a pmos that sources into vgb against a 1 mA sink. The loop crosses over at 0.38 to 0.78 MHz. The driving stage follows vcm, a 10 kohm copy of the target, so no DC flows through the termination at the target level, the loop's plant is the termination and the bank alone, and a range change moves the input with the target. In power-down the driver's sources open, vcm and every filter keep their charge, and vcas is pulled down behind a pmos switch that keeps its 70 pF filter charged.
 
-The crossings that the locked corners leave out were run once outside CI on the first drawing of the core, with the ideal driving stage, with sp_high, noise, eye and bias_loop at each of four more corners: ss with low poly at 85 C and 1.7 V, ss with low poly at -40 C and 1.9 V, ff with high poly at -40 C and 1.9 V, and ff with high poly at 85 C and 1.7 V (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there held. The tightest was the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB. They were not rerun on the strip or with the driving-stage model.
+The cascode bias reaches vcas through that 70 pF, which puts the chain's noise corner near 0.5 MHz. `.noise` contributions, input-referred in units of the source's noise, on the schematic of da_core (a scratch configuration without its layout key, `signoff sim ... noise` and a `.noise` deck with one point a summary, on the circuits of commit 5301a52 before and 9591383 after):
 
-One extracted eye run at tt takes 145 s on one thread (`make sim BENCH=eye CORNER=tt` on the strip, between commits cc04cdf and 6b97524), against 149 s on the first drawing. `make signoff` took 6 min 34 s on 8 cores at commit 43ac77a.
+| Corner, frequency | F - 1 before | largest parts before | F - 1 after | largest parts after |
+|---|---|---|---|---|
+| tt, 16 MHz | 145 | reference diode 37.6, its en pass gate 32.0, high-range leg 10.5, replica M1 36.0 | 9.75 | cells' M1 8.50, gate termination 0.85, vgb sink 0.05 |
+| tt, 100 MHz | 26.8 | en pass gate 5.8, reference diode 3.6, shift resistor 2.4, replica M1 4.9 | 3.88 | gate termination 0.90, cells' M1 2.82, vcas switch 0.014 |
+| ff_hot, 16 MHz | 180 | reference diode 57.1, en pass gate 39.5, replica M1 31.4, high-range leg 12.7 | 12.0 | cells' M1 10.0, gate termination 1.09, cascode chain 0.06 |
+| ff_hot, 100 MHz | 16.9 | en pass gate 3.0, reference diode 2.5, high-range leg 1.2, shift resistor 0.9 | 5.17 | gate termination 1.17, cells' M1 3.66, vcas switch 0.05 |
 
-With the driving-stage model on the eye bench, vgb wanders 31.4 (ss_cold) to 37.0 mV (ff_hot) against the 30 mV budget and the trough at ss_hot is 0.492 V against 0.50 V. |Z(vgb)| from 10 MHz to 3 GHz reaches 6.6 to 13.1 ohm over the corners and ranges against 5 ohm (bias_loop). `doc/failures.md` gives these beside the earlier figures.
+With vgb and vcas held by 1 uF, the noise figure is the cells' flicker floor: the datasheet's noise table gives it at 16 MHz and 100 MHz at every corner.
+
+One eye run takes 315 s at tt and at ss_cold, the core's extraction included (`signoff sim signoff/distamp.toml eye --corner tt`, two runs side by side at commit 9591383), against 3 minutes in the project's budget, and the whole `make signoff` took 12 min 26 s on 8 cores.
+
+The crossings that the locked corners leave out were run once outside CI on the first drawing of the core, with the ideal driving stage, with sp_high, noise, eye and bias_loop at each of four more corners (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there held. The tightest was the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB. They were not rerun with the second gate bias or with the driving-stage model.
 
 ## Layout
 
@@ -95,37 +104,38 @@ With the driving-stage model on the eye bench, vgb wanders 31.4 (ss_cold) to 37.
 
 `layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it, with the line sections' footprint outlined beside the core (in the picture only, not in the GDS). The core is a strip of 2164 x 110 um between the two lines. The gate taps g1 to g4 are met5 pads on its bottom edge and the drain taps d1 to d4 on its top edge, 180 um apart, which is the drain section's met5 spiral (159.6 um across for 890 pH in three 20 um turns, by the modified Wheeler expression) plus a 20 um gap. `layout/floorplan.py` computes the spacing, and the datasheet tables it for every section. dt is at the left end on the top edge and gt 120 um past g4 on the bottom edge.
 
-Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, the replica's four 4 um fingers between the M1 halves with a dummy finger at each end, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits over the gate termination. The vgb bank fills the strip past the bias generator: 280 units of 45 x 8 um in two rows of 140, about 710 pF at the bank's lowest bias. The rows face each other across one gate band, and a met3 and met4 spine over the whole bank takes every unit's gate to a 12 um met3 and met4 bar from the gate termination's vgb head. A p tap column is butted in after every three units, because a 45 um unit is too tall for row taps alone to meet the 15 um latch-up rule. The met5 vss tie runs along the bank and lands on each of its eleven vss landings. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, gts and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
+Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, the replica's four 4 um fingers between the M1 halves with a dummy finger at each end, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits over the gate termination. The vgb bank fills the strip past the bias generator: 280 units of 45 x 8 um in two rows of 140, about 710 pF at the bank's lowest bias. The rows face each other across one gate band, and a met3 and met4 spine over the whole bank takes every unit's gate to a 12 um met3 and met4 bar from the gate termination's vgb head. A p tap column is butted in after every three units, because a 45 um unit is too tall for row taps alone to meet the 15 um latch-up rule. The met5 vss tie runs along the bank and lands on each of its eleven vss landings. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, gts, vcm and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
 
-The bias generator (`layout/bias.py`) is a block of 206 x 61 um that starts 38 um past g4. An nmos row on a vss rail and a pmos row on a vdd rail each face a met3 channel above them. Every terminal rises on met2 to its net's track, tracks that do not overlap share a level, and a met4 column joins a net's tracks in the two channels. The replica's mirror (xmprep against xmpd, 5:1, interleaved) fills the left of the pmos row above the replica's cascode xm2r, so rg drops from the mirror's drains straight onto the cascode and repmid leaves on the left edge toward the cells. The error amplifier's pair is drawn as two ABBA halves with a tap column between them and a dummy at each end, and its load mirror is interleaved ABBA in pairs of fingers. Each poly resistor is a meander of equal segments whose lengths add up to exactly its schematic length, because netgen merges series resistors. A second vdd strap feeds the replica's mirror from the vdd tie below it, so its sources see little of the rail's drop. The filter capacitors sit between the tiles in the bank's two-row arrangement without its spine: xcvf (26 units of 45 x 8 um) between cells 2 and 3, and xci (18 units) and xcnf (4 units) between cells 3 and 4. Each gate leaves on the band's met1 and rises to its own met3 bus just above vcas, and each bank's vss sheet lands on the vss bus.
+The bias generator (`layout/bias.py`) is a block of 206 x 61 um that starts 38 um past g4. An nmos row on a vss rail and a pmos row on a vdd rail each face a met3 channel above them. Every terminal rises on met2 to its net's track, tracks that do not overlap share a level, and a met4 column joins a net's tracks in the two channels. The replica's mirror (xmprep against xmpd, 5:1, interleaved) fills the left of the pmos row above the replica's cascode xm2r, so rg drops from the mirror's drains straight onto the cascode and repmid leaves on the left edge toward the cells. The error amplifier's pair is drawn as two ABBA halves with a tap column between them and a dummy at each end, and its load mirror is interleaved ABBA in pairs of fingers. Each poly resistor is a meander of equal segments whose lengths add up to exactly its schematic length, because netgen merges series resistors. A second vdd strap feeds the replica's mirror from the vdd tie below it, so its sources see little of the rail's drop. The filter capacitors sit between the tiles in the bank's two-row arrangement without its spine: xcvf (26 units of 45 x 8 um) between cells 2 and 3, and xcnf (4 units) between cells 3 and 4. The integrator's 3.6 pF, vcm's 4.8 pF and the sense filter sit in the bias generator's nmos row as 20 x 8 um units with butted taps. Each gate leaves on the band's met1 and rises to its own met3 bus just above vcas, and each bank's vss sheet lands on the vss bus.
 
 `make gds` prints every DC path with its current at the top of the core-current window (2.7 mA a cell, 5.4 mA in dt), the layer and width or cut count, the limit from the kit's technology LEF for sky130_fd_sc_hd (DCCURRENTDENSITY AVERAGE at Tj = 90 C, 25 % margin) and its resistance from the LEF's sheet resistance, and each long route with its partial inductance as a straight bar. It refuses to write a GDS with a path over its limit. The worst path is the reverse termination's licon array at 78 % of the 0.1 mA a licon that is assumed for it, because the LEF gives licon no figure. Each drain pad holds 25 via4 cuts. Each cell's source return, from its M1 sources to its own two vss pins, is 0.17 ohm, which costs 20·log10(1 + gm·R) = 0.04 dB of S21 at 25 mS a cell. The four cells share no part of it inside the core, so the shared return is 0 ohm against the 0.5 ohm budget, provided that every vss pin lands on the chip's ground. Wire resistance and inductance are not extracted (capacitance only), so this table is the only account of them: vcas and rg run 618 um of 1 um met3 (29 ohm and about 0.87 nH), repmid 618 um of 3 um met3, the filter buses 76 to 247 um of 0.6 um met3, and each gate stub is 56.6 um of 2 um met5 (0.8 ohm and 46 pH). The vgb bar from the gate termination to the bank is 129 um of 12 um met3 and met4 (0.25 ohm and 90 pH), and the bank's spine is 1196 um long and 89.5 um wide (0.31 ohm and 0.91 nH from end to end).
 
-Each port's extracted wiring capacitance in fF, in the first drawing and on the strip (`tools/wiring.py` on the two runs' extracted netlists; rep, rg and repmid are inner nets of the bias generator):
+Each port's extracted wiring capacitance in fF, in the first drawing, on the strip and with the second gate bias (`tools/wiring.py` on the three runs' extracted netlists; rep, rg and repmid are inner nets of the bias generator, and rep is gone). vgb now includes the bank's 1.2 mm spine, and vcas the filter's bus:
 
-| net | first drawing (303838a) | strip (43ac77a) |
-|---|---|---|
-| g1 | 23.9 | 26.1 |
-| g2 | 21.9 | 26.1 |
-| g3 | 19.1 | 26.1 |
-| g4 | 16.5 | 26.1 |
-| d1 | 34.9 | 33.2 |
-| d2 | 34.2 | 33.2 |
-| d3 | 32.7 | 33.2 |
-| d4 | 31.5 | 33.2 |
-| gt | 3.9 | 5.3 |
-| dt | 8.1 | 9.6 |
-| vgb | 91.0 | 107.8 |
-| vgbs | 14.4 | 20.1 |
-| vcas | 176.9 | 289.2 |
-| iref | 16.9 | 24.4 |
-| range | 7.6 | 19.3 |
-| en | 21.0 | 29.4 |
-| vdd | 147.5 | 347.6 |
-| vss | 3995.0 | 4683.9 |
-| xbias_rep | 58.4 | 60.4 |
-| xbias_rg | 32.0 | 125.3 |
-| xbias_repmid | 10.9 | 148.0 |
+| net | first drawing (303838a) | strip (43ac77a) | second gate bias (9591383) |
+|---|---|---|---|
+| g1 | 23.9 | 26.1 | 26.4 |
+| g2 | 21.9 | 26.1 | 26.4 |
+| g3 | 19.1 | 26.1 | 26.4 |
+| g4 | 16.5 | 26.1 | 26.6 |
+| d1 | 34.9 | 33.2 | 33.2 |
+| d2 | 34.2 | 33.2 | 33.2 |
+| d3 | 32.7 | 33.2 | 33.2 |
+| d4 | 31.5 | 33.2 | 33.2 |
+| gt | 3.9 | 5.3 | 5.5 |
+| dt | 8.1 | 9.6 | 9.6 |
+| vgb | 91.0 | 107.8 | 17316.7 |
+| vgbs, now gts | 14.4 | 20.1 | 14.3 |
+| vcm | | | 65.4 |
+| vcas | 176.9 | 289.2 | 468.0 |
+| iref | 16.9 | 24.4 | 36.4 |
+| range | 7.6 | 19.3 | 27.0 |
+| en | 21.0 | 29.4 | 58.8 |
+| vdd | 147.5 | 347.6 | 836.6 |
+| vss | 3995.0 | 4683.9 | 19320.3 |
+| xbias_rep | 58.4 | 60.4 | not summed |
+| xbias_rg | 32.0 | 125.3 | not summed |
+| xbias_repmid | 10.9 | 148.0 | not summed |
 
 ## Use
 

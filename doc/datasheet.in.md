@@ -91,7 +91,7 @@ The bias loop senses the gate line's DC level through its own pin, gts, which yo
 
 ## Power-down and start-up
 
-With en low, every current in the core stops, vcas is pulled to vss and vgb is left high-impedance. The vgb driver's two outputs open at their sources, and the integrator, the sink's filter, the vcas filter and vcm keep their charge, so the loop restarts where it stopped. The reference current still flows into its diode, because iref must never float. The currents below are measured with the driving stage held at the enabled vgb, the reference excluded.
+With en low, every current in the core stops, vcas is pulled to vss and vgb is left high-impedance. The vgb driver's two outputs open at their sources, and the integrator, the sink's filter, the vcas filter and vcm keep their charge, so the loop restarts where it stopped. The reference current still flows into its diode, because iref must never float. The currents below are measured with the driving stage on the held vcm, the reference excluded.
 
 {{power}}
 
@@ -127,7 +127,7 @@ The core, da_core, is a strip that sits between the two lines. The gate taps g1 
 
 {{strip}}
 
-Every pin is on the core's boundary. The ten taps are met5 pads of 8 x 8 um, and the drain pads and dt stack down to met3 through 25 via4 cuts. Positions are measured from the core's lower-left corner along the edge that the pin sits on. `make lef` writes the core's abstract under `build/lef/`. The DC currents are those at the top of the core-current window, which the layout's path table holds every path to with 25 % margin by the kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj = 90 C). Join gts to gt, and land every vdd and vss pin on the chip's supply and ground, because each cell's source current returns through its own two vss pins.
+Every pin is on the core's boundary. The ten taps are met5 pads of 8 x 8 um, and the drain pads and dt stack down to met3 through 25 via4 cuts. Positions are measured from the core's lower-left corner along the edge that the pin sits on. `make lef` writes the core's abstract under `build/lef/`. The DC currents are those at the top of the core-current window, which the layout's path table holds every path to with 25 % margin by the kit's technology LEF (sky130_fd_sc_hd, DCCURRENTDENSITY AVERAGE at Tj = 90 C). Join gts to gt, bring vcm out to the driving stage's common-mode sense, and land every vdd and vss pin on the chip's supply and ground, because each cell's source current returns through its own two vss pins.
 
 {{pins}}
 
