@@ -207,3 +207,8 @@ The specification's stretch noise figure is 5 dB at 1 GHz at tt. A matched resis
 3. A longer M1 channel at the same gate area leaves the flicker density as it is and loses gm.
 
 None reaches 5 dB without breaking a budget, so nf_typ_db stays a missed stretch row.
+
+## The bias generator's current
+
+The bias generator draws about 3.3 mA at tt against its 3 mA budget (`make signoff` at commit 9591383: the bring-up bench's 12.55 mA from the supply pin and the next stage, less the cells' 9.20 mA that core_current reports). The replica at 2 mA pays for its matching, and the vgb driver's 1 mA sink pays for range changes that settle within 2 us: at 0.7 mA the low-range segment took 2.1 us at ff_hot. tt power is 22.8 mW against the 24 mW budget and the specification's 28 mW, so the overrun is left as it is.
+
