@@ -526,6 +526,12 @@ def draw(lay, pin_min_x, vss_x, vgb_min_x):
     def riser_via2(row, name, net, via2):
         return sum(via2[(net, round(strip[1], 3))] for strip in island_strips(row, name, net))
 
+    def strip_cuts(net, label, amps, row, island, via2, down=False):
+        """Rows for the via1 and via2 cuts of one island's strips on a net, in the current's direction."""
+        rows = [cuts(f"{net}: {label} via1", amps, "via1", island_via1(row, island, net)),
+                cuts(f"{net}: {label} via2", amps, "via2", riser_via2(row, island, net, via2))]
+        return rows[::-1] if down else rows
+
     def track_wire(name, amps, found, net):
         track = found[net]
         return wire(name, amps, "met3", track[3] - track[1], track[2] - track[0])
@@ -534,43 +540,33 @@ def draw(lay, pin_min_x, vss_x, vgb_min_x):
         box = column_boxes[net]
         return box[3] - box[1]
 
-    rg_column = column_boxes["rg"]
-    vgb_column = column_boxes["vgb"]
+    def column_crossing(net, upper_amps, lower_amps, column_name):
+        """Rows for a net that leaves the upper channel down its met4 column to the lower one."""
+        box = column_boxes[net]
+        return [track_wire(f"{net}: upper track met3", upper_amps, second_tracks, net),
+                cuts(f"{net}: via3 on the upper track", upper_amps, "via3", via3[net][1]),
+                wire(f"{net}: {column_name}", upper_amps, "met4", box[2] - box[0], column_length(net)),
+                cuts(f"{net}: via3 on the lower track", lower_amps, "via3", via3[net][0]),
+                track_wire(f"{net}: lower track met3", lower_amps, first_tracks, net)]
+
     paths = [
         # replica, from the mirror's drains through the cascode to the repmid port
-        cuts("rg: xmprep drains via1", REPLICA_AMPS, "via1", island_via1(pmos, "mirror", "rg")),
-        cuts("rg: xmprep drains via2", REPLICA_AMPS, "via2", riser_via2(pmos, "mirror", "rg", second_via2)),
-        track_wire("rg: upper track met3", REPLICA_AMPS, second_tracks, "rg"),
-        cuts("rg: via3 on the upper track", REPLICA_AMPS, "via3", via3["rg"][1]),
-        wire("rg: met4 column", REPLICA_AMPS, "met4", rg_column[2] - rg_column[0], column_length("rg")),
-        cuts("rg: via3 on the lower track", REPLICA_AMPS, "via3", via3["rg"][0]),
-        track_wire("rg: lower track met3", REPLICA_AMPS, first_tracks, "rg"),
-        cuts("rg: xm2r drains via2", REPLICA_AMPS, "via2", riser_via2(nmos, "xm2r", "rg", first_via2)),
-        cuts("rg: xm2r drains via1", REPLICA_AMPS, "via1", island_via1(nmos, "xm2r", "rg")),
-        cuts("repmid: xm2r sources via1", REPLICA_AMPS, "via1", island_via1(nmos, "xm2r", "repmid")),
-        cuts("repmid: xm2r sources via2", REPLICA_AMPS, "via2", riser_via2(nmos, "xm2r", "repmid", first_via2)),
+        *strip_cuts("rg", "xmprep drains", REPLICA_AMPS, pmos, "mirror", second_via2),
+        *column_crossing("rg", REPLICA_AMPS, REPLICA_AMPS, "met4 column"),
+        *strip_cuts("rg", "xm2r drains", REPLICA_AMPS, nmos, "xm2r", first_via2, down=True),
+        *strip_cuts("repmid", "xm2r sources", REPLICA_AMPS, nmos, "xm2r", first_via2),
         track_wire("repmid: track met3 to the port", REPLICA_AMPS, first_tracks, "repmid"),
 
         # vgb driver through its switch, and the sink
-        cuts("pos: xspo drains via1", DRIVER_AMPS, "via1", island_via1(pmos, "xspo", "pos")),
-        cuts("pos: xspo drains via2", DRIVER_AMPS, "via2", riser_via2(pmos, "xspo", "pos", second_via2)),
+        *strip_cuts("pos", "xspo drains", DRIVER_AMPS, pmos, "xspo", second_via2),
         track_wire("pos: track met3", DRIVER_AMPS, second_tracks, "pos"),
-        cuts("pos: xmpo sources via2", DRIVER_AMPS, "via2", riser_via2(pmos, "xmpo", "pos", second_via2)),
-        cuts("pos: xmpo sources via1", DRIVER_AMPS, "via1", island_via1(pmos, "xmpo", "pos")),
-        cuts("vgb: xmpo drains via1", DRIVER_AMPS, "via1", island_via1(pmos, "xmpo", "vgb")),
-        cuts("vgb: xmpo drains via2", DRIVER_AMPS, "via2", riser_via2(pmos, "xmpo", "vgb", second_via2)),
-        track_wire("vgb: upper track met3", DRIVER_AMPS, second_tracks, "vgb"),
-        cuts("vgb: via3 on the upper track", DRIVER_AMPS, "via3", via3["vgb"][1]),
-        wire("vgb: met4 column to the bottom edge", DRIVER_AMPS, "met4", vgb_column[2] - vgb_column[0], column_length("vgb")),
-        cuts("vgb: via3 on the lower track", SINK_AMPS, "via3", via3["vgb"][0]),
-        track_wire("vgb: lower track met3", SINK_AMPS, first_tracks, "vgb"),
-        cuts("vgb: xmso drains via2", SINK_AMPS, "via2", riser_via2(nmos, "xmso", "vgb", first_via2)),
-        cuts("vgb: xmso drains via1", SINK_AMPS, "via1", island_via1(nmos, "xmso", "vgb")),
-        cuts("nso: xmso sources via1", SINK_AMPS, "via1", island_via1(nmos, "xmso", "nso")),
-        cuts("nso: xmso sources via2", SINK_AMPS, "via2", riser_via2(nmos, "xmso", "nso", first_via2)),
+        *strip_cuts("pos", "xmpo sources", DRIVER_AMPS, pmos, "xmpo", second_via2, down=True),
+        *strip_cuts("vgb", "xmpo drains", DRIVER_AMPS, pmos, "xmpo", second_via2),
+        *column_crossing("vgb", DRIVER_AMPS, SINK_AMPS, "met4 column to the bottom edge"),
+        *strip_cuts("vgb", "xmso drains", SINK_AMPS, nmos, "xmso", first_via2, down=True),
+        *strip_cuts("nso", "xmso sources", SINK_AMPS, nmos, "xmso", first_via2),
         track_wire("nso: track met3", SINK_AMPS, first_tracks, "nso"),
-        cuts("nso: xsso drains via2", SINK_AMPS, "via2", riser_via2(nmos, "xsso", "nso", first_via2)),
-        cuts("nso: xsso drains via1", SINK_AMPS, "via1", island_via1(nmos, "xsso", "nso")),
+        *strip_cuts("nso", "xsso drains", SINK_AMPS, nmos, "xsso", first_via2, down=True),
 
         # supplies
         wire("vdd rail met1", VDD_AMPS, "met1", RAIL, width),
