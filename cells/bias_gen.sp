@@ -61,7 +61,8 @@ xrgs gts gs sky130_fd_pr__res_generic_po w=0.5 l=92.1
 xcgs vss gs vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=2 ad=5.8 pd=40.58 as=5.8 ps=40.58
 
 * error amplifier: gates against the replica's gate less the shift
-* A long pair keeps its offset near 0.5 mV and its gm low, so the integrator below stays small.
+* The loads' mismatch enters scaled by their gm over the pair's, so the pair runs in weak
+* inversion and the loads are wide, and the tail's few uA keep the integrator below small.
 xmtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 pd=2.58 as=0.29 ps=2.58
 xmia la gs tail vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=4 ad=9.28 pd=68.58 as=9.28 ps=68.58
 xmib x vr tail vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=4 ad=9.28 pd=68.58 as=9.28 ps=68.58
@@ -82,7 +83,7 @@ xscmn vcmf en vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58
 xscmp vcmf enb vcm vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 pd=4.58 as=0.58 ps=4.58
 xccm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=20 l=8 m=4 ad=5.8 pd=40.58 as=5.8 ps=40.58
 
-* vgb driver: pmos source against a fixed 0.7 mA sink, so it sources or sinks 0.6 mA of offset
+* vgb driver: pmos source against a fixed 1 mA sink, so it sources or sinks 0.6 mA of offset
 * The sink's gate is filtered far below 16 MHz. In power-down both sources open and every
 * filter holds its charge, so the driver restarts at its last current.
 xmpo vgb x pos vdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=32
@@ -117,7 +118,7 @@ xmc vcas vcas vcn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 pd=8.58 as=1.16
 xrc vcn vss sky130_fd_pr__res_generic_po w=0.5 l=29.4
 xvcpd vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 pd=2.58 as=0.29 ps=2.58
 
-* vcas noise filter: 70 pF against the chain puts its corner near 1.5 MHz
+* vcas noise filter: 70 pF against the chain puts its corner below 1.5 MHz
 * The switch opens in power-down, so the filter keeps its charge while vcas is pulled down.
 * It is a wide pmos because an nmos gate at vdd barely turns on with vcas near 1.1 V, and
 * its resistance in series with the filter passes the chain's noise at ff_cold.

@@ -83,7 +83,7 @@ The gate termination's return, vgb, is held in the band by its bank alone: 280 M
 
 The replica is a cascoded diode of four 16 um fingers, one group beside each cell, at 2 mA (0.5 mA in the low range). Its gate, less 100 uA (62.5 uA) through 400 ohm of poly, is the target for the gates. An error amplifier compares that target with the gate line's own DC level, sensed at gt through its own pin gts, and integrates on 3.6 pF into a pmos that sources into vgb against a 1 mA sink. The loop crosses over at 0.38 to 0.78 MHz. The bias generator draws about 3.3 mA at tt, the bring-up bench's supply current (12.55 mA) less the cells' 9.20 mA from core_current, against its 3 mA budget: the replica's 2 mA and the driver's 1 mA sink take most of it, and tt power stays at 22.8 mW against the 24 mW budget. The driving stage follows vcm, a 10 kohm copy of the target, so no DC flows through the termination at the target level, the loop's plant is the termination and the bank alone, and a range change moves the input with the target. In power-down the driver's sources open, vcm and every filter keep their charge, and vcas is pulled down behind a pmos switch that keeps its 70 pF filter charged.
 
-The cascode bias reaches vcas through that 70 pF, which puts the chain's noise corner near 0.5 MHz. `.noise` contributions, input-referred in units of the source's noise, on the schematic of da_core (a scratch configuration without its layout key, `signoff sim ... noise` and a `.noise` deck with one point a summary, on the circuits of commit 5301a52 before and 9591383 after):
+The cascode bias reaches vcas through that 70 pF, which puts the chain's noise corner below 1.5 MHz. `.noise` contributions, input-referred in units of the source's noise, on the schematic of da_core (a scratch configuration without its layout key, `signoff sim ... noise` and a `.noise` deck with one point a summary, on the circuits of commit 5301a52 before and 9591383 after):
 
 | Corner, frequency | F - 1 before | largest parts before | F - 1 after | largest parts after |
 |---|---|---|---|---|

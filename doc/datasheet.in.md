@@ -59,7 +59,7 @@ S-parameters at the five corners, high range solid and low range dashed. The spe
 
 ![S21, S11 and S22](plots/sparams.png)
 
-The noise figure is flat from about 1 GHz to 3 GHz and climbs below, because the cells' own flicker noise rises as 1/f and no gate bias moves it. The dashed curves hold vgb and vcas each with an external 1 uF, so they show that floor. The bias's share is the solid curve minus the dashed one, and a project row holds it to 0.4 dB from 16 MHz to 3 GHz at every corner. The gate termination's return is held in the band by its 710 pF bank alone, the bias loop crosses over near 0.5 MHz and its driver's sink is filtered, and vcas has a 70 pF filter that puts the cascode bias's noise corner near 0.5 MHz. A 2 Gb/s PRBS7 has spectral lines from 16 MHz, so the floor below about 130 MHz at typical reaches the eye.
+The noise figure is flat from about 1 GHz to 3 GHz and climbs below, because the cells' own flicker noise rises as 1/f and no gate bias moves it. The dashed curves hold vgb and vcas each with an external 1 uF, so they show that floor. The bias's share is the solid curve minus the dashed one, and a project row holds it to 0.4 dB from 16 MHz to 3 GHz at every corner. The gate termination's return is held in the band by its 710 pF bank alone, the bias loop crosses over near 0.5 MHz and its driver's sink is filtered, and vcas has a 70 pF filter that puts the cascode bias's noise corner below 1.5 MHz. A 2 Gb/s PRBS7 has spectral lines from 16 MHz, so the floor below about 130 MHz at typical reaches the eye.
 
 {{noise}}
 
