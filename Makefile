@@ -9,8 +9,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= sp_high
 CORNER ?= tt
+LINES ?= record
 
-.PHONY: setup main sim prbs gds lef layout-png test pytest signoff model-eye touchstone plots datasheet
+.PHONY: setup main sim prbs gds lef layout-png test pytest signoff model-eye touchstone plots datasheet lines solved-record
 
 # Python with scikit-rf for the measurements
 setup: $(VENV)/.done
@@ -25,9 +26,9 @@ main: setup $(GDS)
 	signoff sim $(CONFIG) sp_high --corner tt
 	signoff sim $(CONFIG) eye --corner tt
 
-# one bench at one corner: make sim BENCH=noise CORNER=ss_hot
+# one bench at one corner: make sim BENCH=noise CORNER=ss_hot (LINES=solved for the solved lines)
 sim: setup $(GDS)
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) -D lines=$(LINES)
 
 # draw the core
 gds: $(GDS)
@@ -52,6 +53,28 @@ $(LEF): $(GDS) layout/lef.tcl
 # picture of the drawn core and the lines' footprint for the README
 layout-png: $(GDS)
 	python3 tools/layout_png.py --sections $(GDS) doc/da_core.png
+
+# the drawn line sections: draw, field-solve each kind at every metal corner on both
+# substrate brackets, fit the solved lines' include and table the solved values
+SECTIONS := build/gds/sections.gds
+LINE_KINDS := gate_full,gate_half,gate_end,drain_full,drain_half,drain_end
+LINE_PAIRS := gate_pair,drain_pair
+LINE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+lines: setup
+	python3 layout/sections.py --out $(SECTIONS)
+	python3 tools/sections_png.py $(SECTIONS) doc/sections.png
+	python3 tools/section_solve.py --batch --gds $(SECTIONS) --cells $(LINE_KINDS) --corners $(LINE_CORNERS) \
+	  --substrates 20,1 --np 4 --jobs 2 --mesh coarse --out build/lines
+	python3 tools/section_solve.py --batch --gds $(SECTIONS) --cells $(LINE_PAIRS) --corners tt \
+	  --substrates 20,1 --np 4 --jobs 2 --mesh coarse --out build/lines
+	python3 tools/line_fit.py fit --lines build/lines --out cells/lines_solved.sp \
+	  --stub-l $$(python3 layout/da_core.py --gate-stub | cut -d' ' -f1) --stub-r $$(python3 layout/da_core.py --gate-stub | cut -d' ' -f2)
+	python3 tools/section_values.py build/lines/*/sub*_tt.s?p --csv build/lines/values_tt.csv > build/lines/values_tt.md
+
+# every row on the solved lines, eye and transients included, recorded in the README
+solved-record: setup $(GDS) $(LEF)
+	signoff run $(CONFIG) -D lines=solved --out build/signoff/distamp-solved
 
 # regenerate the eye bench's pattern source
 prbs:

@@ -336,9 +336,8 @@ def strip_text(box):
     import floorplan
 
     return (f"The core measures {box.width():.0f} x {box.height():.0f} um ({box.width() * box.height() / 1e6:.3f} mm2), "
-            f"read from the outline of `build/gds/da_core.gds`. The sections' sizes below come from the modified "
-            f"Wheeler expression for square met5 spirals of 20 um turns and 2 um spaces, and each tap-to-tap spacing "
-            f"adds a gap of {floorplan.SECTION_GAP:.0f} um.\n\n" + "\n".join(floorplan.table()))
+            f"read from the outline of `build/gds/da_core.gds`. Each drawn section lands on two taps, and its "
+            f"spiral fits the spacing less a gap of {floorplan.SECTION_GAP:.0f} um.\n\n" + "\n".join(floorplan.table()))
 
 
 def antenna_text():
