@@ -1,7 +1,4 @@
 distamp bias_loop: gate-bias loop gain and vgb impedance
-.include cells/line_section.sp
-.include cells/gate_line.sp
-.include cells/drain_line.sp
 
 * supplies and pins
 vdd vdd 0 {vdd}
@@ -9,8 +6,8 @@ iref vdd iref dc 100u
 vrange range 0 {vdd}
 ven en 0 {vdd}
 
-* driving stage with its common-mode loop, which follows vgb below 1 MHz
-* Its offset is set to zero below, so the port's DC level can be checked against vgb.
+* driving stage with its common-mode loop, which follows vcm below 1 MHz
+* Its offset is set to zero below, so the port's DC level can be checked against vcm.
 .include benches/driver.inc
 rsrc cm in 50
 
@@ -69,6 +66,11 @@ foreach r 1 0
   meas ac zvgb_ohm max zmag from=100e6 to=3e9
   meas ac zvgb_16m_ohm max zmag from=16e6 to=3e9
   meas ac zvgb_peak_ohm max zmag from=16e6 to=20e9
+
+  * add the vgb bar from the termination to the bank, 132 pH in the core's route table
+  * Capacitance-only extraction drops it, and the termination sees it in series with the bank.
+  let zbarmag = mag(v(vgb) + j(2*3.141592654*frequency*131.7e-12))
+  meas ac zvgb_bar_ohm max zbarmag from=100e6 to=3e9
 
   * cascode gate impedance
   alter iz ac = 0

@@ -14,7 +14,7 @@ xrload out vload sky130_fd_pr__res_generic_po w=10 l=20.63
 xcload 0 out 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=2.32 pd=13.16 as=3.48 ps=19.74
 
 .control
-save v(vgb) v(xdut.vcas) v(iref) v(out) v(in) i(vpin) i(vload)
+save v(vgb) v(vcm) v(xdut.vcas) v(iref) v(out) v(in) i(vpin) i(vload)
 
 * high range
 op
@@ -22,7 +22,7 @@ let vgb = v(vgb)
 let vcas = v(xdut.vcas)
 let iref = v(iref)
 let out = v(out)
-let offset = 1000*(v(in) - v(vgb))
+let offset = 1000*(v(in) - v(vcm))
 let pin = 1000*i(vpin)
 let load = 1000*i(vload)
 echo "vgb_high_v = $&vgb"
@@ -40,7 +40,7 @@ let vgb = v(vgb)
 let vcas = v(xdut.vcas)
 let iref = v(iref)
 let out = v(out)
-let offset = 1000*(v(in) - v(vgb))
+let offset = 1000*(v(in) - v(vcm))
 let pin = 1000*i(vpin)
 let load = 1000*i(vload)
 echo "vgb_low_v = $&vgb"
