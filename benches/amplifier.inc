@@ -1,7 +1,4 @@
 * distamp test harness
-.include cells/line_section.sp
-.include cells/gate_line.sp
-.include cells/drain_line.sp
 .include cells/distamp.sp
 
 * supplies and pins

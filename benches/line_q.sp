@@ -1,7 +1,4 @@
 distamp line_q: series quality factor of a full line section at 3 GHz
-.include cells/line_section.sp
-.include cells/gate_line.sp
-.include cells/drain_line.sp
 
 vdd vdd 0 {vdd}
 

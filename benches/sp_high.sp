@@ -16,5 +16,13 @@ sp lin 2000 10e6 20e9
 set wr_singlescale
 set wr_vecnames
 wrdata sp.txt s_1_1 s_2_1 s_1_2 s_2_2
+
+* run again on the substrate bracket with less loss, which K and B1 judge
+if lines_brackets > 1
+  alterparam lines_lowloss = 1
+  reset
+  sp lin 2000 10e6 20e9
+end
+wrdata sp_k.txt s_1_1 s_2_1 s_1_2 s_2_2
 .endc
 .end

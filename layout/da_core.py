@@ -17,9 +17,9 @@ from primitives import Layout, via_stack  # noqa: E402
 
 # currents at the top of the core-current window: the four cells' current over iref
 # reaches 108 in the high range (the da_core row), so 2.7 mA a cell, and the reverse
-# termination carries half of it
+# termination carries its share against the next stage's 100 ohm
 CELL_AMPS = 2.7e-3
-DT_AMPS = 2 * CELL_AMPS
+DT_AMPS = passives.DRAIN_AMPS
 GATE_AMPS = 0.8e-3
 REPLICA_AMPS = bias.REPLICA_AMPS
 VDD_AMPS = bias.VDD_AMPS
@@ -416,7 +416,16 @@ def draw(limits=None):
 def main():
     parser = argparse.ArgumentParser(description="Draw the distamp core into a GDS file.")
     parser.add_argument("--out", type=Path, default=Path("build/gds/da_core.gds"))
+    parser.add_argument("--gate-stub", action="store_true",
+                        help="print the gate stub's inductance and resistance for the solved lines, draw nothing")
     arguments = parser.parse_args()
+
+    # the stub between each gate pad and its cell, which the lines' fit puts in series
+    if arguments.gate_stub:
+        strip, _ = draw()
+        stub = [route for route in strip.table.routes if route.name == "gate stub, each tap"][0]
+        print(f"{stub.inductance * 1e12:.1f}p {stub.resistance:.4f}")
+        return 0
 
     print("da_core: section pitch and footprint")
     print("\n".join(floorplan.table()))

@@ -5,14 +5,18 @@ from primitives import IMPLANT, SD, cut_array, cuts_inside, mos, poly_resistor, 
 # conservative bound and handed to the path table with the head's licon count.
 LICON_AMPS = 0.1e-3
 
-# terminations: DC at the top of the window, before the margin
+# terminations, equal to cells/terminations.sp
+RG_LENGTH = 5.2
+RD_LENGTH = 17.0
+RD_WIDTH = 10.0
+
+# terminations: DC at the top of the window (10.8 mA in the cells), before the margin
+# The reverse termination's 82.4 ohm takes its share against the next stage's 100 ohm.
 GATE_AMPS = 0.8e-3
-DRAIN_AMPS = 5.4e-3
-# The drain head is 1.2 um long to fit three licon rows, 87 licons for 6.75 mA.
+DRAIN_AMPS = 10.8e-3 * 100.0 / (100.0 + 82.4)
+# The drain head is 1.2 um long to fit three licon rows, 87 licons for 8.7 mA with the margin.
 GATE_HEAD = 1.0
 DRAIN_HEAD = 1.2
-RG_LENGTH = 4.74
-RD_LENGTH = 20.63
 
 # vgb bank: two rows of long units facing a shared gate band
 BANK_UNITS = 280
@@ -206,5 +210,5 @@ def termination(lay, name, title, w, l, head, low_net, high_net, amps):
 def draw_terminations(lay):
     """The gate-line termination (vgb to gt) and the reverse drain termination (vdd to dt)."""
     gate = termination(lay, "gate_termination", "gate termination", 4.0, RG_LENGTH, GATE_HEAD, "vgb", "gt", GATE_AMPS)
-    drain = termination(lay, "drain_termination", "drain termination", 10.0, RD_LENGTH, DRAIN_HEAD, "vdd", "dt", DRAIN_AMPS)
+    drain = termination(lay, "drain_termination", "drain termination", RD_WIDTH, RD_LENGTH, DRAIN_HEAD, "vdd", "dt", DRAIN_AMPS)
     return gate, drain

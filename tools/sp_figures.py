@@ -8,6 +8,9 @@ import sys
 import sparam
 from benchio import fail, format_figure
 
+# figures judged on the lower-loss substrate bracket
+STABILITY = ("k_min", "b1_min")
+
 
 def parse_arguments(argv):
     parser = argparse.ArgumentParser(
@@ -20,6 +23,11 @@ def parse_arguments(argv):
         "--figures",
         default=",".join(sparam.FIGURES),
         help="comma-separated figure names (default: all of %(default)s)",
+    )
+    parser.add_argument(
+        "--stability",
+        help="table that k_min and b1_min are judged on, the run on the substrate bracket with "
+             "less loss (default: sp_k.txt beside the default table, or FILE itself when FILE is given)",
     )
     arguments = parser.parse_args(argv)
 
@@ -35,16 +43,21 @@ def parse_arguments(argv):
 def main(argv=None):
     arguments = parse_arguments(argv)
 
-    # locate the table
+    # locate the tables
     path = arguments.file
+    stability_path = arguments.stability
     if path is None:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
             return fail("sp_figures", "no FILE given and SIGNOFF_DIR is not set")
         path = os.path.join(folder, "sp.txt")
+        stability_path = stability_path or os.path.join(folder, "sp_k.txt")
+    stability_path = stability_path or path
 
     try:
-        network = sparam.read_sp(path)
+        networks = {path: sparam.read_sp(path)}
+        if any(name in STABILITY for name in arguments.figures):
+            networks[stability_path] = networks.get(stability_path) or sparam.read_sp(stability_path)
     except (OSError, ValueError) as error:
         return fail("sp_figures", error)
 
@@ -52,6 +65,8 @@ def main(argv=None):
     lines = []
     try:
         for name in arguments.figures:
+            source = stability_path if name in STABILITY else path
+            network = networks[source]
             if name == "bw3db_ghz":
                 value, reached = sparam.bandwidth_3db(network)
             else:
@@ -65,7 +80,7 @@ def main(argv=None):
                     f"{value:g} GHz, so bw3db_ghz is only a lower bound"
                 )
     except ValueError as error:
-        return fail("sp_figures", f"{path}: {error}")
+        return fail("sp_figures", f"{source}: {error}")
 
     for line in lines:
         print(line)

@@ -298,9 +298,43 @@ def test_command_fails_on_bad_input(tmp_path, capsys, monkeypatch):
     assert sp_figures.main([]) != 0
     assert "sp.txt:3: non-numeric" in capsys.readouterr().err
 
+    # The stability figures need the second bracket's table beside the first.
+    frequencies = np.geomspace(10e6, 20e9, 60)
+    write_table(tmp_path / "sp.txt", frequencies, series_r_shunt_c(frequencies))
+    assert sp_figures.main(["--figures", "s21_1g_db,k_min"]) != 0
+    assert "sp_k.txt: no such file" in capsys.readouterr().err
+
     # Coverage errors come from the figures and must still name the file.
     write_table(tmp_path / "sp.txt", np.geomspace(10e6, 10e9, 20), series_r_shunt_c(np.geomspace(10e6, 10e9, 20)))
+    write_table(tmp_path / "sp_k.txt", np.geomspace(10e6, 10e9, 20), series_r_shunt_c(np.geomspace(10e6, 10e9, 20)))
     assert sp_figures.main(["--figures", "s21_1g_db,k_min"]) != 0
     error = capsys.readouterr()
     assert error.out == ""
-    assert "sp.txt: data spans" in error.err
+    assert "sp_k.txt: data spans" in error.err
+
+
+def test_stability_figures_come_from_their_own_table(tmp_path, capsys, monkeypatch):
+    # one network with two forward gains, in both orders: S21 follows sp.txt and K follows sp_k.txt
+    frequencies = np.geomspace(10e6, 20e9, 60)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+
+    def amplified(gain):
+        s = series_r_shunt_c(frequencies)
+        s[:, 1, 0] *= gain
+        return s
+
+    read = {}
+    for gain in (2.0, 4.0):
+        write_table(tmp_path / "check.txt", frequencies, amplified(gain))
+        read[gain] = sparam.read_sp(tmp_path / "check.txt")
+    for first, second in ((2.0, 4.0), (4.0, 2.0)):
+        print(f"sp.txt with gain {first}, sp_k.txt with gain {second}")
+        write_table(tmp_path / "sp.txt", frequencies, amplified(first))
+        write_table(tmp_path / "sp_k.txt", frequencies, amplified(second))
+        capsys.readouterr()
+        assert sp_figures.main(["--figures", "s21_1g_db,k_min"]) == 0
+        figures = {name: float(value) for name, value in
+                   (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+        assert figures["s21_1g_db"] == pytest.approx(sparam.s21_1g_db(read[first]), abs=1e-4)
+        assert figures["k_min"] == pytest.approx(sparam.k_min(read[second]), rel=1e-4)
+        assert figures["k_min"] != pytest.approx(sparam.k_min(read[first]), rel=1e-2)
