@@ -55,11 +55,17 @@ layout-png: $(GDS)
 	python3 tools/layout_png.py --sections $(GDS) doc/da_core.png
 
 # the drawn line sections: draw, field-solve each kind at every metal corner on both
-# substrate brackets, fit the solved lines' include and table the solved values
+# substrate brackets, one pair of neighbours of each line at tt (their coupling, run
+# alone for its memory),
+# fit the solved lines' include and table the solved values
 SECTIONS := build/gds/sections.gds
 LINE_KINDS := gate_full,gate_half,gate_end,drain_full,drain_half,drain_end
 LINE_PAIRS := gate_pair,drain_pair
 LINE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+
+# the drawn sections alone, whose digest the solved lines' include must carry
+$(SECTIONS): setup layout/sections.py
+	python3 layout/sections.py --out $(SECTIONS)
 
 lines: setup
 	python3 layout/sections.py --out $(SECTIONS)
@@ -67,12 +73,12 @@ lines: setup
 	python3 tools/section_solve.py --batch --gds $(SECTIONS) --cells $(LINE_KINDS) --corners $(LINE_CORNERS) \
 	  --substrates 20,1 --np 4 --jobs 2 --mesh coarse --out build/lines
 	python3 tools/section_solve.py --batch --gds $(SECTIONS) --cells $(LINE_PAIRS) --corners tt \
-	  --substrates 20,1 --np 4 --jobs 2 --mesh coarse --out build/lines
+	  --substrates 20 --np 4 --jobs 1 --mesh coarse --out build/lines
 	python3 tools/line_fit.py fit --lines build/lines --out cells/lines_solved.sp \
 	  --stub-l $$(python3 layout/da_core.py --gate-stub | cut -d' ' -f1) --stub-r $$(python3 layout/da_core.py --gate-stub | cut -d' ' -f2)
 	python3 tools/section_values.py build/lines/*/sub*_tt.s?p --csv build/lines/values_tt.csv > build/lines/values_tt.md
 
-# every row on the solved lines, eye and transients included, recorded in the README
+# every check on the solved lines, faults included, recorded in the README (CI runs their spec rows)
 solved-record: setup $(GDS) $(LEF)
 	signoff run $(CONFIG) -D lines=solved --out build/signoff/distamp-solved
 
@@ -113,10 +119,13 @@ test: pytest gds lef signoff
 pytest: setup
 	python3 -m pytest -v tools
 
-signoff: setup $(GDS) $(LEF)
+signoff: setup $(GDS) $(LEF) $(SECTIONS)
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then sed 's/^/  /' signoff/pending; else echo "  none"; fi
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "signoff run $(CONFIG) -D lines=solved --only spec"
+	python3 tools/line_fit.py check --include cells/lines_solved.sp --gds $(SECTIONS)
+	signoff run $(CONFIG) -D lines=solved --only spec --out build/signoff/distamp-solved

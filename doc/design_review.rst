@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, P1 to P5 from the review of the plan for the second gate bias and the strip, Y1 to Y5 from the review of the band's benches and the driving-stage model, and Q1 to Q5 from the review of the gate bias's facts and budgets. Where the strip settles a case, the last column names the table or run that shows it. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, P1 to P5 from the review of the plan for the second gate bias and the strip, Y1 to Y5 from the review of the band's benches and the driving-stage model, Q1 to Q5 from the review of the gate bias's facts and budgets, V1 to V6 from the review of the strip with the second gate bias, and W1 to W4 from the review of the plan for the drawn lines. V1 and V4 belong to the next step (one layout, the crossings rerun, the input range) and are not in the table yet. Where the strip settles a case, the last column names the table or run that shows it. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,43 @@ The plan was reviewed before design work by working concrete cases through it at
      - low
      - A reference that keeps the stage and vgb at their level in power-down.
      - powerdown_long_settle_us (`make signoff` at commit 9591383, extracted core).
+   * - V2
+     - The lines' Q of 8 was an assumption that the kit's top metal may not give: a first solve of a 890 pH met5 spiral gave Q = 5.5 at 3 GHz, L falling 14 % to 3 GHz and k of about -0.03 to a neighbour.
+     - high
+     - Each kind drawn, solved with volume metals on two substrate brackets and at the metal's hot, cold and res corners, and fitted; every locked row run on the solved lines as well as on the record.
+     - The solved lines' spec rows at five corners, @SOLVED@.
+   * - V3
+     - The core's gate stubs and the vgb bar carry inductance that no run saw.
+     - medium
+     - The solved lines put each stub's 46.2 pH and 0.81 ohm (`layout/da_core.py --gate-stub`) in series at its core pin; bias_loop prints |Z(vgb)| with the bar's 131.7 pH added.
+     - The solved lines' sp_high, sp_low and noise rows (@SOLVED@), and zvgb_bar_ohm in bias_loop, @ZVGB@ (@RECORD@).
+   * - V5
+     - The eye run is the longest part of CI and over its 3 minute budget.
+     - low
+     - CI runs the solved lines' spec rows, eye included, only while CI holds 30 minutes; otherwise the eye moves to the recorded target.
+     - CI's time in the issue's closing note: @CITIME@.
+   * - V6
+     - Three texts still described the first gate bias: bias_loop.sp's header and bringup.sp's offset said the driving stage follows vgb.
+     - low
+     - bias_loop.sp's header says the stage follows vcm, and bringup prints the input's offset from vcm.
+     - Reading of the two benches (commit 31fdbed).
+   * - W1
+     - The planned spirals carry about six times the capacitance that the lines allowed (175 fF against 24 and 30 fF).
+     - high
+     - Capacitance first: the line design is redone with each section's own capacitance (a gate tap 194 fF of core and wiring and 76 fF of section, a drain tap 70 and 55 fF), narrow 3 um drain tracks, 8 um gate tracks over a poly shield, and the record's values from the drawings.
+     - Every locked row on the record (@RECORD@) and on the solved lines at five corners (@SOLVED@); the line budget in the README from the solves.
+   * - W2
+     - A strapped section is no single met5 resistor, and LVS checks connection only.
+     - medium
+     - No strap: every section is one met5 track with a met4 underpass and via4 only in the pads. A met4-strapped drawing was tried and dropped, because Magic's extraction put 86 fF on its body against 49 fF unstrapped (doc/failures.md, the lines drawn in top metal).
+     - Not covered yet: the drawn cells' DRC, LVS and capacitance rows come with the amplifier's one layout, the next step.
+   * - W3
+     - One loss branch cannot hold the solved section, and scaling it per corner moves L.
+     - medium
+     - A ladder of R0, L0 and two or more R || L branches fitted to each solve at every solved metal corner, interpolated in the metal's factor, with the temperature through tc1 and tc2 of every element; the lossier substrate bracket for the in-band rows and the other for K and B1.
+     - The fit's residual test (L within 1 %, R within 5 % at every solved point, `tools/line_fit.py fit`, and its tests on a ladder of known values) and the solved lines' rows (@SOLVED@).
+   * - W4
+     - More eyes at five corners would double CI.
+     - medium
+     - No input-range or overload eye is added in this step; CI runs one extra eye a corner, on the solved lines.
+     - CI's time in the issue's closing note: @CITIME@.

@@ -7,13 +7,13 @@ LICON_AMPS = 0.1e-3
 
 # terminations, equal to cells/terminations.sp
 RG_LENGTH = 5.2
-RD_LENGTH = 17.0
+RD_LENGTH = 15.5
 RD_WIDTH = 10.0
 
 # terminations: DC at the top of the window (10.8 mA in the cells), before the margin
-# The reverse termination's 82.4 ohm takes its share against the next stage's 100 ohm.
+# The reverse termination's 75.1 ohm takes its share against the next stage's 100 ohm.
 GATE_AMPS = 0.8e-3
-DRAIN_AMPS = 10.8e-3 * 100.0 / (100.0 + 82.4)
+DRAIN_AMPS = 10.8e-3 * 100.0 / (100.0 + 75.1)
 # The drain head is 1.2 um long to fit three licon rows, 87 licons for 8.7 mA with the margin.
 GATE_HEAD = 1.0
 DRAIN_HEAD = 1.2

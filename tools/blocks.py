@@ -12,11 +12,12 @@ from sparam import read_sp_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_PORTS = ["g1", "g2", "g3", "g4", "d1", "d2", "d3", "d4", "gt", "dt"]
-LEVELS = ["line_section", "gate_line", "drain_line", "distamp"]
+# the lines come in signoff's header, from the configuration's [spice] include
+LEVELS = ["distamp"]
 
 
 def header(range_level="{vdd}"):
-    """Return the lines that every deck starts with: signoff's header and core, the lines and the pins.
+    """Return the lines that every deck starts with: signoff's header (with the lines), the core, the amplifier and the pins.
 
     The core comes from $SIGNOFF_NETLIST alone, so a drawn core is simulated
     as extracted and never next to its schematic.
@@ -52,15 +53,33 @@ def echoed(output, tag, names, where):
     return {name: float(value) for name, value in values.items()}
 
 
+def lines_include():
+    """Return the lines' include that signoff's header names (cells/lines_<variant>.sp)."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    found = re.findall(r'^\.include\s+"?([^"\s]*lines_\w+\.sp)"?\s*$', header, re.M)
+    if len(found) != 1:
+        raise RuntimeError(f"{os.environ['SIGNOFF_HEADER']}: expected one lines include, found {found}")
+    return Path(found[0])
+
+
 def line_sections(cell):
-    """Return (instance, parameters) of every section that a line cell holds."""
+    """Return (name, instance text) of the five sections of the line cell in use.
+
+    The solved lines define each section alone as <cell>_section0..4; the lines
+    of record are line_section instances in the record cell's own file.
+    """
+    include = lines_include()
+    text = include.read_text()
+    own = [f"{cell}_section{index}" for index in range(5)]
+    if all(re.search(rf"^\.subckt {name} a b sub\s*$", text, re.M) for name in own):
+        return [(name, f"{name}") for name in own]
     sections = []
-    for line in (ROOT / "cells" / f"{cell}.sp").read_text().splitlines():
+    for line in (include.parent / f"{cell}.sp").read_text().splitlines():
         fields = line.split()
         if fields and fields[0].lower().startswith("x") and "line_section" in fields:
-            sections.append((fields[0], " ".join(fields[fields.index("line_section") + 1:])))
+            sections.append((fields[0], " ".join(fields[fields.index("line_section"):])))
     if len(sections) != 5:
-        raise RuntimeError(f"{cell}: expected five line sections, found {len(sections)}")
+        raise RuntimeError(f"{include}: {cell} has no five sections of its own, and {cell}.sp holds {len(sections)}")
     return sections
 
 
@@ -129,10 +148,10 @@ def core_network(frequency, admittance):
     return skrf.Network(frequency=scale, s=skrf.network.y2s(admittance, z0=50.0), z0=50.0)
 
 
-def section(folder, name, parameters, sweep):
-    """Return one line section's S-parameters at 50 ohm."""
+def section(folder, name, instance, sweep):
+    """Return one line section's S-parameters at 50 ohm; instance is its subcircuit and parameters."""
     body = [
-        f"xsection a b 0 line_section {parameters}",
+        f"xsection a b 0 {instance}",
         "v1 a 0 dc 0 ac 1 portnum 1 z0 50",
         "v2 b 0 dc 0 ac 1 portnum 2 z0 50",
     ]

@@ -10,7 +10,7 @@ import sys
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy.optimize import least_squares, nnls
+from scipy.optimize import least_squares, lsq_linear, nnls
 
 import section_values
 from benchio import fail
@@ -53,7 +53,30 @@ PAIR_PORTS = ("a", "m", "b")
 TNOM = 27.0
 NODE_TEMPERATURES = {"cold": -40.0, "room": 27.0, "hot": 85.0}
 
+# The series fit is held at every solved point from 0.1 to 10 GHz. Above, the solves'
+# series branch falls in both L and R (20 GHz), which no R || L ladder follows:
+# tools/rl_bound.py gives the least worst error of any ladder, 1.0 to 5.3 times the
+# tolerance to 20 GHz and at most 0.31 times to 10 GHz. The points above HELD_TOP
+# still enter the least squares, at ABOVE_WEIGHT, so that the ladder's upper branches
+# follow the solve as far as they can; their errors are reported and not held.
 BAND = (0.1e9, 20e9)
+HELD_TOP = 10e9
+ABOVE_WEIGHT = 0.03
+
+
+# passes of the joint fit's reweighting toward its worst points
+JOINT_PASSES = 20
+
+# least resistance of a ladder branch, as a fraction of the resistance at the lowest frequency
+BRANCH_FLOOR = 0.01
+
+
+def held(frequencies):
+    return frequencies <= HELD_TOP * (1 + 1e-6)
+
+
+def point_weights(frequencies):
+    return np.where(held(frequencies), 1.0, ABOVE_WEIGHT)
 LEAST_POINTS = 6
 L_TOLERANCE = 0.01
 R_TOLERANCE = 0.05
@@ -191,22 +214,12 @@ def check_variants(cell, solves, corners):
     return substrates
 
 
-def complete_brackets(kind, fits, lossy, substrates, corners, report=print):
-    """Require the lossier bracket at every corner; give the other its fit where it was not solved.
-
-    With the ground shield the brackets differ by well under 1 % at the corners solved on
-    both, so a corner solved on the lossier bracket alone stands for both, and says so.
-    """
-    other = [substrate for substrate in substrates if substrate != lossy][0]
-    absent = [f"{lossy}_{corner}" for corner in corners if f"{lossy}_{corner}" not in fits]
+def require_brackets(kind, fits, substrates, corners):
+    """Require both substrate brackets at every corner: the in-band rows run on one and K on the other."""
+    absent = [f"{substrate}_{corner}" for substrate in substrates for corner in corners
+              if f"{substrate}_{corner}" not in fits]
     if absent:
-        raise FileNotFoundError(f"{kind}: no solve for {', '.join(absent)} on its lossier bracket")
-    borrowed = [corner for corner in corners if f"{other}_{corner}" not in fits]
-    for corner in borrowed:
-        fits[f"{other}_{corner}"] = fits[f"{lossy}_{corner}"]
-    if borrowed:
-        report(f"line_fit: {kind}: {other} not solved at {', '.join(borrowed)}, so the {lossy} fit stands for it there")
-    return borrowed
+        raise FileNotFoundError(f"{kind}: no solve for {', '.join(absent)}")
 
 
 def common_digest(solves):
@@ -270,19 +283,28 @@ def series_errors(fit, frequencies, y_series):
 
 
 def series_score(fit, frequencies, y_series):
+    """Worst error in units of the tolerance, over the held points."""
     l_error, r_error = series_errors(fit, frequencies, y_series)
-    return max(np.max(np.abs(l_error)) / L_TOLERANCE, np.max(np.abs(r_error)) / R_TOLERANCE)
+    keep = held(frequencies)
+    return max(np.max(np.abs(l_error[keep])) / L_TOLERANCE, np.max(np.abs(r_error[keep])) / R_TOLERANCE)
 
 
 def linear_ladder(omega, target, taus, weights):
-    """Solve R0, L0 and each branch's R for fixed branch time constants (all >= 0)."""
+    """Solve R0, L0 and each branch's R for fixed branch time constants.
+
+    R0 and L0 are at least 0, and each branch's R at least BRANCH_FLOOR of the
+    resistance at the lowest frequency, so that every branch of the ladder
+    stays in it and each element moves smoothly from one metal corner to the next.
+    """
     response = 1j * omega[:, None] * taus[None, :] / (1 + 1j * omega[:, None] * taus[None, :])
     columns = np.column_stack([np.ones_like(omega), 1j * omega, response])
     matrix = np.vstack([columns.real * weights[0][:, None], columns.imag * weights[1][:, None]])
     vector = np.concatenate([target.real * weights[0], target.imag * weights[1]])
     scale = np.linalg.norm(matrix, axis=0)
     scale[scale == 0] = 1
-    solution, _ = nnls(matrix / scale, vector)
+    floor = BRANCH_FLOOR * abs(target[0].real)
+    lower = np.array([0.0, 0.0] + [floor] * len(taus)) * scale
+    solution = lsq_linear(matrix / scale, vector, bounds=(lower, np.inf), method="bvls").x
     return solution / scale
 
 
@@ -296,7 +318,8 @@ def project(frequencies, y_series, branches, bridge, start):
     """Fit branch time constants (and the bridge) with the linear part solved inside."""
     omega = 2 * np.pi * frequencies
     measured = 1 / y_series
-    weights = (1 / (R_TOLERANCE * np.abs(measured.real)), 1 / (L_TOLERANCE * np.abs(measured.imag)))
+    weights = (point_weights(frequencies) / (R_TOLERANCE * np.abs(measured.real)),
+               point_weights(frequencies) / (L_TOLERANCE * np.abs(measured.imag)))
 
     def unpack(x):
         taus = np.exp(x[:branches])
@@ -309,7 +332,7 @@ def project(frequencies, y_series, branches, bridge, start):
         solution = linear_ladder(omega, target, taus, weights)
         fit = from_linear(solution, taus, capacitance)
         l_error, r_error = series_errors(fit, frequencies, y_series)
-        return np.concatenate([l_error / L_TOLERANCE, r_error / R_TOLERANCE])
+        return np.concatenate([l_error / L_TOLERANCE, r_error / R_TOLERANCE]) * np.tile(point_weights(frequencies), 2)
 
     # keep branch corners within a decade of the band and the bridge under 1 pF
     lower = [math.log(1 / (2 * np.pi * frequencies[-1] * 10))] * branches + ([math.log(1e-19)] if bridge else [])
@@ -319,6 +342,106 @@ def project(frequencies, y_series, branches, bridge, start):
     taus, capacitance = unpack(result.x)
     target = 1 / (y_series - 1j * omega * capacitance)
     return from_linear(linear_ladder(omega, target, taus, weights), taus, capacitance)
+
+
+def joint_series(variants, warm, warm_resistance):
+    """Fit one ladder to every metal corner of one substrate, scaled by each corner's metal.
+
+    The metal's factor m of a variant is its resistance at the lowest solved
+    frequency over the first fit's, which folds in the res corner's width
+    change and the via and met4 parts as the solve has them. Against it, each of the first fit's
+    branch corners gives two branches: one keeps its L and takes R_k m/m0, so
+    its corner moves with the metal's resistance as a skin-limited branch
+    does, and one stays as it is, for the loss in the shield and substrate.
+    L0 is common, and R0 = a + b m holds the metal's share and the rest. Every element is then linear in m,
+    so the include's interpolation between the solved corners and its
+    temperature coefficients stay positive and smooth. The bridge is the
+    first fit's. Returns a SeriesFit for each variant.
+    """
+    taus0 = np.array([inductance / resistance for resistance, inductance in zip(warm.resistances, warm.inductances)])
+    rows, vector, factors = [], [], {}
+    for variant, (frequencies, y_series) in variants.items():
+        omega = 2 * np.pi * frequencies
+        measured = 1 / y_series
+        weights = (point_weights(frequencies) / (R_TOLERANCE * np.abs(measured.real)),
+                   point_weights(frequencies) / (L_TOLERANCE * np.abs(measured.imag)))
+        ratio = float((1 / y_series[0]).real) / warm_resistance
+        factors[variant] = ratio
+        taus = taus0 / ratio
+        target = 1 / (y_series - 1j * omega * warm.bridge)
+        branch = ratio * 1j * omega[:, None] * taus[None, :] / (1 + 1j * omega[:, None] * taus[None, :])
+        fixed = 1j * omega[:, None] * taus0[None, :] / (1 + 1j * omega[:, None] * taus0[None, :])
+        columns = np.column_stack([np.ones_like(omega), ratio * np.ones_like(omega), 1j * omega, branch, fixed])
+        rows.append(np.vstack([columns.real * weights[0][:, None], columns.imag * weights[1][:, None]]))
+        vector.append(np.concatenate([target.real * weights[0], target.imag * weights[1]]))
+    matrix, vector = np.vstack(rows), np.concatenate(vector)
+    scale = np.linalg.norm(matrix, axis=0)
+    scale[scale == 0] = 1
+    floor = BRANCH_FLOOR * min(abs(1 / y[0]).real for _, y in variants.values()) / max(factors.values())
+    # L0 is the inductance left when every branch's R bypasses its L, so at least half the highest point's
+    least_l0 = 0.5 * min(float((1 / y[-1]).imag / (2 * np.pi * f[-1])) for f, y in variants.values())
+    lower = np.array([0.0, 0.0, least_l0] + [floor] * (2 * len(taus0))) * scale
+    # least squares reweighted toward the worst rows, which the residual test judges
+    emphasis = np.ones(len(vector))
+    for _ in range(JOINT_PASSES):
+        solution = lsq_linear(matrix * emphasis[:, None] / scale, vector * emphasis, bounds=(lower, np.inf),
+                              method="bvls").x / scale
+        error = np.abs(matrix @ solution - vector)
+        emphasis = emphasis * (0.1 + error / max(float(error.max()), 1e-30))
+        emphasis = emphasis / emphasis.mean()
+    a, b, l0 = solution[:3]
+    metal, other = solution[3:3 + len(taus0)], solution[3 + len(taus0):]
+    fits = {}
+    for variant, ratio in factors.items():
+        resistances = tuple(metal * ratio) + tuple(other)
+        inductances = tuple(metal * taus0) + tuple(other * taus0)
+        fits[variant] = SeriesFit(a + b * ratio, l0, resistances, inductances, warm.bridge)
+    return fits
+
+
+def variant_factor(variant):
+    """The metal factor of a solved variant's corner."""
+    res, temperature = CORNERS[VARIANT.match(variant)["corner"]]
+    return metal_factor(SHEETS[res], temperature)
+
+
+def refit_linear(frequencies, y_series, warm, tau_scale=1.0):
+    """Fit R0, L0 and each branch's R with the branch corners and bridge of another fit.
+
+    Branches that share a corner in the other fit keep its split between
+    them, which the data cannot tell apart.
+    """
+    omega = 2 * np.pi * frequencies
+    measured = 1 / y_series
+    weights = (point_weights(frequencies) / (R_TOLERANCE * np.abs(measured.real)),
+               point_weights(frequencies) / (L_TOLERANCE * np.abs(measured.imag)))
+    taus = [tau_scale * inductance / resistance for resistance, inductance in zip(warm.resistances, warm.inductances)]
+    groups = []
+    for index, tau in enumerate(taus):
+        for group in groups:
+            if math.isclose(taus[group[0]], tau, rel_tol=1e-3):
+                group.append(index)
+                break
+        else:
+            groups.append([index])
+    target = 1 / (y_series - 1j * omega * warm.bridge)
+    group_taus = np.array([taus[group[0]] for group in groups])
+    response = 1j * omega[:, None] * group_taus[None, :] / (1 + 1j * omega[:, None] * group_taus[None, :])
+    columns = np.column_stack([np.ones_like(omega), 1j * omega, response])
+    matrix = np.vstack([columns.real * weights[0][:, None], columns.imag * weights[1][:, None]])
+    vector = np.concatenate([target.real * weights[0], target.imag * weights[1]])
+    scale = np.linalg.norm(matrix, axis=0)
+    scale[scale == 0] = 1
+    floor = BRANCH_FLOOR * abs(target[0].real)
+    shares = [[warm.resistances[index] / sum(warm.resistances[i] for i in group) for index in group] for group in groups]
+    lower = np.array([0.0, 0.0] + [floor / min(share) for share in shares]) * scale
+    solution = lsq_linear(matrix / scale, vector, bounds=(lower, np.inf), method="bvls").x / scale
+    resistances = [0.0] * len(taus)
+    for group, share, total in zip(groups, shares, solution[2:]):
+        for index, part in zip(group, share):
+            resistances[index] = total * part
+    return SeriesFit(solution[0], solution[1], tuple(resistances),
+                     tuple(resistance * tau for resistance, tau in zip(resistances, taus)), warm.bridge)
 
 
 def polish(fit, frequencies, y_series, power=2):
@@ -332,8 +455,9 @@ def polish(fit, frequencies, y_series, power=2):
     measured = 1 / y_series
     floor_r = 1e-6 * np.max(np.abs(measured.real))
     floor_l = 1e-6 * np.max(np.abs(measured.imag) / (2 * np.pi * frequencies))
+    floor_branch = BRANCH_FLOOR * abs(measured[0].real)
     values = [max(fit.r0, floor_r), max(fit.l0, floor_l)]
-    values += [max(value, floor_r) for value in fit.resistances]
+    values += [max(value, floor_branch * (1 + 1e-9)) for value in fit.resistances]
     values += [max(value, floor_l) for value in fit.inductances]
     if bridge:
         values.append(fit.bridge)
@@ -347,10 +471,13 @@ def polish(fit, frequencies, y_series, power=2):
 
     def residual(x):
         l_error, r_error = series_errors(build(x), frequencies, y_series)
-        scaled = np.concatenate([l_error / L_TOLERANCE, r_error / R_TOLERANCE])
+        scaled = np.concatenate([l_error / L_TOLERANCE, r_error / R_TOLERANCE]) * np.tile(point_weights(frequencies), 2)
         return np.sign(scaled) * np.abs(scaled) ** (power / 2)
 
-    result = least_squares(residual, np.log(values), method="trf", max_nfev=40 * (len(values) + 1))
+    lower = np.full(len(values), -np.inf)
+    lower[2:2 + branches] = math.log(floor_branch)
+    result = least_squares(residual, np.log(values), bounds=(lower, np.inf), method="trf",
+                           max_nfev=40 * (len(values) + 1))
     polished = build(result.x)
     if series_score(polished, frequencies, y_series) <= series_score(fit, frequencies, y_series):
         return polished
@@ -361,7 +488,8 @@ def series_starts(frequencies, y_series, branches, bridge, warm):
     """Return the best starts from a grid of branch corners, solving the linear part at each."""
     omega = 2 * np.pi * frequencies
     measured = 1 / y_series
-    weights = (1 / (R_TOLERANCE * np.abs(measured.real)), 1 / (L_TOLERANCE * np.abs(measured.imag)))
+    weights = (point_weights(frequencies) / (R_TOLERANCE * np.abs(measured.real)),
+               point_weights(frequencies) / (L_TOLERANCE * np.abs(measured.imag)))
     taus = 1 / (2 * np.pi * np.geomspace(frequencies[0] / 3, frequencies[-1] * 3, CORNER_GRID))
     bridges = [0.0]
     if bridge:
@@ -384,7 +512,7 @@ def series_starts(frequencies, y_series, branches, bridge, warm):
     for _, combination, capacitance in scored[:KEPT_STARTS]:
         x = np.log(taus[list(combination)])
         starts.append(np.append(x, math.log(capacitance)) if bridge else x)
-    if warm is not None and len(warm.resistances) == branches:
+    if warm is not None and len(warm.resistances) == branches and all(value > 0 for value in warm.resistances):
         x = np.log([inductance / resistance for resistance, inductance in zip(warm.resistances, warm.inductances)])
         starts.append(np.append(x, math.log(max(warm.bridge, bridges[-1] / 16))) if bridge else x)
     return starts
@@ -409,16 +537,16 @@ def fit_series(frequencies, y_series, branches=2, bridge=False, warm=None):
 def check_series(fit, frequencies, y_series, where):
     """Raise FitError naming the worst point where L or R misses its bound."""
     l_error, r_error = series_errors(fit, frequencies, y_series)
-    misses = (np.abs(l_error) > L_TOLERANCE) | (np.abs(r_error) > R_TOLERANCE)
+    misses = ((np.abs(l_error) > L_TOLERANCE) | (np.abs(r_error) > R_TOLERANCE)) & held(frequencies)
     if not misses.any():
         return
-    scores = np.maximum(np.abs(l_error) / L_TOLERANCE, np.abs(r_error) / R_TOLERANCE)
+    scores = np.where(held(frequencies), np.maximum(np.abs(l_error) / L_TOLERANCE, np.abs(r_error) / R_TOLERANCE), 0)
     worst = int(np.argmax(scores))
     raise FitError(
         f"{where}: series fit with {plural(len(fit.resistances), 'branch')} misses at {frequencies[worst] / 1e9:g} GHz: "
         f"L {l_error[worst] * 100:+.2f} % (limit {L_TOLERANCE * 100:g} %), "
         f"R {r_error[worst] * 100:+.2f} % (limit {R_TOLERANCE * 100:g} %); "
-        f"{misses.sum()} of {len(frequencies)} points miss"
+        f"{misses.sum()} of {np.count_nonzero(held(frequencies))} held points miss"
     )
 
 
@@ -597,9 +725,38 @@ class SectionFit:
 
     def residuals(self):
         l_error, r_error = series_errors(self.series, self.frequencies, -self.y[:, 0, 1])
-        c_a, g_a = shunt_errors(self.shunt_a, self.frequencies, self.y[:, 0, 0] + self.y[:, 0, 1])
-        c_b, g_b = shunt_errors(self.shunt_b, self.frequencies, self.y[:, 1, 1] + self.y[:, 0, 1])
+        shunt_a, shunt_b, _, _ = shunt_targets(self.y, self.frequencies)
+        c_a, g_a = shunt_errors(self.shunt_a, self.frequencies, shunt_a)
+        c_b, g_b = shunt_errors(self.shunt_b, self.frequencies, shunt_b)
         return {"l": l_error, "r": r_error, "c_a": c_a, "g_a": g_a, "c_b": c_b, "g_b": g_b}
+
+
+def shunt_targets(y, frequencies):
+    """Return the shunts at ends a and b of a solved pi, split in a fixed ratio.
+
+    Splitting a distributed section into a pi moves capacitance between its
+    ends as the frequency rises (the sum stays within a few tenths of a
+    percent) and leaves one end's conductance negative, which no C and R
+    can fit. Each end therefore takes a fixed share of the sum of both
+    shunts, the share of the capacitance that it holds on average up to
+    3 GHz. An inner tap joins the ends of two sections, so it keeps nearly
+    the solve's capacitance. Returns both shunts and each end's largest
+    change of C from the solve, as a fraction.
+    """
+    shunt_a = y[:, 0, 0] + y[:, 0, 1]
+    shunt_b = y[:, 1, 1] + y[:, 0, 1]
+    total = shunt_a + shunt_b
+    # a negative sum under the fit's own floor is the solve's noise, read as no loss
+    noise = (total.real < 0) & (np.abs(total.real) <= G_FLOOR * np.abs(total))
+    total[noise] = 1j * total.imag[noise]
+    if np.any(total.real < 0):
+        raise FitError("the sum of both ends' shunt conductance reads negative, past the fit's floor")
+    band = frequencies <= 3.0e9
+    share = float(np.mean(shunt_a.imag[band] / total.imag[band]))
+    target_a, target_b = share * total, (1 - share) * total
+    change = (float(np.max(np.abs(target_a.imag / shunt_a.imag - 1))),
+              float(np.max(np.abs(target_b.imag / shunt_b.imag - 1))))
+    return target_a, target_b, share, change
 
 
 def fit_kind(kind, solves, least_branches=2, most_branches=4, report=print):
@@ -607,7 +764,10 @@ def fit_kind(kind, solves, least_branches=2, most_branches=4, report=print):
     if not 1 <= least_branches <= most_branches:
         raise ValueError(f"branches from {least_branches} to {most_branches}, expected at least one")
     points = {variant: band_points(solve) for variant, solve in solves.items()}
-    order = sorted(points, key=lambda variant: (VARIANT.match(variant)["corner"] != RECORD_CORNER, variant))
+    # the record's corner first, on the most resistive substrate, whose fit lends the others its branch corners
+    order = sorted(points, key=lambda variant: (VARIANT.match(variant)["corner"] != RECORD_CORNER,
+                                                -float(VARIANT.match(variant)["substrate"][3:].replace("p", ".")),
+                                                variant))
     series = {variant: -y[:, 0, 1] for variant, (_, y) in points.items()}
     bridged = [variant for variant in order if shows_bridge(points[variant][0], series[variant])]
     if bridged:
@@ -619,18 +779,24 @@ def fit_kind(kind, solves, least_branches=2, most_branches=4, report=print):
         plans.append((most_branches, True))
     series_fits = None
     for branches, bridge in plans:
-        fits, warm, failure = {}, None, None
+        fits, failure = {}, None
+        first = order[0]
+        frequencies, _ = points[first]
+        warm = fit_series(frequencies, series[first], branches, bridge, None)
+        # every other variant on the same substrate shares one metal-scaled ladder
+        substrates = {}
         for variant in order:
-            frequencies, _ = points[variant]
-            fit = fit_series(frequencies, series[variant], branches, bridge, warm)
+            substrates.setdefault(VARIANT.match(variant)["substrate"], []).append(variant)
+        for group in substrates.values():
+            for variant, fit in joint_series({variant: (points[variant][0], series[variant]) for variant in group},
+                                             warm, float((1 / series[first][0]).real)).items():
+                fits[variant] = fit
+        for variant in order:
             try:
-                check_series(fit, frequencies, series[variant], f"{kind} {variant}")
+                check_series(fits[variant], points[variant][0], series[variant], f"{kind} {variant}")
             except FitError as error:
                 failure = error
                 break
-            fits[variant] = fit
-            if warm is None:
-                warm = fit
         if failure is None:
             series_fits = fits
             break
@@ -638,13 +804,20 @@ def fit_kind(kind, solves, least_branches=2, most_branches=4, report=print):
         raise failure
 
     # shunts at each end, Cox with Rsub, then a parallel C and more branches where needed
+    targets = {}
+    for variant in order:
+        frequencies, y = points[variant]
+        shunt_a, shunt_b, share, change = shunt_targets(y, frequencies)
+        targets[variant] = {"a": shunt_a, "b": shunt_b}
+        report(f"line_fit: {kind} {variant}: shunts split {share:.3f} to end a and {1 - share:.3f} to end b, "
+               f"C at most {change[0] * 100:.1f} % and {change[1] * 100:.1f} % from the solve's split")
     shunt_fits = {}
-    for end, row, column in (("a", 0, 0), ("b", 1, 1)):
+    for end in ("a", "b"):
         for branches, parallel in SHUNT_PLANS:
             fits, failure = {}, None
             for variant in order:
                 frequencies, y = points[variant]
-                shunt = y[:, row, column] + y[:, 0, 1]
+                shunt = targets[variant][end]
                 fit = fit_shunt(frequencies, shunt, branches, parallel)
                 try:
                     check_shunt(fit, frequencies, shunt, f"{kind} {variant} end {end}")
@@ -860,9 +1033,18 @@ def include_text(model, command):
         f"* enters as tc1 and tc2 about TNOM = {TNOM:g} C through the values at",
         "* -40, 27 and 85 C on the corner's sheet resistance.",
         "",
+        "* The lines of record, which the line_q rows describe; the amplifier's",
+        "* gate_line and drain_line below are the solved ones.",
+        ".include line_section.sp",
+        ".include gate_line.sp",
+        ".include drain_line.sp",
+        "",
         "* substrate bracket: 0 lossier, 1 the other",
         ".param lines_lowloss = 0",
         ".csparam lines_lowloss = {lines_lowloss}",
+        "* two brackets, so the S-parameter benches run again on the other for K and B1",
+        ".param lines_brackets = 2",
+        ".csparam lines_brackets = {lines_brackets}",
         "",
         "* metal factor at the three node temperatures",
         f".param lines_sheet = {{sw_sky130_fd_pr__res_generic_m5_rs/{number(SHEET_NOMINAL)}}}",
@@ -929,6 +1111,16 @@ def include_text(model, command):
             for name, first, second, pair in couplings:
                 lines.append(f"{name} {first} {second} {{lines_{line}_k_{pair}}}")
         lines += ["", f".ends {spec['subckt']}"]
+
+    # each section alone, for the benches that compose the amplifier from its sections
+    for line, spec in LINES.items():
+        lines += ["", f"* {line} line's sections one by one, without stubs or couplings, for the composition and the model"]
+        for index, kind in enumerate(spec["sections"]):
+            lines += [f".subckt {spec['subckt']}_section{index} a b sub"]
+            for name, _, first, second, kind_, element in section_elements(f"x{index}", kind, model.tables[kind].keys(), "a", "b"):
+                base = parameter(kind_, element)
+                lines.append(f"{name} {first} {second} {{{base}}} tc1={{{base}_tc1}} tc2={{{base}_tc2}}")
+            lines += [f".ends {spec['subckt']}_section{index}"]
     return "\n".join(lines) + "\n"
 
 
@@ -1055,8 +1247,8 @@ def pair_couplings(line, pairs, fits, corners, substrates, report=print):
             source = next((choice for choice in choices if choice in solved), None)
             if source is None:
                 raise FileNotFoundError(f"{spec['pair']}: no solve for {variant} or at {RECORD_CORNER}")
-            if source != choices[0] and source != choices[1]:
-                report(f"line_fit: {spec['pair']}: {substrate} not solved, so {source} stands for it")
+            if source != choices[0] and source != choices[1] and corner == RECORD_CORNER:
+                report(f"line_fit: {spec['pair']}: {substrate} not solved, so {source} stands for it at every corner")
             k_values[variant] = solved[source]
     strongest = max(abs(value) for value in k_values.values())
     if strongest < COUPLING_FLOOR:
@@ -1084,13 +1276,18 @@ def pair_couplings(line, pairs, fits, corners, substrates, report=print):
 def check_model(model, fits):
     """Refuse an include whose values miss the fits at a solved corner or turn non-positive."""
     for kind, variants in fits.items():
+        # an element that one corner's fit leaves at nothing is judged on the kind's scale of it
+        scale = {}
+        for fit in variants.values():
+            for name, value in fit.elements().items():
+                scale[name] = max(scale.get(name, 0.0), abs(value))
         for variant, fit in variants.items():
             match = VARIANT.match(variant)
             res, temperature = CORNERS[match["corner"]]
             lowloss = match["substrate"] != model.lossy[kind]
             for name, expected in fit.elements().items():
                 value = model.element(kind, name, SHEETS[res], temperature, lowloss)
-                if not math.isclose(value, expected, rel_tol=1e-9):
+                if not math.isclose(value, expected, rel_tol=1e-9, abs_tol=1e-9 * scale[name]):
                     raise FitError(f"{kind} {variant}: include gives {name} = {value:.6g}, fit {expected:.6g}")
     for kind, tables in model.tables.items():
         for name, table in tables.items():
@@ -1140,12 +1337,20 @@ def build_model(folder, corners, stub_l, stub_r, least_branches=2, most_branches
     fits, lossy = {}, {}
     for kind in KINDS:
         fits[kind] = fit_kind(kind, solves[kind], least_branches, most_branches, report)
+        for variant, fit in fits[kind].items():
+            solve = solves[kind][variant]
+            above = ~held(solve.frequencies)
+            if np.any(above):
+                l_error, r_error = series_errors(fit.series, solve.frequencies[above], -solve.y[above, 0, 1])
+                report(f"line_fit: {kind} {variant}: above the fitted band, not held: " + ", ".join(
+                    f"L {l * 100:+.1f} % and R {r * 100:+.1f} % at {f / 1e9:g} GHz"
+                    for f, l, r in zip(solve.frequencies[above], l_error, r_error)))
         lossy[kind], figures = lossier_bracket(kind, solves[kind], substrates)
         shown = ", ".join(f"{substrate} {value:.5f}" for substrate, value in figures.items())
         reference = LINES[kind.split("_")[0]]["z0"]
         report(f"line_fit: {kind}: dissipation at {LOSS_HZ / 1e9:g} GHz in {reference:g} ohm at {RECORD_CORNER}: "
                f"{shown}; lossier bracket {lossy[kind]}")
-        complete_brackets(kind, fits[kind], lossy[kind], substrates, corners, report)
+        require_brackets(kind, fits[kind], substrates, corners)
 
     # element tables and couplings
     tables = {kind: build_tables(fits[kind], corners, substrates) for kind in KINDS}
@@ -1271,11 +1476,17 @@ def main(argv=None):
     source = check.add_mutually_exclusive_group(required=True)
     source.add_argument("--digest", help="sha256 of the drawn sections' GDS")
     source.add_argument("--lines", help="folder of solves whose records carry the digest")
+    source.add_argument("--gds", help="the drawn sections' GDS, whose geometry digest is taken")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "check":
         try:
-            digest = arguments.digest or folder_digest(arguments.lines)
+            if arguments.gds:
+                sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
+                import sections
+                digest = sections.geometry_digest(arguments.gds)
+            else:
+                digest = arguments.digest or folder_digest(arguments.lines)
             check_digest(arguments.include, digest)
         except (OSError, ValueError) as error:
             return fail("line_fit", error)

@@ -731,19 +731,15 @@ def run_palace(config, ranks, log_path, dry_run=False):
 
 
 def geometry_digest(gds):
-    """Digest of the sections' GDS from layout/sections.py, or None while it has none."""
+    """Digest of the sections' GDS, from layout/sections.py."""
     layout = Path(__file__).resolve().parents[1] / "layout"
     sys.path.insert(0, str(layout))
     try:
         import sections
-        digest = sections.geometry_digest
-    except (ImportError, AttributeError):
-        log("layout/sections.py has no geometry_digest yet, digest written as null")
-        return None
     finally:
         sys.path.remove(str(layout))
     try:
-        return digest(gds)
+        return sections.geometry_digest(gds)
     except (OSError, ValueError) as error:
         raise SolveError(f"geometry digest: {error}") from None
 

@@ -2,22 +2,25 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It is the post-amplifier behind the TIA of an optical-link receiver and gives flat gain from 0.1 to 3 GHz into the next on-chip stage, with a gain-range pin and a power-down pin, from a 1.7 to 1.9 V supply over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line. Each drain-line section has twice the inductance of a gate-line section, and each cell loads the gate line with about twice the capacitance that it puts on the drain line, so both lines have the same delay and neither needs a padding capacitor. The gate line ends in res_generic_po returned to the gate bias vgb. The drain line's reverse end has 100 ohm of res_generic_po to vdd and its forward end drives the next stage, whose 100 ohm also returns to vdd, so the two terminations carry the cells' current. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's DC level at its far end, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The range pin switches mirror legs into the replica. The line sections are lumped top-metal models outside the drawn core.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line. Each drain-line section has twice the inductance of a gate-line section, and each tap of the gate line carries about twice the capacitance of a drain-line tap, so both lines have the same delay and neither needs a padding capacitor. The gate line ends in res_generic_po returned to the gate bias vgb. The drain line's reverse end has res_generic_po to vdd and its forward end drives the next stage, whose 100 ohm also returns to vdd, so the two terminations carry the cells' current. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's DC level at its far end, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The range pin switches mirror legs into the replica.
 
-Two choices depart from a plain 50 ohm termination and a plain mirror, both for the noise figure at the fast, hot corner (ff, 1.7 V, 85 C, low poly), where the poly terminations read about 4 % low:
+The line sections are drawn as met5 spirals over a slotted poly ground shield (`layout/sections.py`, six kinds), outside the drawn core, and each kind is field-solved with Palace (`make lines`). The lines of record, which `signoff` runs by default, are the specification's lumped sections at Q = 8 with each kind's inductance, oxide capacitance and substrate resistance taken from its solve. `-D lines=solved` runs the same configuration on the solved lines, a ladder fitted to each kind's solve with its real loss, the coupling of neighbours and the core's stubs (see [Drawn lines](#drawn-lines)).
 
-- The gate termination is 58 ohm at typical: 10 % above the line, so it stays at or above 50 ohm at that corner, and 2.9 ohm more, which a series resistor on the vgb bank used to add. A low termination raises its own noise and lowers the share of the source that reaches the gates. It costs S11 about 3 dB at ss_hot, where the termination reads 67 ohm and S11 was -13.2 dB with the resistor.
-- The replica's gate sits about 40 mV above the gates, from 100 uA (62.5 uA in the low range) through 400 ohm of the same poly. The cells therefore carry less current where the poly is high (2.1 mA a cell at ss_hot, whose output headroom binds) and more where it is low (2.5 mA at ff_hot), against 2.3 mA at typical. The reference current still sets the bias, and the shift comes from mirrors of it.
+Both terminations sit off the lines' impedance on purpose, for the noise figure at the fast, hot corner (ff, 1.7 V, 85 C, low poly) and the ripple at the slow, hot one (ss, 1.7 V, 85 C, high poly), where the poly reads about 4 % low and 17 % high:
+
+- The gate termination is 64 ohm at typical, above the gate line's 47 ohm, so that it stays well above the line at ff_hot. A low termination raises its own noise and lowers the share of the source that reaches the gates. It costs S11 at ss_hot, where it reads 73 ohm.
+- The drain line's reverse termination is 75 ohm at typical, under the line's 100 ohm. The lines' loss droops the gain toward 3 GHz, most at ss_hot, and a low reverse termination takes more of the cells' current at low frequency, where the drain line is a short, which flattens that droop; the same lift peaks the gain at ff_cold on the lines of record, and 75 ohm sits between the two.
+- The replica's gate sits about 40 mV above the gates, from 100 uA (62.5 uA in the low range) through 400 ohm of the same poly. The cells therefore carry less current where the poly is high (ss_hot, whose output headroom binds) and more where it is low. The reference current still sets the bias, and the shift comes from mirrors of it.
 
 ```
-            Lg/2      Lg        Lg        Lg       Lg/2
-  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[58 Ω]── vgb
+            Lg/2      Lg        Lg        Lg    Lg/2+0.5nH
+  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[64 Ω]── vgb
                   g1        g2        g3        g4                        ▲
                  cell      cell      cell      cell    ◄── vcas ──┐       │
                   d1        d2        d3        d4           bias generator ◄── iref, en
   dt ──────[==]───┴──[==]───┴──[==]───┴──[==]───┴──[==]── out ──► next stage (100 Ω to vdd)
-  │         Ld/2      Ld        Ld        Ld       Ld/2                     ▲
-  └─[100 Ω]── vdd                                             range switch ◄── range
+  │    Ld/2+0.5nH     Ld        Ld        Ld       Ld/2                     ▲
+  └─[82 Ω]── vdd                                              range switch ◄── range
 ```
 
 ## Pins
@@ -79,7 +82,7 @@ Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The stretc
 
 ### The gate bias
 
-The gate termination's return, vgb, is held in the band by its bank alone: 280 MOS units of 45 x 8 um, about 712 pF at the bank's lowest bias, with no series resistor (its 2.9 ohm moved into the termination, which is now 58 ohm at typical). |Z(vgb)| is at most 2.2 ohm from 100 MHz to 3 GHz and 13.0 ohm from 16 MHz, and vgb wanders 16.3 to 19.5 mV in the eye bench (budgets 5 ohm, 20 ohm and 30 mV). |Z(vcas)| is 13.9 to 14.7 ohm from 1 to 20 GHz.
+The gate termination's return, vgb, is held in the band by its bank alone: 280 MOS units of 45 x 8 um, about 712 pF at the bank's lowest bias, with no series resistor; the termination is 64 ohm at typical. |Z(vgb)| is at most 2.2 ohm from 100 MHz to 3 GHz and 13.0 ohm from 16 MHz, and vgb wanders 16.3 to 19.5 mV in the eye bench (budgets 5 ohm, 20 ohm and 30 mV). |Z(vcas)| is 13.9 to 14.7 ohm from 1 to 20 GHz.
 
 The replica is a cascoded diode of four 16 um fingers, one group beside each cell, at 2 mA (0.5 mA in the low range). Its gate, less 100 uA (62.5 uA) through 400 ohm of poly, is the target for the gates. An error amplifier compares that target with the gate line's own DC level, sensed at gt through its own pin gts, and integrates on 3.6 pF into a pmos that sources into vgb against a 1 mA sink. The loop crosses over at 0.38 to 0.78 MHz. The bias generator draws about 3.3 mA at tt, the bring-up bench's supply current (12.55 mA) less the cells' 9.20 mA from core_current, against its 3 mA budget: the replica's 2 mA and the driver's 1 mA sink take most of it, and tt power stays at 22.8 mW against the 24 mW budget. The driving stage follows vcm, a 10 kohm copy of the target, so no DC flows through the termination at the target level, the loop's plant is the termination and the bank alone, and a range change moves the input with the target. In power-down the driver's sources open, vcm and every filter keep their charge, and vcas is pulled down behind a pmos switch that keeps its 70 pF filter charged.
 
@@ -98,11 +101,46 @@ One eye run takes 315 s at tt and at ss_cold, the core's extraction included (`s
 
 The crossings that the locked corners leave out were run once outside CI on the first drawing of the core, with the ideal driving stage, with sp_high, noise, eye and bias_loop at each of four more corners (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there held. The tightest was the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB. They were not rerun with the second gate bias or with the driving-stage model.
 
+## Drawn lines
+
+![The six kinds of drawn section](doc/sections.png)
+
+Each line is a half section, three full ones and the terminated end, and every section is drawn in the kit's top metal (`layout/sections.py`, `make lines`; the picture is `tools/sections_png.py` on the same GDS). A section is a met5 spiral between two 8 um pads, its inner end brought out by a met4 underpass with via4 only in the pads, over a poly ground shield slotted across the current and tied to a substrate tap bar along the pads. The shield turns each section's shunt into a nearly lossless capacitance: without it the gate sections' shunt was the oxide in series with about 400 ohm of substrate, which cost the noise figure (doc/failures.md, the lines drawn in top metal). The sections were sized for capacitance first. A gate tap carries the core's 194 fF (the cell's gate and its wiring, the taps bench) and a drain tap 70 fF, so the gate sections can take the widest track that keeps Cg = 2Cd with their own plate and fringe counted, 8 um for the gate line's Q and with it the noise figure, while the drain sections stay at 3 um. Each kind's inductance then follows from the line's impedance and the delay. Every section spans two taps at the cells' pitch of 180 um, which the strip keeps; the half and end sections span 120 and 150 um. The terminated ends (g4 to gt and dt to d1) carry about 500 pH more than a half section, which lifts the gain near 3 GHz where the lines' loss would leave it sagging.
+
+| section | between | turns | track (um) | spiral (um) | tap to tap (um) |
+|---|---|---|---|---|---|
+| gate_full | two gate taps | 3 | 8 | 76.65 | 180 |
+| gate_half | in and g1 | 2 | 8 | 60.2 | 120 |
+| gate_end | g4 and gt | 3 | 8 | 91.75 | 120 |
+| drain_full | two drain taps | 4 | 3 | 67.15 | 180 |
+| drain_half | d4 and out | 4 | 3 | 47.55 | 150 |
+| drain_end | dt and d1 | 5 | 3 | 61.25 | 150 |
+| pitch of the cells | | | | | 180 |
+
+Each kind is solved as a two-port with AWS Palace (palace-solver 0.18.1 from PyPI, meshed by gmsh 4.15.2), from 0.1 to 20 GHz at seven frequencies, with met5, met4, via4 and the shield as volume conductors and the kit's stack (heights and thicknesses from its Magic tech file, conductivities from its sheet resistances and temperature coefficients; `tools/stack.py` names each number's source). Each port sits across its pad to a grounded ring. The substrate, whose resistivity the kit does not state, is solved at 20 and 1 ohm·cm. Metal is solved at tt and at each corner's sheet resistance and temperature (ss_hot, ss_cold, ff_cold, ff_hot) on the 20 ohm·cm bracket, which is the lossier for every kind, and at tt and ff_cold, the corner of least K, on the 1 ohm·cm bracket. One kind solves in 3.5 to 8 minutes on 4 ranks with a peak of 5 to 7.6 GB, two at a time. A coarse and a fine mesh of gate_half give L and Q within 0.35 % of each other at 1 and 3 GHz (L 0.31 %, Q 0.24 and 0.35 %) (`tools/section_solve.py --cell gate_half --check-mesh`), so every solve uses the coarse mesh. One solve of two neighbouring full sections of each line, sharing the middle pad, gives their coupling: k = -0.0052 for the gate line and -0.0026 for the drain line at 1 GHz, under the 0.01 below which the solved lines carry no mutual inductance. The shield and the neighbours' opposite winding cut the +0.038 and +0.020 that Greenhouse's sum over the two drawings gives.
+
+@LINESMD@
+
+The simulated inductance is the project's own field solve of the drawn sections, not a sign-off extraction: `signoff` extracts the core's capacitance only, and the lines are not extracted. The solves were made by `make lines` on the drawing of commit bcea260 (GDS geometry digest 4dbe9d65c321…e327, which `make signoff` checks against a fresh drawing) and fitted at commit @FITCOMMIT@.
+
+Two sets of lines run on the same configuration (`[vars] lines` in `signoff/distamp.toml`):
+
+- The lines of record (`cells/lines_record.sp`, the default) keep the specification's section: series L and R, a parallel R and L for the rise of loss with frequency, and Cox with Rsub at each end, at Q = 8 at 3 GHz. Each kind's L at 1 GHz, Cox and Rsub are its solve's on the lossier bracket at tt. Every row in [Results](#results) comes from them.
+- The solved lines (`cells/lines_solved.sp`, `-D lines=solved`) are generated by `tools/line_fit.py` from the solves and carry the digest of the GDS that was solved. Each kind is a ladder of R0 and L0 with two or more R || L branches, fitted at every solved frequency to the series branch (held to L within 1 % and R within 5 % at every solved point, or the fit is refused), with each end's shunt fitted as the solve gives it. Each element is fitted at every solved metal corner and interpolated between them in the corner's sheet resistance, with temperature through tc1 and tc2 about 27 C. Each gate tap has the core's stub in series at its pin, 46.2 pH and 0.81 ohm of 2 um met5 (`layout/da_core.py --gate-stub`). The in-band rows run on the lossier substrate bracket, and sp_high and sp_low run a second time on the other bracket for K and B1. @FITREPORT@
+
+The rows of the specification on the solved lines at five corners, from the same run as CI's (`signoff run signoff/distamp.toml -D lines=solved --only spec`, @SOLVEDRUN@), which ran every spec bench, the eye and the transients included:
+
+@SOLVEDTABLE@
+
+The line_q rows describe the sections of record, which are Q = 8 by construction. The line_q bench also prints each kind's Q at 3 GHz in the lines in use (q_<kind>_lines); on the solved lines, with the gate taps' stubs included, they read:
+
+@QLINES@
+
 ## Layout
 
 ![The drawn core and the lines' footprint](doc/da_core.png)
 
-`layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it, with the line sections' footprint outlined beside the core (in the picture only, not in the GDS). The core is a strip of 2164 x 110 um between the two lines. The gate taps g1 to g4 are met5 pads on its bottom edge and the drain taps d1 to d4 on its top edge, 180 um apart, which is the drain section's met5 spiral (159.6 um across for 890 pH in three 20 um turns, by the modified Wheeler expression) plus a 20 um gap. `layout/floorplan.py` computes the spacing, and the datasheet tables it for every section. dt is at the left end on the top edge and gt 120 um past g4 on the bottom edge.
+`layout/da_core.py` draws the core with klayout.db into `build/gds/da_core.gds` (`make gds`), and `make layout-png` renders this picture from it, with the line sections' footprint outlined beside the core (in the picture only, not in the GDS). The core is a strip of 2164 x 110 um between the two lines. The gate taps g1 to g4 are met5 pads on its bottom edge and the drain taps d1 to d4 on its top edge, 180 um apart, the pitch that the first drawing set and that the drawn sections keep (their largest spiral, gate_end, is 91.75 um across). `layout/floorplan.py` holds the spacings and tables each kind of section from `layout/sections.py`. dt is at the left end on the top edge and gt 120 um past g4 on the bottom edge.
 
 Each cell is a tile of 56 x 35 um at its taps (`layout/cell_tile.py`): M1 and M2 in two mirrored halves, the replica's four 4 um fingers between the M1 halves with a dummy finger at each end, two vcas decoupling units, and a vss strap that drops through two met4 straps to two vss pins of the cell's own beside its gate tap. vcas, rg and the replica's drains (repmid) run along the strip on met3 to the bias generator, which sits over the gate termination. The vgb bank fills the strip past the bias generator: 280 units of 45 x 8 um in two rows of 140, about 710 pF at the bank's lowest bias. The rows face each other across one gate band, and a met3 and met4 spine over the whole bank takes every unit's gate to a 12 um met3 and met4 bar from the gate termination's vgb head. A p tap column is butted in after every three units, because a 45 um unit is too tall for row taps alone to meet the 15 um latch-up rule. The met5 vss tie runs along the bank and lands on each of its eleven vss landings. vdd enters at the left edge beside dt and on the top edge at the bias generator, and iref, en, range, gts, vcm and vcas leave on the top edge past the drain line's end. `make lef` writes the core's abstract under `build/lef/`.
 
@@ -147,7 +185,9 @@ This runs the tests, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make test` draws the core and writes its LEF abstract before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`.
+`make test` draws the core and the line sections and writes the core's LEF abstract before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. After both configurations, `make signoff` checks that `cells/lines_solved.sp` carries the digest of the freshly drawn sections and runs the spec rows on the solved lines (`signoff run signoff/distamp.toml -D lines=solved --only spec`, which ends SIGNOFF PARTIAL when every row holds). To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`, with `LINES=solved` for the solved lines.
+
+`make lines` draws the line sections, solves each kind with Palace at every corner on both substrate brackets and one pair of neighbours of each line (60 solves of 3.5 to 8 minutes, two at a time on 8 cores, and two pair solves of 9 and 15 minutes alone; the largest takes 12.9 GB), then fits `cells/lines_solved.sp`. `make solved-record` runs every check on the solved lines, faults included.
 
 After a whole run of `signoff run signoff/distamp.toml`, `make datasheet` draws the plots and fills `doc/datasheet.md` from that run, and `make touchstone` writes its S-parameters per corner and range as Touchstone files under `build/touchstone/`. `make model-eye` runs the model's 10,000-bit PRBS7 eye at every corner, with parameters from each corner's block simulations, and records it in `doc/model-eye.md` (about ten minutes, so it is not part of CI).
 
@@ -155,11 +195,11 @@ After a whole run of `signoff run signoff/distamp.toml`, `make datasheet` draws 
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: gain_cell, gain_array, line_section, gate_line, drain_line, terminations, bias_gen, range_switch, da_core, distamp |
-| `layout/` | the klayout.db scripts that draw da_core: primitives, the floorplan, the cell tile, bias generator, decoupling and terminations, the path table, the top, and the Magic script for the LEF abstract |
+| `cells/` | one subcircuit a file: gain_cell, gain_array, line_section, gate_line and drain_line of record, terminations, bias_gen, range_switch, da_core, distamp; the two sets of lines, lines_record and the generated lines_solved |
+| `layout/` | the klayout.db scripts that draw da_core (primitives, the floorplan, the cell tile, bias generator, decoupling and terminations, the path table, the top, and the Magic script for the LEF abstract) and the line sections |
 | `benches/` | ngspice testbenches, the shared harness and the PRBS source that `tools/prbs.py` generates |
 | `model/` | the real-number SystemVerilog model and its two testbenches |
-| `tools/` | the S-parameter, eye and composition measurements (numpy and scikit-rf), the model's parameters and runs, the datasheet's tables and plots, the layout picture, and their tests |
+| `tools/` | the S-parameter, eye and composition measurements (numpy and scikit-rf), the sections' field solve (gmsh and Palace), their values and the ladder fit, the model's parameters and runs, the datasheet's tables and plots, the layout pictures, and their tests |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | planted faults and the test inputs that the project writes |
 | `doc/` | the datasheet and its template, the model's eye record, the design review, the design failures, and the plots |

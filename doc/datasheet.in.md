@@ -2,19 +2,19 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It sits behind the TIA of an optical-link receiver and gives at least 7 dB of flat gain from 0.1 to 3 GHz from a 50 ohm input into the next on-chip stage, which is 100 ohm returned to vdd. A range pin lowers the gain by about 8 dB, and an enable pin powers the amplifier down. It runs from 1.7 to 1.9 V over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both lumped top-metal sections outside the drawn core. The gate line ends in 58 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 100 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's own DC level at gt, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The amplifier inverts, so a rising input lowers the output.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both drawn as met5 spirals over a poly ground shield outside the drawn core. The gate line ends in 64 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 82 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's own DC level at gt, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The amplifier inverts, so a rising input lowers the output.
 
 {{origin}}
 
 ```
-            Lg/2      Lg        Lg        Lg       Lg/2
-  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[58 Ω]── vgb
+            Lg/2      Lg        Lg        Lg    Lg/2+0.5nH
+  in ──────[==]───┬──[==]───┬──[==]───┬──[==]───┬──[==]── gt ──[64 Ω]── vgb
                   g1        g2        g3        g4                        ▲
                  cell      cell      cell      cell    ◄── vcas ──┐       │
                   d1        d2        d3        d4           bias generator ◄── iref, en
   dt ──────[==]───┴──[==]───┴──[==]───┴──[==]───┴──[==]── out ──► next stage (100 Ω to vdd)
-  │         Ld/2      Ld        Ld        Ld       Ld/2                     ▲
-  └─[100 Ω]── vdd                                             range switch ◄── range
+  │    Ld/2+0.5nH     Ld        Ld        Ld       Ld/2                     ▲
+  └─[82 Ω]── vdd                                              range switch ◄── range
 ```
 
 ## Pins
@@ -45,9 +45,13 @@ The corners below are the specification's: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C
 
 ## Electrical characteristics
 
-The rows of the specification follow, with the worst figure over the five corners and the corner where it falls. The source column says what was simulated. "Extracted" means the drawn core from its layout (Magic, capacitance only) between the lumped lines, and "model" means the real-number model, whose parameters come from block simulations on the same extracted core. Stretch rows are targets and gate nothing.
+The rows of the specification follow, with the worst figure over the five corners and the corner where it falls. The source column says what was simulated. "Extracted" means the drawn core from its layout (Magic, capacitance only) between the lines of record, and "model" means the real-number model, whose parameters come from block simulations on the same extracted core. Stretch rows are targets and gate nothing.
+
+The lines of record are the specification's lumped sections at Q = 8, each kind with the inductance, oxide capacitance and substrate resistance of its own drawn, field-solved section. The solved lines are the fitted solves themselves, with their real loss (Q of 1.8 to 4 at 3 GHz), the coupling of neighbours and the core's gate stubs. Their inductance is the project's own field solve of the drawn sections (Palace), not a sign-off extraction: the core's extraction is capacitance only and the lines are not extracted.
 
 {{rows}}
+
+{{solved_rows}}
 
 The project adds these rows of its own.
 
@@ -119,9 +123,17 @@ Apply vdd first, then the 100 uA reference into iref, then set range and raise e
 
 {{bringup}}
 
+## The lines
+
+Each line is a half section, three full ones and the terminated end, and each kind of section is drawn as a met5 spiral over a slotted poly ground shield tied to a substrate tap bar, with a met4 underpass from its inner end. The shield makes each section's shunt a nearly lossless capacitance, so the substrate adds little loss or noise. The gate sections are 8 um tracks, as wide as the gate line's capacitance allows, for the gate line's Q and with it the noise figure; the drain sections are 3 um tracks, narrow for capacitance. The terminated ends carry about 500 pH more than a half section, which lifts the gain near 3 GHz. Every section sits between two taps at the cells' pitch of 180 um.
+
+![The six kinds of drawn section](sections.png)
+
+{{lines}}
+
 ## The drawn core
 
-The core, da_core, is a strip that sits between the two lines. The gate taps g1 to g4 lie along its bottom edge and the drain taps d1 to d4 along its top edge at the sections' pitch, each cell beside its own taps. gt is at the gate line's far end on the bottom edge and dt at the drain line's near end on the top edge. The line sections are drawn by the integrator outside the core, and the picture outlines their footprint beside it. The bias generator sits over the gate termination, its three filter capacitors sit between the cells, and the vgb bank of about 710 pF fills the strip after it. Each cell has its own four replica fingers, its own vcas decoupling and its own two vss pins.
+The core, da_core, is a strip that sits between the two lines. The gate taps g1 to g4 lie along its bottom edge and the drain taps d1 to d4 along its top edge at the sections' pitch, each cell beside its own taps. gt is at the gate line's far end on the bottom edge and dt at the drain line's near end on the top edge. The line sections are drawn as cells of their own (The lines, above), not yet joined to the core in one layout, and the picture outlines their footprint beside it. The bias generator sits over the gate termination, its three filter capacitors sit between the cells, and the vgb bank of about 710 pF fills the strip after it. Each cell has its own four replica fingers, its own vcas decoupling and its own two vss pins.
 
 ![The drawn core and the lines' footprint](da_core.png)
 

@@ -212,3 +212,27 @@ None reaches 5 dB without breaking a budget, so nf_typ_db stays a missed stretch
 
 The bias generator draws about 3.3 mA at tt against its 3 mA budget (`make signoff` at commit 9591383: the bring-up bench's 12.55 mA from the supply pin and the next stage, less the cells' 9.20 mA that core_current reports). The replica at 2 mA pays for its matching, and the vgb driver's 1 mA sink pays for range changes that settle within 2 us: at 0.7 mA the low-range segment took 2.1 us at ff_hot. tt power is 22.8 mW against the 24 mW budget and the specification's 28 mW, so the overrun is left as it is.
 
+
+## The lines drawn in top metal
+
+The lines of the first cut were lumped sections at Q = 8 whose capacitance to the substrate the line design counted as 24 and 30 fF. Drawn in met5, the spirals of that inductance carry several times that (design review, W1), so each kind of section was drawn (`layout/sections.py`), solved with Palace (`make lines`) and the line design redone with what the drawings carry. Three drawings failed before the one of record, each judged with the lumped lines in a scratch explorer outside the project (the core's extracted taps, the solved L, R, Cox and Rsub of each kind, ngspice at ss_hot and ff_hot), not with `signoff`:
+
+1. Sections of 3 um met5 tracks straight over the substrate. The gate sections solved to Q = 1.7 at 3 GHz and their shunt was the oxide's capacitance in series with about 400 ohm of 20 ohm·cm substrate. The noise figure at ff_hot read 6.70 to 6.72 dB against 6.5 dB, and the ripple at ss_hot 2.12 dB on the 20 ohm·cm bracket and 1.57 dB on the 1 ohm·cm one, against 1.5 dB. The cause: the gate line's loss, in series and in shunt, sits where the source's wave meets the gates, and the lossy shunt turns the substrate into a noise source.
+2. A poly ground shield under each spiral, slotted across the current, which makes the shunt a nearly lossless capacitance to a tap bar; gate tracks widened to 8 um; the terminated ends drawn longer, so that each carries about 500 pH more than a half section. With the terminations unchanged (100 and 58 ohm) the ripple at ss_hot read 1.63 to 1.69 dB. The cause: the terminations, high at ss_hot, no longer matched lines that now carry their own plate capacitance at each tap, and the lines' loss slopes the gain from 0.1 to 3 GHz.
+3. Drain sections strapped in met4 under their own resistor marker, with a met3 underpass, to halve their series resistance. Magic's extraction of that drawing put 86 fF on each drain section's body against 49 fF for the unstrapped one, which the drain line's 125 fF a tap cannot take, so the drawing was dropped before it was solved.
+
+The fix kept drawing 2 with the terminations moved to the lines that exist: the gate termination 64 ohm at typical (res_generic_po 5.2 um long), so that it stays near the gate line's 47 ohm plus the end's inductance at the fast corners, and the reverse drain termination 82 ohm (17 um), which lifts the gain near 3 GHz at ss_hot. In the explorer the ripple at ss_hot then read 1.37 to 1.40 dB and the noise figure at ff_hot 6.26 dB.
+
+Two faults of the solve itself: Palace's internal sheets for the shield strips need CrackInternalBoundaryElements set to false, or the sheet's two faces are meshed apart and the strip carries no current; and one solve ran out of memory when a scratch ngspice study ran beside two Palace jobs on the 24 GB machine, so `make lines` runs two kinds at a time with nothing else, and the pairs of neighbours one at a time.
+
+## The fit of the solved sections
+
+The solved lines' ladders are fitted by `tools/line_fit.py`. Three first cuts of the fit failed on the solves of the drawing of record:
+
+1. Each end's shunt was fitted as the pi of the solve gives it. There one end's conductance is negative up to about 3 GHz (down to -8 % of the shunt's admittance at 1 GHz on gate_half), and each end's capacitance moves by up to 11 % between 0.1 and 20 GHz while their sum stays within 0.5 %. No C and R can fit a negative conductance. Fix: each end takes a fixed share of the sum of both shunts, its mean share of the capacitance up to 3 GHz, so the section's shunt loss and capacitance are kept and an inner tap, which joins the ends of two sections, keeps nearly the solve's capacitance.
+2. The series branch was held to L within 1 % and R within 5 % at every solved point up to 20 GHz. At 20 GHz every kind's series branch falls in both L and R (R of gate_end from 5.10 ohm at 10 GHz to 3.34 ohm), which no ladder of R || L branches follows: `tools/rl_bound.py`, a linear program over a dense grid of branch corners, gives the least worst error of any such ladder as 1.0 to 5.3 times the tolerance to 20 GHz, and at most 0.31 times to 10 GHz. Fix: the residual test holds every solved point from 0.1 to 10 GHz; the 20 GHz point enters the least squares at a weight of 0.03 and its error is printed, not held. This part of the issue's residual test is not met, and the README says so.
+3. Each corner was fitted on its own and the include interpolates each element between the solved corners, with temperature as tc1 and tc2 through three nodes. Fits of neighbouring corners put their branches at different corners, or left one at nothing, so an interpolated element turned negative between corners (r1 of drain_end at -20 C). Fix: one fit a substrate over all its corners, with the record corner's branch corners; at each corner each branch corner gives one branch whose R scales with the metal's resistance (the solve's own at 0.1 GHz) and one that does not, L0 is common and R0 = a + b m, and each branch keeps at least 1 % of the resistance at 0.1 GHz. Every element is then linear in the metal's factor. The lossier bracket no longer stands in for the other at corners solved on one alone: both brackets are solved at every corner, because K runs on the other one.
+
+## Ripple on the solved lines
+
+With the reverse drain termination at 82 ohm, the ripple on the solved lines at ss_hot read 1.520 dB against 1.5 dB (`make sim BENCH=sp_high CORNER=ss_hot LINES=solved`, working tree after commit e20bc5e): the gain fell from 10.70 dB at 0.1 GHz to 9.18 dB at 3 GHz, because the solved sections lose more than the record's Q of 8. A lower reverse termination takes more of the cells' current at low frequency, where the drain line is a short, and flattens that droop, but it peaks the gain at ff_cold on the lines of record. On the schematic core (`signoff sim ... --schematic`, scratch copies of the project with the termination changed) 15.5 um of poly (75 ohm) moved the solved ss_hot ripple by -0.17 dB and the record's ff_cold ripple by +0.31 dB from 17 um. The termination is now 75 ohm; on the extracted core the solved ss_hot ripple reads 1.334 dB and the record's ff_cold 1.353 dB, and the noise figure at ff_hot 6.097 dB on the record and 6.287 dB on the solved lines (`signoff sim` of sp_high and noise on the working tree before the commit that made it).
