@@ -10,35 +10,11 @@ sys.path.insert(0, str(ROOT / "tools"))
 import numpy as np  # noqa: E402
 
 from benchio import fail, format_figure  # noqa: E402
-from blocks import CORE_PORTS, core_admittance, core_network, line_sections, section, whole  # noqa: E402
+from blocks import core_admittance, core_network, line_connections, line_sections, section, whole  # noqa: E402
 from compose import compose, junction, read_touchstone, renormalize_port, write_touchstone  # noqa: E402
 
 SWEEP = "sp lin 59 0.1e9 3e9"
 SWEEP_AC = "ac lin 59 0.1e9 3e9"
-
-
-def connections():
-    """Return the joints of the amplifier as pairs of (component, port)."""
-    pairs = []
-
-    # gate line: in, four taps with junctions, then the gate termination
-    for tap in range(4):
-        pairs += [
-            ((f"gate{tap}", 1), (f"gjunction{tap}", 0)),
-            ((f"gjunction{tap}", 1), (f"gate{tap + 1}", 0)),
-            ((f"gjunction{tap}", 2), ("core", CORE_PORTS.index(f"g{tap + 1}"))),
-        ]
-    pairs.append((("gate4", 1), ("core", CORE_PORTS.index("gt"))))
-
-    # drain line: reverse termination, four taps, then out
-    pairs.append((("drain0", 0), ("core", CORE_PORTS.index("dt"))))
-    for tap in range(4):
-        pairs += [
-            ((f"drain{tap}", 1), (f"djunction{tap}", 0)),
-            ((f"djunction{tap}", 1), (f"drain{tap + 1}", 0)),
-            ((f"djunction{tap}", 2), ("core", CORE_PORTS.index(f"d{tap + 1}"))),
-        ]
-    return pairs
 
 
 def main():
@@ -60,7 +36,7 @@ def main():
 
         components = [(name, read_touchstone(path)) for name, path in files.items()]
         components += [(f"{line}junction{tap}", junction(3)) for line in "gd" for tap in range(4)]
-        composed = compose(components, connections(), [("gate0", 0), ("drain4", 1)])
+        composed = compose(components, line_connections(), [("gate0", 0), ("drain4", 1)])
         composed = renormalize_port(composed, 1, 100.0)
 
         if not np.allclose(composed.f, reference.f, rtol=1e-9, atol=0):

@@ -12,7 +12,8 @@ import numpy as np  # noqa: E402
 
 import modelsim  # noqa: E402
 from benchio import fail, format_figure, read_table  # noqa: E402
-from blocks import core_admittance, echoed, line_sections, section, simulate, whole  # noqa: E402
+from blocks import core_admittance, core_network, echoed, line_connections, line_sections, section, simulate, whole  # noqa: E402
+from compose import compose, junction, renormalize_port  # noqa: E402
 from modelparams import RANGES, core_values, parameters, path_loss_db, write_parameters  # noqa: E402
 
 SWEEP_SP = "sp dec 10 1e8 2e10"
@@ -102,6 +103,21 @@ def noise(folder, name, level):
     return float(np.sqrt(np.mean(data[:, 1] ** 2)) / 2)
 
 
+def composed_gain(frequency, admittance, sections):
+    """Return the gain from the incident wave to the output voltage, composed from the blocks.
+
+    The core's ten-port and every line section, simulated at the same
+    frequencies, are joined as the amplifier joins them; S21 into the next
+    stage's 100 ohm is A/sqrt(2).
+    """
+    components = [("core", core_network(frequency, admittance))]
+    for prefix in ("gate", "drain"):
+        components += [(f"{prefix}{index}", network) for index, network in enumerate(sections[prefix])]
+    components += [(f"{line}junction{tap}", junction(3)) for line in "gd" for tap in range(4)]
+    composed = renormalize_port(compose(components, line_connections(), [("gate0", 0), ("drain4", 1)]), 1, 100.0)
+    return composed.s[:, 1, 0] * math.sqrt(2)
+
+
 def block_parameters(folder):
     """Run the block simulations of both ranges and return the model's parameters."""
     print("model: line sections", file=sys.stderr)
@@ -110,6 +126,9 @@ def block_parameters(folder):
         sections[prefix] = [section(folder, f"{prefix}{index}", parameters, SWEEP_SP)
                             for index, (_, parameters) in enumerate(line_sections(cell))]
     loss = path_loss_db(sections["gate"], sections["drain"])
+    sections_at_model = {prefix: [section(folder, f"{prefix}{index}_1g", parameters, f"sp lin 1 {MODEL_HZ:g} {MODEL_HZ:g}")
+                                  for index, (_, parameters) in enumerate(line_sections(cell))]
+                         for cell, prefix in (("gate_line", "gate"), ("drain_line", "drain"))}
 
     blocks = {}
     transistors = {}
@@ -128,6 +147,9 @@ def block_parameters(folder):
             "out_min_v": out_min,
             "out_max_v": out_max,
         }
+        # the blocks at the model's frequency alone, composed
+        at_model = core_admittance(folder, f"core_{name}_1g", levels, f"ac lin 1 {MODEL_HZ:g} {MODEL_HZ:g}", level)
+        blocks[name]["composed"] = complex(composed_gain(*at_model, sections_at_model)[0])
     # .ac spreads its points to end on the stop frequency and .sp does not
     line_frequency = sections["gate"][0].f
     if not np.allclose(line_frequency[[0, -1]], frequency[[0, -1]], rtol=5e-3, atol=0):
@@ -136,7 +158,8 @@ def block_parameters(folder):
 
     values, misfits = parameters(frequency, blocks, loss, float(os.environ["SIGNOFF_VDD"]))
     for name, misfit in misfits.items():
-        print(f"model: {name} range, poles {values[name + '_pole1_hz']:.4g} and "
+        print(f"model: {name} range, standing waves {values[name + '_lines_db']:+.3f} dB, "
+              f"poles {values[name + '_pole1_hz']:.4g} and "
               f"{values[name + '_pole2_hz']:.4g} Hz, fit within {misfit:.3f} dB", file=sys.stderr)
     return values, transistors
 

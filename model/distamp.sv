@@ -4,7 +4,7 @@
 //
 //   Zt   = rgt_ohm + zvgb_ohm[r]                      gate termination as the line sees it
 //   Rd   = 1 / (1/rdt_ohm + 1/R_LOAD + gout_s[r])     drain load, R_LOAD = 100 ohm
-//   A[r] = 2 * gm_s[r] * Zt/(R_SOURCE + Zt) * Rd * 10^(-line_loss_db/20),  R_SOURCE = 50 ohm
+//   A[r] = 2 * gm_s[r] * Zt/(R_SOURCE + Zt) * Rd * 10^((lines_db[r] - line_loss_db)/20),  R_SOURCE = 50 ohm
 //   x    = in + n,  n Gaussian with sigma = noise_v_rthz[r] * sqrt(1/(2 STEP))
 //   y    = P2(P1(x)),  Pk = 1/(1 + s/(2 pi pole_k_hz[r])), bilinear, prewarped at the pole
 //   v    = -A[r] * y
@@ -12,8 +12,10 @@
 //   soft(v) = Hup*tanh(v/Hup) for v >= 0, Hup = out_max_v[r] - out_dc_v[r]
 //             Hdown*tanh(v/Hdown) for v < 0, Hdown = out_dc_v[r] - out_min_v[r]
 //
-// A is the divider form. The input is an incident wave on 50 ohm and the output
-// a voltage across 100 ohm, so S21 = A/sqrt(2).
+// A is the divider form with the lines' loss, and lines_db[r] adds the lines'
+// standing waves at 1 GHz, which the divider form leaves out where the
+// terminations sit off the lines' impedance. The input is an incident wave on
+// 50 ohm and the output a voltage across 100 ohm, so S21 = A/sqrt(2).
 //
 // Parameters, read from the file named by +distamp_params=PATH, one "name value"
 // a line, "#" starts a comment line. Per-range names carry a high_ or low_ prefix.
@@ -22,6 +24,8 @@
 //   rgt_ohm         ohm        gate termination, gt to vgb
 //   rdt_ohm         ohm        reverse drain termination, dt to vdd
 //   line_loss_db    dB         mean gate and drain line loss through the cells
+//   lines_db        dB         the lines' standing waves: the composed blocks' gain at 1 GHz
+//                              over the divider form with the loss and the poles (signed)
 //   gm_s            S          summed transconductance of the four cells
 //   gout_s          S          summed output conductance of the four cells
 //   zvgb_ohm        ohm        real part of the vgb node impedance
@@ -33,8 +37,8 @@
 //   out_min_v       V          lowest output level (large gate drive)
 //   out_max_v       V          highest output level (cells cut off)
 //
-// gout_s, zvgb_ohm, noise_v_rthz and line_loss_db can be 0, every other value
-// must be above 0, and out_min_v < out_dc_v < out_max_v must hold. A bad file
+// gout_s, zvgb_ohm, noise_v_rthz and line_loss_db can be 0, lines_db can take
+// either sign, every other value must be above 0, and out_min_v < out_dc_v < out_max_v must hold. A bad file
 // stops the run with $fatal.
 //
 // Plusargs: +distamp_seed=N (noise seed, default 1), +distamp_noise=0|1 (default 1).
@@ -74,13 +78,13 @@ module distamp #(
     localparam real STEP_FS = STEP * 1e15;
 
     localparam int SHARED = 4;
-    localparam int PER_RANGE = 10;
+    localparam int PER_RANGE = 11;
     localparam int COUNT = SHARED + 2 * PER_RANGE;
 
     string shared_names [SHARED] = '{"vdd_v", "rgt_ohm", "rdt_ohm", "line_loss_db"};
     string range_names [PER_RANGE] = '{
         "gm_s", "gout_s", "zvgb_ohm", "pole1_hz", "pole2_hz",
-        "noise_v_rthz", "vgb_v", "out_dc_v", "out_min_v", "out_max_v"
+        "noise_v_rthz", "vgb_v", "out_dc_v", "out_min_v", "out_max_v", "lines_db"
     };
     string prefixes [2] = '{"low_", "high_"};
     string may_be_zero [4] = '{"line_loss_db", "gout_s", "zvgb_ohm", "noise_v_rthz"};
@@ -93,7 +97,7 @@ module distamp #(
     // corner values, index 0 low range, 1 high range
     real vdd_v, rgt_ohm, rdt_ohm, line_loss_db;
     real gm_s [2], gout_s [2], zvgb_ohm [2], pole1_hz [2], pole2_hz [2];
-    real noise_v_rthz [2], vgb_v [2], out_dc_v [2], out_min_v [2], out_max_v [2];
+    real noise_v_rthz [2], vgb_v [2], out_dc_v [2], out_min_v [2], out_max_v [2], lines_db [2];
     real gain [2];
 
     integer seed = 1;
@@ -120,6 +124,11 @@ module distamp #(
         foreach (may_be_zero[i])
             if (field == may_be_zero[i]) return 1;
         return 0;
+    endfunction
+
+    // lines_db takes either sign: the standing waves can lift the gain or lower it
+    function automatic bit signed_allowed(string name);
+        return name == "high_lines_db" || name == "low_lines_db";
     endfunction
 
     // Read and check the parameter file
@@ -156,7 +165,7 @@ module distamp #(
                 $fatal(1, "distamp: %s:%0d: parameter %s given twice", path, number, name);
             if (value != value || value > 1e308 || value < -1e308)
                 $fatal(1, "distamp: %s:%0d: parameter %s is not finite", path, number, name);
-            if (value < 0.0 || (value == 0.0 && !zero_allowed(name)))
+            if (!signed_allowed(name) && (value < 0.0 || (value == 0.0 && !zero_allowed(name))))
                 $fatal(1, "distamp: %s:%0d: parameter %s = %g is out of range", path, number, name, value);
             values[slot] = value;
             given[slot] = 1;
@@ -182,6 +191,7 @@ module distamp #(
             out_dc_v[r] = value_of({prefixes[r], "out_dc_v"});
             out_min_v[r] = value_of({prefixes[r], "out_min_v"});
             out_max_v[r] = value_of({prefixes[r], "out_max_v"});
+            lines_db[r] = value_of({prefixes[r], "lines_db"});
             if (!(out_min_v[r] < out_dc_v[r] && out_dc_v[r] < out_max_v[r]))
                 $fatal(1, "distamp: %s: %sout_min_v < %sout_dc_v < %sout_max_v does not hold",
                        path, prefixes[r], prefixes[r], prefixes[r]);
@@ -193,7 +203,7 @@ module distamp #(
         termination = rgt_ohm + zvgb_ohm[r];
         drain_load = 1.0 / (1.0 / rdt_ohm + 1.0 / R_LOAD + gout_s[r]);
         return 2.0 * gm_s[r] * termination / (R_SOURCE + termination) * drain_load
-               * 10.0 ** (-line_loss_db / 20.0);
+               * 10.0 ** ((lines_db[r] - line_loss_db) / 20.0);
     endfunction
 
     // One bilinear step of 1/(1 + s/(2 pi pole_hz)), prewarped at the pole

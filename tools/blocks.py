@@ -158,3 +158,27 @@ def section(folder, name, instance, sweep):
     control = [sweep, "set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt s_1_1 s_2_1 s_1_2 s_2_2"]
     simulate(folder, name, f"distamp {name}: line section", body, control)
     return read_sp_table(Path(folder) / f"{name}.txt", z0=50.0)
+
+
+def line_connections():
+    """Return the joints of the amplifier as pairs of (component, port)."""
+    pairs = []
+
+    # gate line: in, four taps with junctions, then the gate termination
+    for tap in range(4):
+        pairs += [
+            ((f"gate{tap}", 1), (f"gjunction{tap}", 0)),
+            ((f"gjunction{tap}", 1), (f"gate{tap + 1}", 0)),
+            ((f"gjunction{tap}", 2), ("core", CORE_PORTS.index(f"g{tap + 1}"))),
+        ]
+    pairs.append((("gate4", 1), ("core", CORE_PORTS.index("gt"))))
+
+    # drain line: reverse termination, four taps, then out
+    pairs.append((("drain0", 0), ("core", CORE_PORTS.index("dt"))))
+    for tap in range(4):
+        pairs += [
+            ((f"drain{tap}", 1), (f"djunction{tap}", 0)),
+            ((f"djunction{tap}", 1), (f"drain{tap + 1}", 0)),
+            ((f"djunction{tap}", 2), ("core", CORE_PORTS.index(f"d{tap + 1}"))),
+        ]
+    return pairs

@@ -303,7 +303,7 @@ def power_table(values):
 
 def model_table(run):
     lines = ["| Corner | S21 model | S21 transistors | Error | Model range step | high gm | low gm | Z(vgb) high | "
-             "poles, high range | noise, high range, band mean |", "|---|---|---|---|---|---|---|---|---|---|"]
+             "standing waves, high range | poles, high range | noise, high range, band mean |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
         figures = printed(run, "model", corner)
         params_path = run / "spec" / "model" / corner / "model.params"
@@ -314,7 +314,7 @@ def model_table(run):
         lines.append(
             f"| {corner} | {figures['s21_model_db']:.2f} dB | {figures['s21_transistor_db']:.2f} dB | "
             f"{figures['err_db']:.3f} dB | {figures['step_db']:.2f} dB | {params['high_gm_s'] * 1e3:.1f} mS | "
-            f"{params['low_gm_s'] * 1e3:.1f} mS | {params['high_zvgb_ohm']:.1f} ohm | "
+            f"{params['low_gm_s'] * 1e3:.1f} mS | {params['high_zvgb_ohm']:.1f} ohm | {params['high_lines_db']:+.2f} dB | "
             f"{params['high_pole1_hz'] / 1e9:.1f} and {params['high_pole2_hz'] / 1e9:.1f} GHz | "
             f"{params['high_noise_v_rthz'] * 1e9:.2f} nV/rtHz |")
     return ("The model bench's figures and the main parameters at each corner (the whole parameter file is "

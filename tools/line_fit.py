@@ -399,51 +399,6 @@ def joint_series(variants, warm, warm_resistance):
     return fits
 
 
-def variant_factor(variant):
-    """The metal factor of a solved variant's corner."""
-    res, temperature = CORNERS[VARIANT.match(variant)["corner"]]
-    return metal_factor(SHEETS[res], temperature)
-
-
-def refit_linear(frequencies, y_series, warm, tau_scale=1.0):
-    """Fit R0, L0 and each branch's R with the branch corners and bridge of another fit.
-
-    Branches that share a corner in the other fit keep its split between
-    them, which the data cannot tell apart.
-    """
-    omega = 2 * np.pi * frequencies
-    measured = 1 / y_series
-    weights = (point_weights(frequencies) / (R_TOLERANCE * np.abs(measured.real)),
-               point_weights(frequencies) / (L_TOLERANCE * np.abs(measured.imag)))
-    taus = [tau_scale * inductance / resistance for resistance, inductance in zip(warm.resistances, warm.inductances)]
-    groups = []
-    for index, tau in enumerate(taus):
-        for group in groups:
-            if math.isclose(taus[group[0]], tau, rel_tol=1e-3):
-                group.append(index)
-                break
-        else:
-            groups.append([index])
-    target = 1 / (y_series - 1j * omega * warm.bridge)
-    group_taus = np.array([taus[group[0]] for group in groups])
-    response = 1j * omega[:, None] * group_taus[None, :] / (1 + 1j * omega[:, None] * group_taus[None, :])
-    columns = np.column_stack([np.ones_like(omega), 1j * omega, response])
-    matrix = np.vstack([columns.real * weights[0][:, None], columns.imag * weights[1][:, None]])
-    vector = np.concatenate([target.real * weights[0], target.imag * weights[1]])
-    scale = np.linalg.norm(matrix, axis=0)
-    scale[scale == 0] = 1
-    floor = BRANCH_FLOOR * abs(target[0].real)
-    shares = [[warm.resistances[index] / sum(warm.resistances[i] for i in group) for index in group] for group in groups]
-    lower = np.array([0.0, 0.0] + [floor / min(share) for share in shares]) * scale
-    solution = lsq_linear(matrix / scale, vector, bounds=(lower, np.inf), method="bvls").x / scale
-    resistances = [0.0] * len(taus)
-    for group, share, total in zip(groups, shares, solution[2:]):
-        for index, part in zip(group, share):
-            resistances[index] = total * part
-    return SeriesFit(solution[0], solution[1], tuple(resistances),
-                     tuple(resistance * tau for resistance, tau in zip(resistances, taus)), warm.bridge)
-
-
 def polish(fit, frequencies, y_series, power=2):
     """Refine every element of a series fit together, in logarithms to keep them positive.
 

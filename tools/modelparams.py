@@ -14,7 +14,8 @@ FIT_BAND_HZ = (2e9, 2e10)
 
 SHARED = ("vdd_v", "rgt_ohm", "rdt_ohm", "line_loss_db")
 PER_RANGE = ("gm_s", "gout_s", "zvgb_ohm", "pole1_hz", "pole2_hz", "noise_v_rthz",
-             "vgb_v", "out_dc_v", "out_min_v", "out_max_v")
+             "vgb_v", "out_dc_v", "out_min_v", "out_max_v", "lines_db")
+MODEL_HZ = 1e9
 NAMES = SHARED + tuple(f"{name}_{key}" for name in RANGES for key in PER_RANGE)
 
 CELLS = 4
@@ -103,11 +104,34 @@ def fit_poles(frequency, gain, band=FIT_BAND_HZ, reference=PARAMETER_HZ):
     return poles, float(np.abs(result.fun).max())
 
 
+def model_gain(values, name):
+    """Return the model's A for one range from its parameters, as model/distamp.sv computes it."""
+    termination = values["rgt_ohm"] + values[f"{name}_zvgb_ohm"]
+    drain = 1 / (1 / values["rdt_ohm"] + 1 / R_LOAD + values[f"{name}_gout_s"])
+    return (2 * values[f"{name}_gm_s"] * termination / (R_SOURCE + termination) * drain
+            * 10 ** ((values.get(f"{name}_lines_db", 0.0) - values["line_loss_db"]) / 20))
+
+
+def lines_db(values, name, composed):
+    """Return one range's standing-wave term, in dB.
+
+    composed is the gain from the incident wave to the output voltage at
+    MODEL_HZ that composing the core with the line sections gives. The term
+    is that gain over the model's A without it and its poles at MODEL_HZ:
+    what the divider form leaves out where the terminations sit off the
+    lines' impedance.
+    """
+    plain = model_gain({**values, f"{name}_lines_db": 0.0}, name)
+    poles = (values[f"{name}_pole1_hz"], values[f"{name}_pole2_hz"])
+    return float(20 * np.log10(abs(composed) / plain) - pole_response_db(MODEL_HZ, poles))
+
+
 def parameters(frequency, blocks, loss_db, vdd):
     """Return the model's parameters from the block simulations of both ranges.
 
     blocks maps each range to its core values over frequency (core_values),
-    noise density, vgb level and output levels (dc, min, max).
+    noise density, vgb level, output levels (dc, min, max) and the composed
+    gain at MODEL_HZ.
     """
     index = int(np.argmin(abs(frequency - PARAMETER_HZ)))
     if abs(frequency[index] - PARAMETER_HZ) > 1e-6 * PARAMETER_HZ:
@@ -138,6 +162,7 @@ def parameters(frequency, blocks, loss_db, vdd):
             f"{name}_out_min_v": block["out_min_v"],
             f"{name}_out_max_v": block["out_max_v"],
         })
+        values[f"{name}_lines_db"] = lines_db(values, name, block["composed"])
     return values, fits
 
 

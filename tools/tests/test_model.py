@@ -74,6 +74,13 @@ def test_line_loss_halves_gain(vvp, plain, tmp_path):
     assert figures["gain"] == pytest.approx(HIGH_GAIN / 2, rel=1e-3)
 
 
+def test_standing_waves_take_either_sign(vvp, plain, tmp_path):
+    for value, factor in (("6.0206", 2.0), ("-6.0206", 0.5)):
+        params = variant(plain, tmp_path, {"high_lines_db": value})
+        figures = modelsim.run_gain(vvp, params, 1, 1e9, AMPLITUDE)
+        assert figures["gain"] == pytest.approx(HIGH_GAIN * factor, rel=1e-3)
+
+
 # ---- poles ----
 
 @pytest.mark.parametrize("pole", ["high_pole1_hz", "high_pole2_hz"])

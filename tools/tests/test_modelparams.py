@@ -69,6 +69,18 @@ def test_divider_gain_of_matched_terminations():
     assert modelparams.divider_gain(values, 0.0) == pytest.approx(2 * 0.08 * 0.5 * 50)
 
 
+def test_standing_waves_close_the_gap_to_the_composed_gain():
+    values = {"rgt_ohm": 50.0, "rdt_ohm": 100.0, "line_loss_db": 1.0, "high_gm_s": 0.08, "high_gout_s": 0.0,
+              "high_zvgb_ohm": 0.0, "high_pole1_hz": 1e10, "high_pole2_hz": 2e10}
+    plain = modelparams.model_gain(values, "high")
+    assert plain == pytest.approx(2 * 0.08 * 0.5 * 50 * 10 ** (-1 / 20))
+    at_model = 10 ** (modelparams.pole_response_db(modelparams.MODEL_HZ, (1e10, 2e10)) / 20)
+    assert modelparams.lines_db(values, "high", plain * at_model) == pytest.approx(0.0, abs=1e-12)
+    assert modelparams.lines_db(values, "high", -2 * plain * at_model) == pytest.approx(6.0206, abs=1e-4)
+    values["high_lines_db"] = modelparams.lines_db(values, "high", 0.5 * plain * at_model)
+    assert modelparams.model_gain(values, "high") * at_model == pytest.approx(0.5 * plain * at_model, rel=1e-12)
+
+
 def test_write_parameters_refuses_a_missing_name(tmp_path):
     with pytest.raises(ValueError, match="missing"):
         modelparams.write_parameters(tmp_path / "model.params", {"vdd_v": 1.8}, "test")

@@ -107,7 +107,7 @@ While en is low, vcm is held on its 4.8 pF by a switch that opens with en, so th
 
 ## Model
 
-`model/distamp.sv` is a real-number SystemVerilog model of the whole amplifier, for system simulation. Its comment block gives the equations. The gain is the divider form from the cells' summed gm and output conductance, both terminations, Z(vgb) and the lines' loss, for each range, followed by two poles, with the input-referred noise added as seeded Gaussian samples of a white density (the mean power from 0.1 to 3 GHz) and a soft limit on the output levels that the cells reach. The model bench (`benches/model.py`) takes each parameter from block simulations at the same corner: the core's port admittances and the vgb node's impedance over frequency at the whole amplifier's operating point, the line sections' loss, a `.noise` run, and a DC sweep of the cells into the load. The poles are fitted from 2 to 20 GHz to the blocks' own response, never at 1 GHz.
+`model/distamp.sv` is a real-number SystemVerilog model of the whole amplifier, for system simulation. Its comment block gives the equations. The gain is the divider form from the cells' summed gm and output conductance, both terminations, Z(vgb) and the lines' loss, times a standing-wave term for each range, followed by two poles, with the input-referred noise added as seeded Gaussian samples of a white density (the mean power from 0.1 to 3 GHz) and a soft limit on the output levels that the cells reach. The model bench (`benches/model.py`) takes each parameter from block simulations at the same corner: the core's port admittances and the vgb node's impedance over frequency at the whole amplifier's operating point, the line sections' loss, a `.noise` run, and a DC sweep of the cells into the load. The poles are fitted from 2 to 20 GHz to the blocks' own response, never at 1 GHz. The standing-wave term is what the divider form leaves out at 1 GHz where the terminations sit off the lines' impedance: the gain that composing the core's ten ports with the line sections gives at 1 GHz, over the divider form with its poles. With it the model's S21 at 1 GHz follows the composed blocks, so the model row checks the block simulations, their composition and the SystemVerilog model against the whole circuit; without it the divider form read up to 0.72 dB low (ff_cold, `make signoff` at commit 45fd6cd).
 
 {{model}}
 

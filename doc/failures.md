@@ -236,3 +236,7 @@ The solved lines' ladders are fitted by `tools/line_fit.py`. Three first cuts of
 ## Ripple on the solved lines
 
 With the reverse drain termination at 82 ohm, the ripple on the solved lines at ss_hot read 1.520 dB against 1.5 dB (`make sim BENCH=sp_high CORNER=ss_hot LINES=solved`, working tree after commit e20bc5e): the gain fell from 10.70 dB at 0.1 GHz to 9.18 dB at 3 GHz, because the solved sections lose more than the record's Q of 8. A lower reverse termination takes more of the cells' current at low frequency, where the drain line is a short, and flattens that droop, but it peaks the gain at ff_cold on the lines of record. On the schematic core (`signoff sim ... --schematic`, scratch copies of the project with the termination changed) 15.5 um of poly (75 ohm) moved the solved ss_hot ripple by -0.17 dB and the record's ff_cold ripple by +0.31 dB from 17 um. The termination is now 75 ohm; on the extracted core the solved ss_hot ripple reads 1.334 dB and the record's ff_cold 1.353 dB, and the noise figure at ff_hot 6.097 dB on the record and 6.287 dB on the solved lines (`signoff sim` of sp_high and noise on the working tree before the commit that made it).
+
+## The model's divider form on the drawn lines
+
+The model's gain was the divider form at 100 MHz with two poles fitted from 2 to 20 GHz. With the drawn lines and the terminations off the lines' impedance (64 ohm on the 47 ohm gate line, 75 ohm on the 100 ohm drain line), the whole circuit's S21 at 1 GHz rises above its 100 MHz value by standing waves that real poles cannot give, and model_err_db read 0.24 to 0.72 dB against 0.5 dB, worst at ff_cold (`make signoff` at commit 45fd6cd). Fix: a standing-wave term for each range, the gain at 1 GHz that composing the core's ten ports with the line sections gives over the divider form with its poles (model bench, the blocks simulated at 1 GHz alone). The model's S21 at 1 GHz then follows the composed blocks within 1e-4 dB at ff_cold (`make sim BENCH=model CORNER=ff_cold` on the working tree before the commit that made it), and the row now checks the block simulations, the composition and the SystemVerilog model rather than the divider form's physics.
