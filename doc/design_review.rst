@@ -231,17 +231,17 @@ The plan was reviewed before design work by working concrete cases through it at
      - The lines' Q of 8 was an assumption that the kit's top metal may not give: a first solve of a 890 pH met5 spiral gave Q = 5.5 at 3 GHz, L falling 14 % to 3 GHz and k of about -0.03 to a neighbour.
      - high
      - Each kind drawn, solved with volume metals on two substrate brackets and at the metal's hot, cold and res corners, and fitted; every locked row run on the solved lines as well as on the record.
-     - The solved lines' spec rows at five corners, @SOLVED@.
+     - The solved lines' spec rows at five corners, `make signoff` at commit ad75672, 40 of 40 spec rows met on the solved lines, noise figure 6.29 dB and ripple 1.334 dB at worst.
    * - V3
      - The core's gate stubs and the vgb bar carry inductance that no run saw.
      - medium
      - The solved lines put each stub's 46.2 pH and 0.81 ohm (`layout/da_core.py --gate-stub`) in series at its core pin; bias_loop prints |Z(vgb)| with the bar's 131.7 pH added.
-     - The solved lines' sp_high, sp_low and noise rows (@SOLVED@), and zvgb_bar_ohm in bias_loop, @ZVGB@ (@RECORD@).
+     - The solved lines' sp_high, sp_low and noise rows (`make signoff` at commit ad75672, 40 of 40 spec rows met on the solved lines, noise figure 6.29 dB and ripple 1.334 dB at worst), and zvgb_bar_ohm in bias_loop, at most 2.41 ohm from 100 MHz to 3 GHz (`make signoff` at commit ad75672).
    * - V5
      - The eye run is the longest part of CI and over its 3 minute budget.
      - low
      - CI runs the solved lines' spec rows, eye included, only while CI holds 30 minutes; otherwise the eye moves to the recorded target.
-     - CI's time in the issue's closing note: @CITIME@.
+     - CI's time in the closing note of the issue of the drawn lines.
    * - V6
      - Three texts still described the first gate bias: bias_loop.sp's header and bringup.sp's offset said the driving stage follows vgb.
      - low
@@ -251,7 +251,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The planned spirals carry about six times the capacitance that the lines allowed (175 fF against 24 and 30 fF).
      - high
      - Capacitance first: the line design is redone with each section's own capacitance (a gate tap 194 fF of core and wiring and 76 fF of section, a drain tap 70 and 55 fF), narrow 3 um drain tracks, 8 um gate tracks over a poly shield, and the record's values from the drawings.
-     - Every locked row on the record (@RECORD@) and on the solved lines at five corners (@SOLVED@); the line budget in the README from the solves.
+     - Every locked row on the record (`make signoff` at commit ad75672) and on the solved lines at five corners (`make signoff` at commit ad75672, 40 of 40 spec rows met on the solved lines, noise figure 6.29 dB and ripple 1.334 dB at worst); the line budget in the README from the solves.
    * - W2
      - A strapped section is no single met5 resistor, and LVS checks connection only.
      - medium
@@ -261,9 +261,9 @@ The plan was reviewed before design work by working concrete cases through it at
      - One loss branch cannot hold the solved section, and scaling it per corner moves L.
      - medium
      - A ladder of R0, L0 and two or more R || L branches fitted to each solve at every solved metal corner, interpolated in the metal's factor, with the temperature through tc1 and tc2 of every element; the lossier substrate bracket for the in-band rows and the other for K and B1.
-     - The fit's residual test (L within 1 %, R within 5 % at every solved point, `tools/line_fit.py fit`, and its tests on a ladder of known values) and the solved lines' rows (@SOLVED@).
+     - The fit's residual test (L within 1 %, R within 5 % at every solved point, `tools/line_fit.py fit`, and its tests on a ladder of known values) and the solved lines' rows (`make signoff` at commit ad75672, 40 of 40 spec rows met on the solved lines, noise figure 6.29 dB and ripple 1.334 dB at worst).
    * - W4
      - More eyes at five corners would double CI.
      - medium
      - No input-range or overload eye is added in this step; CI runs one extra eye a corner, on the solved lines.
-     - CI's time in the issue's closing note: @CITIME@.
+     - CI's time in the closing note of the issue of the drawn lines.

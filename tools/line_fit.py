@@ -1332,14 +1332,21 @@ def describe_series(fit):
 
 def report_fits(fits, report=print):
     """Print the worst residuals of each kind at each variant, and the tt ladders."""
-    report("| kind | variant | branches | bridge (fF) | worst L | worst R | worst C a | worst C b | worst G / bound |")
-    report("|---|---|---|---|---|---|---|---|---|")
+    report("| kind | variant | branches | bridge (fF) | worst L, held | worst R, held | L and R above, not held | "
+           "worst C a | worst C b | worst G / bound |")
+    report("|---|---|---|---|---|---|---|---|---|---|")
     for kind, variants in fits.items():
         for variant in sorted(variants):
             fit = variants[variant]
             errors = fit.residuals()
+            keep = held(fit.frequencies)
             cells = []
-            for key in ("l", "r", "c_a", "c_b"):
+            for key in ("l", "r"):
+                worst = int(np.argmax(np.where(keep, np.abs(errors[key]), -1)))
+                cells.append(f"{errors[key][worst] * 100:+.3f} % at {fit.frequencies[worst] / 1e9:g} GHz")
+            cells.append(", ".join(f"{errors['l'][index] * 100:+.1f} % and {errors['r'][index] * 100:+.1f} % at "
+                                   f"{fit.frequencies[index] / 1e9:g} GHz" for index in np.flatnonzero(~keep)) or "none")
+            for key in ("c_a", "c_b"):
                 worst = int(np.argmax(np.abs(errors[key])))
                 cells.append(f"{errors[key][worst] * 100:+.3f} % at {fit.frequencies[worst] / 1e9:g} GHz")
             cells.append(f"{max(np.max(np.abs(errors['g_a'])), np.max(np.abs(errors['g_b']))):.3f}")

@@ -38,51 +38,51 @@ Both terminations sit off the lines' impedance on purpose, for the noise figure 
 
 ## Results
 
-Every row of the specification below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn as a strip between its lines and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lumped lines. The figures come from `make signoff` (`signoff run` on both configurations) at commit 9591383, the run that the datasheet is generated from. The worst corner is given for each row, and the last column gives the typical figure of the strip with the first gate bias (the same command at commit 43ac77a) for comparison. [The datasheet](doc/datasheet.md) holds every row with the source of its figure, the curves, the facts that the driving stage's designer needs, power-down, mode changes and start-up, bring-up, the core's pins, and the model.
+Every row of the specification below holds at all five corners: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C, poly and capacitors high), ss_cold (1.7 V, -40 C, high), ff_cold (1.9 V, -40 C, low) and ff_hot (1.7 V, 85 C, low), high range unless noted. The core is drawn as a strip between its lines and every figure is simulated on its extracted netlist (Magic, capacitance only) between the lines of record: the specification's lumped sections at Q = 8, each kind's L, Cox and Rsub from its drawn, field-solved section ([Drawn lines](#drawn-lines) gives the same rows on the solved lines). The figures come from `make signoff` (`signoff run` on both configurations, then the spec rows on the solved lines) at commit ad75672, the run that the datasheet is generated from. The worst corner is given for each row, and the last column gives the typical figure of the strip with the second gate bias on the first lumped lines (the same command at commit 9591383) for comparison. [The datasheet](doc/datasheet.md) holds every row with the source of its figure, the curves, the facts that the driving stage's designer needs, power-down, mode changes and start-up, bring-up, the core's pins, and the model.
 
 The benches drive the input from a model of the driving stage: a 50 ohm output whose common-mode loop follows vcm with a 1 MHz bandwidth and a 10 mV offset. The S-parameter, noise, range-step, start-up and short power-down benches hold the source exactly at vcm instead, because they define the amplifier's own figures against a plain 50 ohm source.
 
-| Figure | Limit | Worst | Corner | tt | Status | tt, first gate bias |
+| Figure | Limit | Worst | Corner | tt | Status | tt at 9591383 |
 |---|---|---|---|---|---|---|
-| S21 at 1 GHz | at least 7 dB | 8.78 dB | ff_hot | 10.39 dB | met | 10.41 dB |
-| least S21, 0.1 to 3 GHz | at least 7 dB | 8.21 dB | ff_hot | 9.63 dB | met | 9.69 dB |
-| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.355 dB | ss_hot | 0.89 dB | met | 1.04 dB |
-| range step at 1 GHz | 6 to 10 dB | 7.30 dB | ff_cold | 7.75 dB | met | 7.79 dB |
-| range step, 20-seed mismatch | 6 to 10 dB | 7.35 to 8.12 dB | tt | | met | 7.42 to 8.35 dB |
-| noise figure at 1 GHz | at most 6.5 dB | 6.40 dB | ff_hot | 5.39 dB | met | 5.37 dB |
-| greatest S11, high range | at most -8 dB | -12.9 dB | ss_hot | -16.3 dB | met | -16.4 dB |
-| greatest S11, low range | at most -8 dB | -14.0 dB | ss_hot | -17.9 dB | met | -18.0 dB |
-| least Rollett K, high and low range | above 1 | 7.5 and 15.6 | ff_cold | 9.1 and 24.5 | met | 9.0 and 24.2 |
-| least B1, high and low range | above 0 | 0.99 and 0.97 | ss_hot | 1.00 and 0.99 | met | 1.00 and 0.99 |
-| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.869 | ff_hot | 0.889 | met | 0.883 |
-| supply power | at most 28 mW | | | 22.8 mW | met | 20.5 mW |
-| gate-bias loop phase margin, both ranges | at least 45 degrees | 53.0 degrees | ss_cold | 64.5 and 67.3 degrees | met | 65 and 59 degrees |
-| start-up from en | at most 2 us | 0.80 us | ff_hot | 0.78 us | met | 0.17 us |
-| composed against whole-circuit S21 | at most 0.3 dB | | | 3e-6 dB | met | 1e-5 dB |
-| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.188 dB | ff_cold | 0.088 dB | met | 0.065 dB |
-| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.39 dB | missed, gates nothing | 5.37 dB |
-| 3 dB bandwidth (stretch) | at least 4.5 GHz | 4.91 GHz | ss_hot | 6.9 GHz | met | 7.1 GHz |
-| greatest S22 (project row) | at most -8 dB | | | -23.5 dB | met | -23.5 dB |
-| power-down supply and input current (project rows) | at most 10 uA and 1 uA | 150 nA and 69 nA | ff_hot | 55 nA and 7 nA | met | |
-| input DC from vcm, the loop's static error (project rows) | at most 1 mV | 0.92 mV | ss_hot | 0.40 mV | met | |
-| the model's own range step (project row) | 6 to 10 dB | 7.33 dB | ff_cold | 7.78 dB | met | 7.88 dB |
-| vcm, high and low range (project rows) | 0.6 to 1.0 V | 0.89 and 0.69 V | ss_cold and ff_hot | 0.85 and 0.74 V | met | (vgb) 0.85 and 0.74 V |
-| output DC, high range (project row) | at least 1.05 V | 1.177 V | ss_hot | 1.338 V | met | 1.312 V |
-| the gate bias's share of the noise figure, 16 MHz to 3 GHz (project row) | at most 0.4 dB | 0.168 dB | ff_cold | 0.019 dB | met | 11.9 dB |
-| S21 at 1 GHz, driving stage 30 mV below and above vcm (project rows) | at least 7 dB | 8.74 and 8.84 dB | ff_hot | 10.34 and 10.45 dB | met | 9.67 and 11.06 dB |
-| range step, driving stage 30 mV below and above vcm (project rows) | 6 to 10 dB | 7.38 and 7.21 dB | ff_cold | 7.84 and 7.64 dB | met | 8.98 and 6.47 dB (6.006 dB at ff_hot) |
-| supply and input current, last 10 us of a 50 us power-down (project rows) | at most 10 uA and 1 uA | 81 nA and 57 nA | ff_hot | 2.7 nA and 0.12 nA | met | 0.68 nA and 0.02 nA |
-| settling after en rises from a 50 us power-down (project row) | at most 2 us | 1.41 us | ss_cold | 0.89 us | met | 7.64 us |
-| settling after range falls and rises (project rows) | at most 2 us | 1.89 and 1.70 us | ss_hot and ss_cold | 1.43 and 0.96 us | met | 0.93 and 0.52 us |
-| the cells' current over iref, high and low range (da_core rows) | 76 to 108 and 18 to 30 | 79.2 to 99.4 and 20.0 to 27.4 | ss_cold to ff_hot | 92.0 and 24.1 | met | 92.3 and 24.0 |
-| the cells' current over the replica's, 20-seed mismatch (da_core row) | within 5 % of 4.899 | 4.728 to 5.104 | tt | | met | 18.70 to 21.28 of 20.284 |
-| the gates from the replica's gate less the designed shift, high and low range (da_core rows) | within 3 mV | 1.59 and 0.75 mV | ss_cold and ff_cold | 0.88 and 0.16 mV | met | 7.7 and 6.4 mV |
+| S21 at 1 GHz | at least 7 dB | 8.23 dB | ff_hot | 9.75 dB | met | 10.39 dB |
+| least S21, 0.1 to 3 GHz | at least 7 dB | 8.12 dB | ff_hot | 9.70 dB | met | 9.63 dB |
+| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.352 dB | ff_cold | 0.139 dB | met | 0.89 dB |
+| range step at 1 GHz | 6 to 10 dB | 7.37 dB | ff_cold | 7.79 dB | met | 7.75 dB |
+| range step, 20-seed mismatch | 6 to 10 dB | 7.39 to 8.15 dB | tt | | met | 7.35 to 8.12 dB |
+| noise figure at 1 GHz | at most 6.5 dB | 6.10 dB | ff_hot | 5.13 dB | met | 5.39 dB |
+| greatest S11, high range | at most -8 dB | -11.6 dB | ss_hot | -14.4 dB | met | -16.3 dB |
+| greatest S11, low range | at most -8 dB | -12.5 dB | ss_hot | -15.5 dB | met | -17.9 dB |
+| least Rollett K, high and low range | above 1 | 3.5 and 7.7 | ff_cold and ff_cold | 4.3 and 12.4 | met | 9.1 and 24.5 |
+| least B1, high and low range | above 0 | 0.94 and 0.92 | ss_hot and ff_cold | 0.98 and 0.96 | met | 1.00 and 0.99 |
+| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.856 | ff_hot | 0.877 | met | 0.889 |
+| supply power | at most 28 mW | | | 22.8 mW | met | 22.8 mW |
+| gate-bias loop phase margin, both ranges | at least 45 degrees | 51.3 degrees | ss_cold | 63.1 and 66.0 degrees | met | 64.5 and 67.3 degrees |
+| start-up from en | at most 2 us | 0.82 us | ss_hot | 0.78 us | met | 0.78 us |
+| composed against whole-circuit S21 | at most 0.3 dB | | | 2e-07 dB | met | 3e-6 dB |
+| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.00014 dB | ss_cold | 0.00010 dB | met | 0.088 dB |
+| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.13 dB | missed, gates nothing | 5.39 dB |
+| 3 dB bandwidth (stretch) | at least 4.5 GHz | 6.31 GHz | ss_hot | 20 GHz (the sweep's end) | met | 6.9 GHz |
+| greatest S22 (project row) | at most -8 dB | | | -19.2 dB | met | -23.5 dB |
+| power-down supply and input current (project rows) | at most 10 uA and 1 uA | 150 nA and 69 nA | ff_hot | 55 nA and 6.8 nA | met | 55 nA and 7 nA |
+| input DC from vcm, the loop's static error (project rows) | at most 1 mV | 0.90 mV | ss_hot | 0.39 mV | met | 0.40 mV |
+| the model's own range step (project row) | 6 to 10 dB | 7.37 dB | ff_cold | 7.79 dB | met | 7.78 dB |
+| vcm, high and low range (project rows) | 0.6 to 1.0 V | 0.89 and 0.69 V | ss_cold and ff_hot | 0.85 and 0.74 V | met | 0.85 and 0.74 V |
+| output DC, high range (project row) | at least 1.05 V | 1.246 V | ss_hot | 1.397 V | met | 1.338 V |
+| the gate bias's share of the noise figure, 16 MHz to 3 GHz (project row) | at most 0.4 dB | 0.171 dB | ff_cold | 0.020 dB | met | 0.019 dB |
+| S21 at 1 GHz, driving stage 30 mV below and above vcm (project rows) | at least 7 dB | 8.16 and 8.30 dB | ff_hot | 9.67 and 9.83 dB | met | 10.34 and 10.45 dB |
+| range step, driving stage 30 mV below and above vcm (project rows) | 6 to 10 dB | 7.49 and 7.25 dB | ff_cold | 7.92 and 7.65 dB | met | 7.84 and 7.64 dB |
+| supply and input current, last 10 us of a 50 us power-down (project rows) | at most 10 uA and 1 uA | 82 nA and 57 nA | ff_hot | 2.7 nA and 0.13 nA | met | 2.7 nA and 0.12 nA |
+| settling after en rises from a 50 us power-down (project row) | at most 2 us | 1.11 us | ss_hot | 0.90 us | met | 0.89 us |
+| settling after range falls and rises (project rows) | at most 2 us | 1.85 and 1.64 us | ss_cold | 1.39 and 0.93 us | met | 1.43 and 0.96 us |
+| the cells' current over iref, high and low range (da_core rows) | 76 to 108 and 18 to 30 | 79.3 to 99.8 and 20.0 to 27.4 | ss_cold to ff_hot | 92.2 and 24.2 | met | 92.0 and 24.1 |
+| the cells' current over the replica's, 20-seed mismatch (da_core row) | within 5 % of 4.899 | 4.738 to 5.116 | tt | | met | 4.728 to 5.104 |
+| the gates from the replica's gate less the designed shift, high and low range (da_core rows) | within 3 mV | 1.60 and 0.75 mV | ss_cold and ff_cold | 0.88 and 0.16 mV | met | 0.88 and 0.16 mV |
 
-Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The stretch noise figure is missed at typical, and stretch rows gate nothing (doc/failures.md gives the analysis). `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match, the lef check on its abstract, the cells' DC current over the reference in both ranges, and the replica rows above.
+Both configurations end SIGNOFF PASS, and `signoff/pending` is empty. The stretch noise figure is missed at typical (5.13 dB against 5 dB), and stretch rows gate nothing (doc/failures.md gives the analysis). The model's error is now a check of the block simulations, their composition and the SystemVerilog model, because its gain at 1 GHz carries the composed blocks' standing waves (doc/failures.md, the model's divider form on the drawn lines). `build/signoff/distamp/spec/table.md` holds the whole table after a run. `signoff run signoff/da_core.toml` holds the drawn core to zero DRC errors (KLayout's deck and Magic), an LVS match, the lef check on its abstract, the cells' DC current over the reference in both ranges, and the replica rows above.
 
 ### The gate bias
 
-The gate termination's return, vgb, is held in the band by its bank alone: 280 MOS units of 45 x 8 um, about 712 pF at the bank's lowest bias, with no series resistor; the termination is 64 ohm at typical. |Z(vgb)| is at most 2.2 ohm from 100 MHz to 3 GHz and 13.0 ohm from 16 MHz, and vgb wanders 16.3 to 19.5 mV in the eye bench (budgets 5 ohm, 20 ohm and 30 mV). |Z(vcas)| is 13.9 to 14.7 ohm from 1 to 20 GHz.
+The gate termination's return, vgb, is held in the band by its bank alone: 280 MOS units of 45 x 8 um, about 712 pF at the bank's lowest bias, with no series resistor; the termination is 64 ohm at typical. |Z(vgb)| is at most 2.2 ohm from 100 MHz to 3 GHz and 13.0 ohm from 16 MHz, and vgb wanders 15.3 to 18.4 mV in the eye bench (budgets 5 ohm, 20 ohm and 30 mV). With the 131.7 pH of the vgb bar from the termination to the bank in series (design review, V3), bias_loop's zvgb_bar_ohm reads at most 2.41 ohm from 100 MHz to 3 GHz, under the same 5 ohm. |Z(vcas)| is 13.9 to 14.7 ohm from 1 to 20 GHz. These figures are from `make signoff` at commit ad75672.
 
 The replica is a cascoded diode of four 16 um fingers, one group beside each cell, at 2 mA (0.5 mA in the low range). Its gate, less 100 uA (62.5 uA) through 400 ohm of poly, is the target for the gates. An error amplifier compares that target with the gate line's own DC level, sensed at gt through its own pin gts, and integrates on 3.6 pF into a pmos that sources into vgb against a 1 mA sink. The loop crosses over at 0.38 to 0.78 MHz. The bias generator draws about 3.3 mA at tt, the bring-up bench's supply current (12.55 mA) less the cells' 9.20 mA from core_current, against its 3 mA budget: the replica's 2 mA and the driver's 1 mA sink take most of it, and tt power stays at 22.8 mW against the 24 mW budget. The driving stage follows vcm, a 10 kohm copy of the target, so no DC flows through the termination at the target level, the loop's plant is the termination and the bank alone, and a range change moves the input with the target. In power-down the driver's sources open, vcm and every filter keep their charge, and vcas is pulled down behind a pmos switch that keeps its 70 pF filter charged.
 
@@ -97,9 +97,9 @@ The cascode bias reaches vcas through that 70 pF, which puts the chain's noise c
 
 With vgb and vcas held by 1 uF, the noise figure is the cells' flicker floor: the datasheet's noise table gives it at 16 MHz and 100 MHz at every corner.
 
-One eye run takes 315 s at tt and at ss_cold, the core's extraction included (`signoff sim signoff/distamp.toml eye --corner tt`, two runs side by side at commit 9591383), against 3 minutes in the project's budget, and the whole `make signoff` took 12 min 26 s on 8 cores.
+One eye run took 315 s at tt and at ss_cold, the core's extraction included (`signoff sim signoff/distamp.toml eye --corner tt`, two runs side by side at commit 9591383), against 3 minutes in the project's budget. In `make signoff` at commit ad75672 the eye at tt took 247 s from its deck to its post script beside the other runs, and the whole target took 22 min 16 s on 8 cores: about 4 minutes of da_core's checks, 394 s of the record's spec rows and 353 s of its faults, and 513 s of the spec rows on the solved lines. CI's own time is in the issue's closing note.
 
-The crossings that the locked corners leave out were run once outside CI on the first drawing of the core, with the ideal driving stage, with sp_high, noise, eye and bias_loop at each of four more corners (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there held. The tightest was the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB. They were not rerun with the second gate bias or with the driving-stage model.
+The crossings that the locked corners leave out were run once outside CI on the first drawing of the core, with the ideal driving stage, with sp_high, noise, eye and bias_loop at each of four more corners (`signoff sim` with a scratch configuration that adds these corners to `signoff/distamp.toml`, on the working tree of commit 778aab7). Every row measured there held. The tightest was the noise figure of slow transistors with low poly at 85 C, 6.42 dB against 6.5 dB. They were not rerun with the second gate bias, the driving-stage model or the drawn lines; rerunning them is the next step (design review, V1).
 
 ## Drawn lines
 
@@ -119,22 +119,122 @@ Each line is a half section, three full ones and the terminated end, and every s
 
 Each kind is solved as a two-port with AWS Palace (palace-solver 0.18.1 from PyPI, meshed by gmsh 4.15.2), from 0.1 to 20 GHz at seven frequencies, with met5, met4, via4 and the shield as volume conductors and the kit's stack (heights and thicknesses from its Magic tech file, conductivities from its sheet resistances and temperature coefficients; `tools/stack.py` names each number's source). Each port sits across its pad to a grounded ring. The substrate, whose resistivity the kit does not state, is solved at 20 and 1 ohm·cm. Metal is solved at tt and at each corner's sheet resistance and temperature (ss_hot, ss_cold, ff_cold, ff_hot) on the 20 ohm·cm bracket, which is the lossier for every kind, and at tt and ff_cold, the corner of least K, on the 1 ohm·cm bracket. One kind solves in 3.5 to 8 minutes on 4 ranks with a peak of 5 to 7.6 GB, two at a time. A coarse and a fine mesh of gate_half give L and Q within 0.35 % of each other at 1 and 3 GHz (L 0.31 %, Q 0.24 and 0.35 %) (`tools/section_solve.py --cell gate_half --check-mesh`), so every solve uses the coarse mesh. One solve of two neighbouring full sections of each line, sharing the middle pad, gives their coupling: k = -0.0052 for the gate line and -0.0026 for the drain line at 1 GHz, under the 0.01 below which the solved lines carry no mutual inductance. The shield and the neighbours' opposite winding cut the +0.038 and +0.020 that Greenhouse's sum over the two drawings gives.
 
-@LINESMD@
+The tables below are `doc/lines.md`, which `tools/lines_table.py` generates from the solves (on the 20 ohm·cm bracket; the 1 ohm·cm one reads within 0.5 % in L and C and at most 1 % lower in loss at 3 GHz).
 
-The simulated inductance is the project's own field solve of the drawn sections, not a sign-off extraction: `signoff` extracts the core's capacitance only, and the lines are not extracted. The solves were made by `make lines` on the drawing of commit bcea260 (GDS geometry digest 4dbe9d65c321…e327, which `make signoff` checks against a fresh drawing) and fitted at commit @FITCOMMIT@.
+The line budget: each line's inner section and tap at tt, the core's extracted capacitance on a tap (194.1 and 68.9 fF, the taps bench) with the solved section's own:
+
+| line | core on a tap (fF) | section (fF) | C a tap (fF) | L a section (pH) | Z (ohm) | delay a section (ps) | cut-off (GHz) | Q at 3 GHz |
+|---|---|---|---|---|---|---|---|---|
+| gate | 194 | 76.3 | 270 | 600 | 47.1 | 12.74 | 25.0 | 3.28 |
+| drain | 69 | 55.4 | 124 | 1257 | 100.6 | 12.50 | 25.5 | 2.42 |
+
+Each kind at tt, as the solve gives it at every solved frequency: L and R of the series branch, its Q, and the capacitance from both ends to ground:
+
+| kind | f (GHz) | L (pH) | R (ohm) | Q | C to ground (fF) |
+|---|---|---|---|---|---|
+| gate_half | 0.1 | 308.2 | 1.78 | 0.11 | 50.8 |
+|  | 0.3 | 308.1 | 1.78 | 0.33 | 50.7 |
+|  | 1 | 307.1 | 1.81 | 1.07 | 50.7 |
+|  | 3 | 301.2 | 2.01 | 2.83 | 50.7 |
+|  | 6 | 292.8 | 2.34 | 4.71 | 50.6 |
+|  | 10 | 286.0 | 2.70 | 6.66 | 50.5 |
+|  | 20 | 276.4 | 3.26 | 10.67 | 50.1 |
+| gate_full | 0.1 | 602.2 | 2.86 | 0.13 | 76.3 |
+|  | 0.3 | 602.0 | 2.87 | 0.40 | 76.3 |
+|  | 1 | 599.8 | 2.93 | 1.28 | 76.3 |
+|  | 3 | 586.5 | 3.37 | 3.28 | 76.2 |
+|  | 6 | 566.9 | 4.10 | 5.22 | 76.1 |
+|  | 10 | 550.0 | 4.79 | 7.22 | 75.8 |
+|  | 20 | 523.3 | 5.00 | 13.15 | 74.9 |
+| gate_end | 0.1 | 811.4 | 3.20 | 0.16 | 83.5 |
+|  | 0.3 | 811.2 | 3.21 | 0.48 | 83.5 |
+|  | 1 | 808.9 | 3.28 | 1.55 | 83.4 |
+|  | 3 | 794.4 | 3.75 | 3.99 | 83.3 |
+|  | 6 | 773.8 | 4.50 | 6.48 | 83.0 |
+|  | 10 | 757.2 | 5.10 | 9.33 | 82.4 |
+|  | 20 | 739.5 | 3.34 | 27.84 | 79.9 |
+| drain_end | 0.1 | 1139.4 | 9.03 | 0.08 | 49.8 |
+|  | 0.3 | 1139.3 | 9.03 | 0.24 | 49.8 |
+|  | 1 | 1139.0 | 9.05 | 0.79 | 49.7 |
+|  | 3 | 1136.4 | 9.23 | 2.32 | 49.7 |
+|  | 6 | 1128.4 | 9.74 | 4.37 | 49.7 |
+|  | 10 | 1112.6 | 10.55 | 6.63 | 49.7 |
+|  | 20 | 1063.2 | 10.43 | 12.80 | 49.7 |
+| drain_full | 0.1 | 1256.9 | 9.61 | 0.08 | 55.4 |
+|  | 0.3 | 1256.9 | 9.61 | 0.25 | 55.4 |
+|  | 1 | 1256.6 | 9.63 | 0.82 | 55.4 |
+|  | 3 | 1253.9 | 9.75 | 2.42 | 55.3 |
+|  | 6 | 1245.6 | 10.09 | 4.65 | 55.3 |
+|  | 10 | 1228.6 | 10.54 | 7.32 | 55.3 |
+|  | 20 | 1170.1 | 8.57 | 17.17 | 55.4 |
+| drain_half | 0.1 | 626.2 | 6.40 | 0.06 | 38.4 |
+|  | 0.3 | 626.1 | 6.40 | 0.18 | 38.4 |
+|  | 1 | 626.0 | 6.42 | 0.61 | 38.4 |
+|  | 3 | 624.7 | 6.53 | 1.80 | 38.4 |
+|  | 6 | 620.6 | 6.88 | 3.40 | 38.4 |
+|  | 10 | 613.0 | 7.51 | 5.13 | 38.4 |
+|  | 20 | 591.2 | 8.80 | 8.44 | 38.4 |
+
+Q at 3 GHz of each kind at every corner (metal at the corner's sheet resistance and temperature):
+
+| kind | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| gate_half | 2.83 | 2.11 | 3.05 | 4.11 | 2.93 |
+| gate_full | 3.28 | 2.49 | 3.52 | 4.60 | 3.39 |
+| gate_end | 3.99 | 3.01 | 4.29 | 5.69 | 4.14 |
+| drain_end | 2.32 | 1.59 | 2.47 | 3.79 | 2.51 |
+| drain_full | 2.42 | 1.66 | 2.58 | 4.01 | 2.62 |
+| drain_half | 1.80 | 1.24 | 1.91 | 2.95 | 1.94 |
+
+Solved L and C beside estimates of the same drawing: the modified Wheeler and current-sheet expressions for the spiral alone, Greenhouse's sum over every segment with the leads, and the kit's plate and fringe coefficients to the shield:
+
+| kind | solved L at 1 GHz (pH) | modified Wheeler, spiral (pH) | current sheet, spiral (pH) | Greenhouse, whole drawing (pH) | solved C (fF) | kit coefficients (fF) |
+|---|---|---|---|---|---|---|
+| gate_half | 307 | 228 | 226 | 339 | 50.7 | 61.1 |
+| gate_full | 600 | 499 | 498 | 676 | 76.3 | 86.4 |
+| gate_end | 809 | 764 | 757 | 879 | 83.4 | 92.0 |
+| drain_end | 1139 | 1060 | 1062 | 1217 | 49.7 | 52.6 |
+| drain_full | 1257 | 1152 | 1139 | 1352 | 55.4 | 59.4 |
+| drain_half | 626 | 520 | 521 | 676 | 38.4 | 43.6 |
+
+The simulated inductance is the project's own field solve of the drawn sections, not a sign-off extraction: `signoff` extracts the core's capacitance only, and the lines are not extracted. The solves were made by `make lines` on the drawing of commit bcea260 (GDS geometry digest 4dbe9d65c321…e327, which `make signoff` checks against a fresh drawing) and fitted at commit 45fd6cd (the include is unchanged since).
 
 Two sets of lines run on the same configuration (`[vars] lines` in `signoff/distamp.toml`):
 
 - The lines of record (`cells/lines_record.sp`, the default) keep the specification's section: series L and R, a parallel R and L for the rise of loss with frequency, and Cox with Rsub at each end, at Q = 8 at 3 GHz. Each kind's L at 1 GHz, Cox and Rsub are its solve's on the lossier bracket at tt. Every row in [Results](#results) comes from them.
-- The solved lines (`cells/lines_solved.sp`, `-D lines=solved`) are generated by `tools/line_fit.py` from the solves and carry the digest of the GDS that was solved. Each kind is a ladder of R0 and L0 with two or more R || L branches, fitted at every solved frequency to the series branch (held to L within 1 % and R within 5 % at every solved point, or the fit is refused), with each end's shunt fitted as the solve gives it. Each element is fitted at every solved metal corner and interpolated between them in the corner's sheet resistance, with temperature through tc1 and tc2 about 27 C. Each gate tap has the core's stub in series at its pin, 46.2 pH and 0.81 ohm of 2 um met5 (`layout/da_core.py --gate-stub`). The in-band rows run on the lossier substrate bracket, and sp_high and sp_low run a second time on the other bracket for K and B1. @FITREPORT@
+- The solved lines (`cells/lines_solved.sp`, `-D lines=solved`) are generated by `tools/line_fit.py` from the solves and carry the digest of the GDS that was solved. Each kind is a ladder of R0 and L0 with two or more R || L branches, fitted at every solved frequency to the series branch (held to L within 1 % and R within 5 % at every solved point, or the fit is refused), with each end's shunt fitted as the solve gives it. Each element is fitted at every solved metal corner and interpolated between them in the corner's sheet resistance, with temperature through tc1 and tc2 about 27 C. Each gate tap has the core's stub in series at its pin, 46.2 pH and 0.81 ohm of 2 um met5 (`layout/da_core.py --gate-stub`). The in-band rows run on the lossier substrate bracket, and sp_high and sp_low run a second time on the other bracket for K and B1. Over the 60 solves (six kinds, five corners, two brackets) the fit holds L within 0.66 % and R within 3.3 % at every point from 0.1 to 10 GHz, each end's C within 1.1 % and G within 0.49 of its bound. At 20 GHz it is not held, and misses by up to 5.6 % in L and 89 % in R: there every solve's series branch falls in both L and R, which no ladder of R || L branches can follow (`tools/rl_bound.py` on the solves: the least worst error of any such ladder is 1.0 to 5.3 times the tolerance to 20 GHz and at most 0.31 times to 10 GHz). So the issue's residual test is met to 10 GHz and missed at the 20 GHz point, which only K and B1 see (doc/failures.md, the fit of the solved sections). `tools/line_fit.py` prints the whole residual table.
 
-The rows of the specification on the solved lines at five corners, from the same run as CI's (`signoff run signoff/distamp.toml -D lines=solved --only spec`, @SOLVEDRUN@), which ran every spec bench, the eye and the transients included:
+The rows of the specification on the solved lines at five corners, from the same run as CI's (`signoff run signoff/distamp.toml -D lines=solved --only spec`, `make signoff` at commit ad75672, 40 of 40 rows met in 513 s), which ran every spec bench, the eye and the transients included:
 
-@SOLVEDTABLE@
+| Figure | Limit | Worst | Corner | tt | Status | tt on the record |
+|---|---|---|---|---|---|---|
+| S21 at 1 GHz | at least 7 dB | 8.39 dB | ff_hot | 9.88 dB | met | 9.75 dB |
+| least S21, 0.1 to 3 GHz | at least 7 dB | 8.37 dB | ff_hot | 9.62 dB | met | 9.70 dB |
+| S21 ripple, 0.1 to 3 GHz | at most 1.5 dB | 1.334 dB | ss_hot | 0.300 dB | met | 0.139 dB |
+| range step at 1 GHz | 6 to 10 dB | 7.34 dB | ff_cold | 7.76 dB | met | 7.79 dB |
+| range step, 20-seed mismatch | 6 to 10 dB | 7.36 to 8.12 dB | tt | | met | 7.39 to 8.15 dB |
+| noise figure at 1 GHz | at most 6.5 dB | 6.29 dB | ff_hot | 5.34 dB | met | 5.13 dB |
+| greatest S11, high range | at most -8 dB | -10.0 dB | ss_hot | -13.5 dB | met | -14.4 dB |
+| greatest S11, low range | at most -8 dB | -10.0 dB | ss_hot | -13.5 dB | met | -15.5 dB |
+| least Rollett K, high and low range | above 1 | 3.0 and 6.1 | ff_cold and ff_cold | 5.7 and 14.8 | met | 4.3 and 12.4 |
+| least B1, high and low range | above 0 | 0.96 and 0.93 | ss_cold and ff_cold | 0.98 and 0.95 | met | 0.98 and 0.96 |
+| eye ratio, 2 Gb/s PRBS7 | at least 0.7 | 0.859 | ff_hot | 0.881 | met | 0.877 |
+| supply power | at most 28 mW | | | 23.0 mW | met | 22.8 mW |
+| gate-bias loop phase margin, both ranges | at least 45 degrees | 45.5 degrees | ss_cold | 57.6 and 60.9 degrees | met | 63.1 and 66.0 degrees |
+| start-up from en | at most 2 us | 1.09 us | ss_cold | 0.76 us | met | 0.78 us |
+| composed against whole-circuit S21 | at most 0.3 dB | | | 0.01 dB | met | 2e-07 dB |
+| model against transistors, S21 at 1 GHz | at most 0.5 dB | 0.00250 dB | ff_cold | 0.00185 dB | met | 0.00010 dB |
+| noise figure at 1 GHz (stretch) | at most 5 dB | | | 5.34 dB | missed, gates nothing | 5.13 dB |
+| 3 dB bandwidth (stretch) | at least 4.5 GHz | 5.08 GHz | ss_hot | 14.48 GHz | met | 20 GHz (the sweep's end) |
+| greatest S22 (project row) | at most -8 dB | | | -18.0 dB | met | -19.2 dB |
 
 The line_q rows describe the sections of record, which are Q = 8 by construction. The line_q bench also prints each kind's Q at 3 GHz in the lines in use (q_<kind>_lines); on the solved lines, with the gate taps' stubs included, they read:
 
-@QLINES@
+| kind | gate_half | gate_full | gate_end | drain_end | drain_full | drain_half |
+|---|---|---|---|---|---|---|
+| Q at 3 GHz in the solved lines at tt, from pin to pin | 2.37 | 2.63 | 3.56 | 2.32 | 2.42 | 1.81 |
+
+The gate kinds read lower than their solves (2.83, 3.28 and 3.99) because each gate pin is reached through a core stub of 0.81 ohm. The line_q rows run at tt alone, so the Q of each kind at the other corners is the solves' table above.
 
 ## Layout
 

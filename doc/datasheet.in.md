@@ -47,7 +47,7 @@ The corners below are the specification's: tt (1.8 V, 27 C), ss_hot (1.7 V, 85 C
 
 The rows of the specification follow, with the worst figure over the five corners and the corner where it falls. The source column says what was simulated. "Extracted" means the drawn core from its layout (Magic, capacitance only) between the lines of record, and "model" means the real-number model, whose parameters come from block simulations on the same extracted core. Stretch rows are targets and gate nothing.
 
-The lines of record are the specification's lumped sections at Q = 8, each kind with the inductance, oxide capacitance and substrate resistance of its own drawn, field-solved section. The solved lines are the fitted solves themselves, with their real loss (Q of 1.8 to 4 at 3 GHz), the coupling of neighbours and the core's gate stubs. Their inductance is the project's own field solve of the drawn sections (Palace), not a sign-off extraction: the core's extraction is capacitance only and the lines are not extracted.
+The lines of record are the specification's lumped sections at Q = 8, each kind with the inductance, oxide capacitance and substrate resistance of its own drawn, field-solved section. The solved lines are the fitted solves themselves, with their real loss (Q of 1.2 to 5.7 at 3 GHz over the kinds and corners), the core's gate stubs, and the coupling of neighbours where |k| reaches 0.01 (the solves give -0.005 on the gate line and -0.003 on the drain line, so none). Their inductance is the project's own field solve of the drawn sections (Palace), not a sign-off extraction: the core's extraction is capacitance only and the lines are not extracted.
 
 {{rows}}
 
