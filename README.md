@@ -285,9 +285,9 @@ This runs the tests, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make test` draws the core and the line sections and writes the core's LEF abstract before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. After both configurations, `make signoff` checks that `cells/lines_solved.sp` carries the digest of the freshly drawn sections and runs the spec rows on the solved lines (`signoff run signoff/distamp.toml -D lines=solved --only spec`, which ends SIGNOFF PARTIAL when every row holds). To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`, with `LINES=solved` for the solved lines.
+`make test` draws the core and the line sections and writes the core's LEF abstract before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. `make signoff` checks that `cells/lines_solved.sp` carries the digest of the freshly drawn sections and runs the spec rows on the solved lines (`signoff run signoff/distamp.toml -D lines=solved --only spec`, which ends SIGNOFF PARTIAL when every row holds) beside both configurations, whose runs leave cores idle; its output follows theirs, and every run's verdict counts. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`, with `LINES=solved` for the solved lines.
 
-`make lines` draws the line sections, solves each kind with Palace at every corner on both substrate brackets and one pair of neighbours of each line (60 solves of 3.5 to 8 minutes, two at a time on 8 cores, and two pair solves of 9 and 15 minutes alone; the largest takes 12.9 GB), then fits `cells/lines_solved.sp`. `make solved-record` runs every check on the solved lines, faults included.
+`make lines` draws the line sections, solves each kind with Palace at every corner on both substrate brackets and one pair of neighbours of each line (60 solves of 3.5 to 8 minutes, two at a time on 8 cores, and two pair solves of 9 and 15 minutes alone; the largest takes 12.9 GB), then fits `cells/lines_solved.sp`. `make solved-record` runs every check on the solved lines, faults included; it was not run for this step, because the spec rows that it holds, the eye and the transients among them, run in `make signoff` and in CI, and the faults are the record's.
 
 After a whole run of `signoff run signoff/distamp.toml`, `make datasheet` draws the plots and fills `doc/datasheet.md` from that run, and `make touchstone` writes its S-parameters per corner and range as Touchstone files under `build/touchstone/`. `make model-eye` runs the model's 10,000-bit PRBS7 eye at every corner, with parameters from each corner's block simulations, and records it in `doc/model-eye.md` (about ten minutes, so it is not part of CI).
 
