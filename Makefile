@@ -122,19 +122,10 @@ pytest: setup
 signoff: setup $(GDS) $(LEF) $(SECTIONS)
 	@echo "open items (signoff/pending):"
 	@if [ -s signoff/pending ]; then sed 's/^/  /' signoff/pending; else echo "  none"; fi
-	python3 tools/line_fit.py check --include cells/lines_solved.sp --gds $(SECTIONS)
-	@# the solved lines' spec rows run beside the configurations, which leave cores idle,
-	@# and their output follows them; every run's verdict counts
-	@mkdir -p build/logs
-	@echo "signoff run $(CONFIG) -D lines=solved --only spec, beside the configurations (output after them)"
-	@signoff run $(CONFIG) -D lines=solved --only spec --out build/signoff/distamp-solved \
-	  > build/logs/signoff-solved.log 2>&1 & solved=$$!; \
-	failed=0; \
-	for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || { failed=1; break; }; \
-	done; \
-	wait $$solved; solved_status=$$?; \
-	echo "signoff run $(CONFIG) -D lines=solved --only spec"; \
-	cat build/logs/signoff-solved.log; \
-	[ $$failed = 0 ] && [ $$solved_status = 0 ]
+	  signoff run $$config || exit 1; \
+	done
+	@echo "signoff run $(CONFIG) -D lines=solved --only spec"
+	python3 tools/line_fit.py check --include cells/lines_solved.sp --gds $(SECTIONS)
+	signoff run $(CONFIG) -D lines=solved --only spec --out build/signoff/distamp-solved

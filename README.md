@@ -117,7 +117,7 @@ Each line is a half section, three full ones and the terminated end, and every s
 | drain_end | dt and d1 | 5 | 3 | 61.25 | 150 |
 | pitch of the cells | | | | | 180 |
 
-Each kind is solved as a two-port with AWS Palace (palace-solver 0.18.1 from PyPI, meshed by gmsh 4.15.2), from 0.1 to 20 GHz at seven frequencies, with met5, met4, via4 and the shield as volume conductors and the kit's stack (heights and thicknesses from its Magic tech file, conductivities from its sheet resistances and temperature coefficients; `tools/stack.py` names each number's source). Each port sits across its pad to a grounded ring. The substrate, whose resistivity the kit does not state, is solved at 20 and 1 ohm·cm. Metal is solved at tt and at each corner's sheet resistance and temperature (ss_hot, ss_cold, ff_cold, ff_hot) on the 20 ohm·cm bracket, which is the lossier for every kind, and at tt and ff_cold, the corner of least K, on the 1 ohm·cm bracket. One kind solves in 3.5 to 8 minutes on 4 ranks with a peak of 5 to 7.6 GB, two at a time. A coarse and a fine mesh of gate_half give L and Q within 0.35 % of each other at 1 and 3 GHz (L 0.31 %, Q 0.24 and 0.35 %) (`tools/section_solve.py --cell gate_half --check-mesh`), so every solve uses the coarse mesh. One solve of two neighbouring full sections of each line, sharing the middle pad, gives their coupling: k = -0.0052 for the gate line and -0.0026 for the drain line at 1 GHz, under the 0.01 below which the solved lines carry no mutual inductance. The shield and the neighbours' opposite winding cut the +0.038 and +0.020 that Greenhouse's sum over the two drawings gives.
+Each kind is solved as a two-port with AWS Palace (palace-solver 0.18.1 from PyPI, meshed by gmsh 4.15.2), from 0.1 to 20 GHz at seven frequencies, with met5, met4, via4 and the shield as volume conductors and the kit's stack (heights and thicknesses from its Magic tech file, conductivities from its sheet resistances and temperature coefficients; `tools/stack.py` names each number's source). Each port sits across its pad to a grounded ring. The substrate, whose resistivity the kit does not state, is solved at 20 and 1 ohm·cm. Metal is solved at tt and at each corner's sheet resistance and temperature (ss_hot, ss_cold, ff_cold, ff_hot) on both brackets: the 20 ohm·cm one, the lossier for every kind, carries the in-band rows, and the 1 ohm·cm one K and B1. One kind solves in 3.5 to 8 minutes on 4 ranks with a peak of 5 to 7.6 GB, two at a time. A coarse and a fine mesh of gate_half give L and Q within 0.35 % of each other at 1 and 3 GHz (L 0.31 %, Q 0.24 and 0.35 %) (`tools/section_solve.py --cell gate_half --check-mesh`), so every solve uses the coarse mesh. One solve of two neighbouring full sections of each line, sharing the middle pad, gives their coupling: k = -0.0052 for the gate line and -0.0026 for the drain line at 1 GHz, under the 0.01 below which the solved lines carry no mutual inductance. The shield and the neighbours' opposite winding cut the +0.038 and +0.020 that Greenhouse's sum over the two drawings gives.
 
 The tables below are `doc/lines.md`, which `tools/lines_table.py` generates from the solves (on the 20 ohm·cm bracket; the 1 ohm·cm one reads within 0.5 % in L and C and at most 1 % lower in loss at 3 GHz).
 
@@ -285,7 +285,7 @@ This runs the tests, then `signoff run` on every configuration in `signoff/`:
 
     make test
 
-`make test` draws the core and the line sections and writes the core's LEF abstract before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. `make signoff` checks that `cells/lines_solved.sp` carries the digest of the freshly drawn sections and runs the spec rows on the solved lines (`signoff run signoff/distamp.toml -D lines=solved --only spec`, which ends SIGNOFF PARTIAL when every row holds) beside both configurations, whose runs leave cores idle; its output follows theirs, and every run's verdict counts. To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`, with `LINES=solved` for the solved lines.
+`make test` draws the core and the line sections and writes the core's LEF abstract before it runs signoff. `signoff` is the sign-off tool that the project needs, and it judges every row. Only a run whose last line reads SIGNOFF PASS is signed off. `signoff/pending` lists what is still open, and CI prints it. After both configurations, `make signoff` checks that `cells/lines_solved.sp` carries the digest of the freshly drawn sections and runs the spec rows on the solved lines (`signoff run signoff/distamp.toml -D lines=solved --only spec`, which ends SIGNOFF PARTIAL when every row holds). To run one bench at one corner while designing, use `make sim BENCH=noise CORNER=ss_hot`, with `LINES=solved` for the solved lines.
 
 `make lines` draws the line sections, solves each kind with Palace at every corner on both substrate brackets and one pair of neighbours of each line (60 solves of 3.5 to 8 minutes, two at a time on 8 cores, and two pair solves of 9 and 15 minutes alone; the largest takes 12.9 GB), then fits `cells/lines_solved.sp`. `make solved-record` runs every check on the solved lines, faults included; it was not run for this step, because the spec rows that it holds, the eye and the transients among them, run in `make signoff` and in CI, and the faults are the record's.
 
