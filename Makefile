@@ -56,8 +56,7 @@ layout-png: $(GDS)
 
 # the drawn line sections: draw, field-solve each kind at every metal corner on both
 # substrate brackets, one pair of neighbours of each line at tt (their coupling, run
-# alone for its memory),
-# fit the solved lines' include and table the solved values
+# alone for its memory), fit the solved lines' include and table the solved values
 SECTIONS := build/gds/sections.gds
 LINE_KINDS := gate_full,gate_half,gate_end,drain_full,drain_half,drain_end
 LINE_PAIRS := gate_pair,drain_pair
@@ -67,8 +66,7 @@ LINE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
 $(SECTIONS): setup layout/sections.py
 	python3 layout/sections.py --out $(SECTIONS)
 
-lines: setup
-	python3 layout/sections.py --out $(SECTIONS)
+lines: setup $(SECTIONS)
 	python3 tools/sections_png.py $(SECTIONS) doc/sections.png
 	python3 tools/section_solve.py --batch --gds $(SECTIONS) --cells $(LINE_KINDS) --corners $(LINE_CORNERS) \
 	  --substrates 20,1 --np 4 --jobs 2 --mesh coarse --out build/lines

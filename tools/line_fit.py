@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import least_squares, lsq_linear, nnls
 
+import section_solve
 import section_values
 from benchio import fail
 
@@ -967,6 +968,12 @@ def parameter(kind, name):
     return f"lines_{kind}_{name}"
 
 
+def element_line(name, _, first, second, kind, element):
+    """Return one fitted element's netlist line, its value and temperature coefficients as parameters."""
+    base = parameter(kind, element)
+    return f"{name} {first} {second} {{{base}}} tc1={{{base}_tc1}} tc2={{{base}_tc2}}"
+
+
 def include_text(model, command):
     """Return the generated include."""
     factors = model.factors
@@ -1051,9 +1058,7 @@ def include_text(model, command):
         rows, stubs, couplings = line_netlist(model, line)
         lines += ["", f".subckt {spec['subckt']} {' '.join(spec['ports'])} sub", "",
                   "* half section, three full ones and the terminated end"]
-        for name, _, first, second, kind, element in rows:
-            base = parameter(kind, element)
-            lines.append(f"{name} {first} {second} {{{base}}} tc1={{{base}_tc1}} tc2={{{base}_tc2}}")
+        lines += [element_line(*row) for row in rows]
         if stubs:
             lines += ["", "* stubs between the taps and the core pins"]
         for name, kind_letter, first, second, _ in stubs:
@@ -1072,9 +1077,7 @@ def include_text(model, command):
         lines += ["", f"* {line} line's sections one by one, without stubs or couplings, for the composition and the model"]
         for index, kind in enumerate(spec["sections"]):
             lines += [f".subckt {spec['subckt']}_section{index} a b sub"]
-            for name, _, first, second, kind_, element in section_elements(f"x{index}", kind, model.tables[kind].keys(), "a", "b"):
-                base = parameter(kind_, element)
-                lines.append(f"{name} {first} {second} {{{base}}} tc1={{{base}_tc1}} tc2={{{base}_tc2}}")
+            lines += [element_line(*row) for row in section_elements(f"x{index}", kind, model.tables[kind].keys(), "a", "b")]
             lines += [f".ends {spec['subckt']}_section{index}"]
     return "\n".join(lines) + "\n"
 
@@ -1292,14 +1295,6 @@ def build_model(folder, corners, stub_l, stub_r, least_branches=2, most_branches
     fits, lossy = {}, {}
     for kind in KINDS:
         fits[kind] = fit_kind(kind, solves[kind], least_branches, most_branches, report)
-        for variant, fit in fits[kind].items():
-            solve = solves[kind][variant]
-            above = ~held(solve.frequencies)
-            if np.any(above):
-                l_error, r_error = series_errors(fit.series, solve.frequencies[above], -solve.y[above, 0, 1])
-                report(f"line_fit: {kind} {variant}: above the fitted band, not held: " + ", ".join(
-                    f"L {l * 100:+.1f} % and R {r * 100:+.1f} % at {f / 1e9:g} GHz"
-                    for f, l, r in zip(solve.frequencies[above], l_error, r_error)))
         lossy[kind], figures = lossier_bracket(kind, solves[kind], substrates)
         shown = ", ".join(f"{substrate} {value:.5f}" for substrate, value in figures.items())
         reference = LINES[kind.split("_")[0]]["z0"]
@@ -1444,13 +1439,11 @@ def main(argv=None):
     if arguments.command == "check":
         try:
             if arguments.gds:
-                sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "layout"))
-                import sections
-                digest = sections.geometry_digest(arguments.gds)
+                digest = section_solve.geometry_digest(arguments.gds)
             else:
                 digest = arguments.digest or folder_digest(arguments.lines)
             check_digest(arguments.include, digest)
-        except (OSError, ValueError) as error:
+        except (OSError, ValueError, section_solve.SolveError) as error:
             return fail("line_fit", error)
         print(f"line_fit: {arguments.include} matches digest {digest}")
         return 0

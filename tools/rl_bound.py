@@ -17,6 +17,7 @@ import numpy as np
 from scipy.optimize import linprog
 
 import line_fit
+from benchio import fail
 
 TAUS = np.geomspace(1e-13, 1e-8, 300)
 
@@ -62,8 +63,7 @@ def main(argv=None):
                 figures.append(f"{bound(frequencies[keep], impedance[keep]):.3f}")
             print(f"| {path} | " + " | ".join(figures) + " |")
     except (OSError, ValueError, RuntimeError) as error:
-        print(f"rl_bound: error: {error}", file=sys.stderr)
-        return 1
+        return fail("rl_bound", error)
     return 0
 
 
