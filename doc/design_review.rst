@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, P1 to P5 from the review of the plan for the second gate bias and the strip, Y1 to Y5 from the review of the band's benches and the driving-stage model, Q1 to Q5 from the review of the gate bias's facts and budgets, V1 to V6 from the review of the strip with the second gate bias, and W1 to W4 from the review of the plan for the drawn lines. V1 and V4 belong to the next step (one layout, the crossings rerun, the input range) and are not in the table yet. Where the strip settles a case, the last column names the table or run that shows it. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each fault that held, its severity, the fix, and the test or run that covers it. DR1 to DR7 come from the first review of the plan. R1 to R3 come from a second reading of the plan and the specification, and each was checked with the shortest simulation that shows it. F1 to F5 come from the review of the first cut on transistors, and L1 to L5 from the review of the plan for the drawn core and the model. X1 to X8 come from the review of the drawn core, the model and the datasheet, P1 to P5 from the review of the plan for the second gate bias and the strip, Y1 to Y5 from the review of the band's benches and the driving-stage model, Q1 to Q5 from the review of the gate bias's facts and budgets, V1 to V6 from the review of the strip with the second gate bias, W1 to W4 from the review of the plan for the drawn lines, and S1 from a reading of the startup bench against the bring-up order. V1 and V4 belong to the next step (one layout, the crossings rerun, the input range) and are not in the table yet. Where the strip settles a case, the last column names the table or run that shows it. Where a row that covers a case is missed today, it is open in signoff/pending with today's figure.
 
 .. list-table::
    :header-rows: 1
@@ -267,3 +267,8 @@ The plan was reviewed before design work by working concrete cases through it at
      - medium
      - No input-range or overload eye is added in this step; CI runs one extra eye a corner, on the solved lines.
      - CI's time in the closing note of the issue of the drawn lines.
+   * - S1
+     - A first enable after power-up, its filters empty, settles past 2 us; the startup bench times only a restart.
+     - low
+     - The datasheet and README name the restart and say so.
+     - Not covered: no bench times a first enable.

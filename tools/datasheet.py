@@ -20,6 +20,10 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 OFFSETS_MV = [-30, -20, -10, 0, 10, 20, 30]
 MODEL_ROWS = {"model_err_db": "model against extracted", "model_step_db": "model"}
 BENCH_SOURCES = {"line_q": "lumped line model"}
+# what a row's bench sets up beyond the configuration's words, with the row's limit as {limit}
+CONDITIONS = {"startup_us": "timed as a restart after 1 us of power-down in which the filters keep their charge. "
+                            "A first enable after power-up starts with the filters empty, settles more slowly and "
+                            "fails the {limit} limit (Power-down and start-up)"}
 REPORTING = ["tests", "datasheet.py", "lines_table.py", "plots.py", "touchstone.py", "model_eye.py", "layout_png.py", "pins.py", "wiring.py"]
 PRINTED = re.compile(r"^(\w+) = (\S+)$", re.M)
 
@@ -179,6 +183,8 @@ def rows_table(rows, values, pending=frozenset()):
         low = worst(row, entries)
         typical = [value for where, value, _, _ in entries if where == "tt"]
         about = row.get("about", "") + (" (stretch)" if row.get("stretch") else "")
+        if row["name"] in CONDITIONS:
+            about += "; " + CONDITIONS[row["name"]].format(limit=f"{row['max']}{unit}")
         if row.get("samples"):
             low_where = f"{low[0]}, {len(entries)} runs"
         else:
@@ -292,7 +298,7 @@ def power_table(values):
     lines = ["| Figure | tt | Worst | At |", "|---|---|---|---|"]
     for row, label, scale, unit in (("powerdown_supply_na", "supply current with en low", 1, "nA"),
                                     ("powerdown_input_na", "current drawn from the driving stage with en low", 1, "nA"),
-                                    ("startup_us", "start-up from en rising, high range", 1, "us"),
+                                    ("startup_us", "restart from en rising after 1 us of power-down, high range", 1, "us"),
                                     ("power_mw", "supply power with en high, high range", 1, "mW")):
         entries = values[row]
         typical = [value for where, value, _, _ in entries if where == "tt"]

@@ -105,3 +105,10 @@ def test_noise_table_needs_every_figure(tmp_path):
 def test_mode_table_needs_its_rows():
     with pytest.raises(datasheet.DatasheetError, match="no row"):
         datasheet.modes_table({}, [{"name": "powerdown_long_supply_na", "max": 10000}], set())
+
+
+def test_startup_row_names_the_restart():
+    row = {"name": "startup_us", "figure": "startup.settle_us", "max": 2, "unit": "us", "about": "from en rising, high range"}
+    table = datasheet.rows_table([row], {"startup_us": [("tt", 0.78, "us", "configured")]})
+    assert "high range; timed as a restart after 1 us of power-down" in table
+    assert "fails the 2 us limit" in table

@@ -2,7 +2,7 @@
 
 distamp is a four-stage CMOS distributed amplifier for SKY130. It sits behind the TIA of an optical-link receiver and gives at least 7 dB of flat gain from 0.1 to 3 GHz from a 50 ohm input into the next on-chip stage, which is 100 ohm returned to vdd. A range pin lowers the gain by about 8 dB, and an enable pin powers the amplifier down. It runs from 1.7 to 1.9 V over -40 to 85 C.
 
-Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both drawn as met5 spirals over a poly ground shield outside the drawn core. The gate line ends in 64 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 82 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's own DC level at gt, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The amplifier inverts, so a rising input lowers the output.
+Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain line, both drawn as met5 spirals over a poly ground shield outside the drawn core. The gate line ends in 64 ohm of poly returned to the gate bias vgb, and the drain line's reverse end has 75 ohm of poly to vdd. A bias generator mirrors the 100 uA reference into a replica cell, senses the gate line's own DC level at gt, and drives vgb through a slow loop until the gates sit a set shift below the replica's gate. The driving stage follows vcm, a held copy of that level. The amplifier inverts, so a rising input lowers the output.
 
 {{origin}}
 
@@ -14,7 +14,7 @@ Four cascode nfet_01v8 cells hang between a 50 ohm gate line and a 100 ohm drain
                   d1        d2        d3        d4           bias generator ◄── iref, en
   dt ──────[==]───┴──[==]───┴──[==]───┴──[==]───┴──[==]── out ──► next stage (100 Ω to vdd)
   │    Ld/2+0.5nH     Ld        Ld        Ld       Ld/2                     ▲
-  └─[82 Ω]── vdd                                              range switch ◄── range
+  └─[75 Ω]── vdd                                              range switch ◄── range
 ```
 
 ## Pins
@@ -99,7 +99,7 @@ With en low, every current in the core stops, vcas is pulled to vss and vgb is l
 
 {{power}}
 
-The reference current sets every bias: the cells' current, the vgb driver's idle current and the cascode bias are all mirrored from it, and the range pin switches mirror legs into the replica. The reference must be present before en rises. The start-up time is counted from en rising with the reference present.
+The reference current sets every bias: the cells' current, the vgb driver's idle current and the cascode bias are all mirrored from it, and the range pin switches mirror legs into the replica. The reference must be present before en rises. The start-up time is counted from en rising with the reference present, after 1 us of power-down in which the filters keep their charge. A first enable after power-up starts with the filters empty, settles more slowly and fails the 2 us limit.
 
 While en is low, vcm is held on its 4.8 pF by a switch that opens with en, so the driving stage can keep following it and no current flows into the input. vgb is high-impedance then and settles at the stage's level through the termination, so the cells draw no surge when en rises. The hold droops with the switch's leakage, which the 50 us power-down below includes. The figures come from the driving-stage model: en low for 50 us and then high, and range high, low and high again for at least 10 us each. Settling is counted until the supply current and the output's DC level stay within 2 % of their values at the operating point of the new state. The power-down currents are averaged over its last 10 us.
 
@@ -119,7 +119,7 @@ The model's 10,000-bit PRBS7 eye at every corner is recorded in [the model's eye
 
 ## Bring-up
 
-Apply vdd first, then the 100 uA reference into iref, then set range and raise en. The bias generator starts from the reference, so en must not rise before iref flows. With en low the core draws only leakage (below), and range can change at any time.
+Apply vdd first, then the 100 uA reference into iref, then set range and raise en. The first enable settles more slowly than a restart (Power-down and start-up). The bias generator starts from the reference, so en must not rise before iref flows. With en low the core draws only leakage (below), and range can change at any time.
 
 {{bringup}}
 
